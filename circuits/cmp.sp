@@ -1,0 +1,57 @@
+* Comparator: input mux, NMOS preamplifier, strobed latch and SR latch
+.subckt cmp inp inn senp senn cal cal_b strobe q qb vbn vdd vss
+
+* input mux
+xmp0 inp cal_b gp vss sg13_lv_nmos w=1u l=0.13u $ wide enough for a few ns into the pair
+xmp1 inp cal gp vdd sg13_lv_pmos w=2u l=0.13u $ carries the 0.65 V running level
+xmp2 senp cal gp vss sg13_lv_nmos w=1u l=0.13u
+xmp3 senp cal_b gp vdd sg13_lv_pmos w=2u l=0.13u
+xmn0 inn cal_b gn vss sg13_lv_nmos w=1u l=0.13u
+xmn1 inn cal gn vdd sg13_lv_pmos w=2u l=0.13u
+xmn2 senn cal gn vss sg13_lv_nmos w=1u l=0.13u
+xmn3 senn cal_b gn vdd sg13_lv_pmos w=2u l=0.13u
+
+* preamplifier
+xtail tail vbn vss vss sg13_lv_nmos w=1.5u l=2u $ 3/4 of the 2u/2u unit, 1.5 uA
+xinp dm gp tail vss sg13_lv_nmos w=10u l=6u $ 60 um2 each, about 0.7 mV of pair offset
+xinn dp gn tail vss sg13_lv_nmos w=10u l=6u
+xldm dm vss vdd vdd sg13_lv_pmos w=0.45u l=16u $ triode load near 500k, gain about 10
+xldp dp vss vdd vdd sg13_lv_pmos w=0.45u l=16u
+
+* strobed latch
+* Both outputs rest high while strobe is low; on its rise the side of the higher
+* preamplifier output falls.
+xlt lt strobe vss vss sg13_lv_nmos w=2u l=0.13u $ tail switch
+xla na dp lt vss sg13_lv_nmos w=3u l=0.5u $ its offset is divided by the preamplifier gain
+xlb nb dm lt vss sg13_lv_nmos w=3u l=0.5u
+xca xa xb na vss sg13_lv_nmos w=1u l=0.13u $ regeneration
+xcb xb xa nb vss sg13_lv_nmos w=1u l=0.13u
+xpa xa xb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpb xb xa vdd vdd sg13_lv_pmos w=1u l=0.13u
+xra xa strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ reset
+xrb xb strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrna na strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrnb nb strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* SR latch holds the decision through the reset phase
+* The inverters give xa and xb equal loads; a latch gate hung on them directly loads
+* them by its state and pulls the next decision towards the last one.
+xia sa xa vdd vss sg13g2_inv_1
+xib sb xb vdd vss sg13g2_inv_1
+xsq q sb qb vdd vss sg13g2_nor2_1
+xsqb qb sa q vdd vss sg13g2_nor2_1
+
+* wire loads
+xw_gp gp vss cparasitic c=2f
+xw_gn gn vss cparasitic c=2f
+xw_tail tail vss cparasitic c=1f
+xw_dp dp vss cparasitic c=2f
+xw_dm dm vss cparasitic c=2f
+xw_lt lt vss cparasitic c=1f
+xw_na na vss cparasitic c=1f
+xw_nb nb vss cparasitic c=1f
+xw_xa xa vss cparasitic c=2f
+xw_xb xb vss cparasitic c=2f
+xw_sa sa vss cparasitic c=2f
+xw_sb sb vss cparasitic c=2f
+.ends cmp

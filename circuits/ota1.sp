@@ -1,0 +1,80 @@
+* ota1: first-integrator OTA, one NMOS pair on long PMOS loads with SC common-mode feedback
+*
+* The amplifier is the single-stage differential pair of "A 100KS/s 65dB DR Sigma-Delta ADC
+* with 0.65V supply voltage", section III: the loads are long and wide and stay out of the
+* frequency response, so only the input devices' non-quasi-static poles limit the phase margin.
+
+.subckt ota1 inp inn outp outn vocm vbn vbp p1 p1_b p2 p2_b vdd vss
+xcore inp inn outp outn ctl vbn vdd vss ota1_core
+xcmfb outp outn ctl vocm vbp p1 p1_b p2 p2_b vdd vss ota1_cmfb
+.ends ota1
+
+* The core and its CMFB are separate subcircuits so that a loop bench can open the CMFB
+* loop at the core outputs.
+.subckt ota1_core inp inn outp outn ctl vbn vdd vss
+
+* tail
+xtail1 tail vbn vss vss sg13_lv_nmos w=2u l=2u   ; vbn unit, 2 uA
+xtail2 tail vbn vss vss sg13_lv_nmos w=2u l=2u   ; vbn unit, 2 uA
+xtail3 tail vbn vss vss sg13_lv_nmos w=2u l=2u   ; vbn unit, 2 uA
+xtail4 tail vbn vss vss sg13_lv_nmos w=2u l=2u   ; vbn unit, 2 uA
+xtail5 tail vbn vss vss sg13_lv_nmos w=2u l=2u   ; vbn unit, 2 uA
+
+* input pair
+* A lone sg13_lv NMOS gives only about 30 dB of gm/gds at these drain voltages, so each input
+* device is a self-cascode: the narrow lower device sits at the edge of saturation and the
+* wide upper one, in weak inversion, shields it. The composite gives 40 to 50 dB.
+xin1lo mid1 inp tail vss sg13_lv_nmos w=4u l=1u     ; sets Vgs, lower node near 0.12 V
+xin1hi outn inp mid1 vss sg13_lv_nmos w=32u l=0.5u  ; weak inversion, fT far above the loop
+xin2lo mid2 inn tail vss sg13_lv_nmos w=4u l=1u     ; sets Vgs, lower node near 0.12 V
+xin2hi outp inn mid2 vss sg13_lv_nmos w=32u l=0.5u  ; weak inversion, fT far above the loop
+
+* loads
+xload1 outn ctl vdd vdd sg13_lv_pmos w=16u l=4u  ; 4 uA at vbp (vbp unit W/L doubled), long for ro
+xload2 outp ctl vdd vdd sg13_lv_pmos w=16u l=4u  ; 4 uA at vbp (vbp unit W/L doubled), long for ro
+
+* wire loads
+xw1 tail vss cparasitic c=2f
+xw2 mid1 vss cparasitic c=1f
+xw3 mid2 vss cparasitic c=1f
+.ends ota1_core
+
+* Each refresh capacitor is charged to vocm - vbp in p1 and put across its sense capacitor
+* in p2, so the outputs settle where the load gates sit at vbp.
+.subckt ota1_cmfb outp outn ctl vocm vbp p1 p1_b p2 p2_b vdd vss
+
+* sense capacitors
+xcsp ctl outp cap_cmim w=8.16u l=8.16u  ; 100 fF, about a fifth of the load gates
+xcsn ctl outn cap_cmim w=8.16u l=8.16u  ; 100 fF
+
+* refresh capacitors
+xcrp rcp rop cap_cmim w=5.77u l=5.77u   ; 50 fF, half the sense capacitor
+xcrn rcn ron cap_cmim w=5.77u l=5.77u   ; 50 fF
+
+* p1: refresh caps to vocm and vbp
+xs1n rop p1 vocm vss sg13_lv_nmos w=1u l=0.13u
+xs1p rop p1_b vocm vdd sg13_lv_pmos w=1u l=0.13u
+xs2n ron p1 vocm vss sg13_lv_nmos w=1u l=0.13u
+xs2p ron p1_b vocm vdd sg13_lv_pmos w=1u l=0.13u
+xs3n rcp p1 vbp vss sg13_lv_nmos w=1u l=0.13u
+xs3p rcp p1_b vbp vdd sg13_lv_pmos w=1u l=0.13u
+xs4n rcn p1 vbp vss sg13_lv_nmos w=1u l=0.13u
+xs4p rcn p1_b vbp vdd sg13_lv_pmos w=1u l=0.13u
+
+* p2: refresh caps across the sense caps
+xs5n rop p2 outp vss sg13_lv_nmos w=1u l=0.13u
+xs5p rop p2_b outp vdd sg13_lv_pmos w=1u l=0.13u
+xs6n ron p2 outn vss sg13_lv_nmos w=1u l=0.13u
+xs6p ron p2_b outn vdd sg13_lv_pmos w=1u l=0.13u
+xs7n rcp p2 ctl vss sg13_lv_nmos w=1u l=0.13u
+xs7p rcp p2_b ctl vdd sg13_lv_pmos w=1u l=0.13u
+xs8n rcn p2 ctl vss sg13_lv_nmos w=1u l=0.13u
+xs8p rcn p2_b ctl vdd sg13_lv_pmos w=1u l=0.13u
+
+* wire loads
+xw1 rop vss cparasitic c=1f
+xw2 ron vss cparasitic c=1f
+xw3 rcp vss cparasitic c=1f
+xw4 rcn vss cparasitic c=1f
+xw5 ctl vss cparasitic c=2f
+.ends ota1_cmfb

@@ -1,0 +1,42 @@
+* sc1: first integrator's capacitors, top-plate, DAC and reset switches
+
+.subckt sc1 bp bn xp xn outp outn vref vocm p1 p1d p2 p2d dac_p dac_n cal cal_b vdd vss
+
+* sampling capacitors, top plates on tp and tn
+xcsp tp bp cap_cmim w=18.26u l=18.26u  ; Cs1 = 0.5 pF, the unit of Ci1
+xcsn tn bn cap_cmim w=18.26u l=18.26u
+
+* integrating capacitors, four units a side
+* The P path (bp) charges xn, the OTA input that drives outp, so y1 grows with u - v.
+xcip1 xn outp cap_cmim w=18.26u l=18.26u  ; Ci1 = 4 Cs1 = 2 pF, a1 = 0.25
+xcip2 xn outp cap_cmim w=18.26u l=18.26u
+xcip3 xn outp cap_cmim w=18.26u l=18.26u
+xcip4 xn outp cap_cmim w=18.26u l=18.26u
+xcin1 xp outn cap_cmim w=18.26u l=18.26u
+xcin2 xp outn cap_cmim w=18.26u l=18.26u
+xcin3 xp outn cap_cmim w=18.26u l=18.26u
+xcin4 xp outn cap_cmim w=18.26u l=18.26u
+
+* top plates: vref in p1, summing nodes in p2
+* Nodes near 0.5 V see only about 50 kOhm per um of NMOS at the slow corner, hence 4 um.
+xtop1 tp p1 vref vss sg13_lv_nmos w=4u l=0.13u  ; 12 kOhm at 0.5 V, slow
+xtop2 tn p1 vref vss sg13_lv_nmos w=4u l=0.13u
+xtop3 tp p2 xn vss sg13_lv_nmos w=12u l=0.13u    ; 12 kOhm at 0.5 V, slow
+xtop4 tn p2 xp vss sg13_lv_nmos w=12u l=0.13u
+
+* DAC: v = +1 puts bp at vref and bn at vss
+xdac1 bp dac_p vref vss sg13_lv_nmos w=12u l=0.13u  ; 12 kOhm at 0.5 V, slow
+xdac2 bp dac_n vss vss sg13_lv_nmos w=2u l=0.13u   ; 0.5 kOhm at 0 V
+xdac3 bn dac_p vss vss sg13_lv_nmos w=2u l=0.13u
+xdac4 bn dac_n vref vss sg13_lv_nmos w=12u l=0.13u
+
+* reset: outputs shorted (the CMFB sets their level), summing nodes at vref
+xrst1n outp cal outn vss sg13_lv_nmos w=1u l=0.13u
+xrst1p outp cal_b outn vdd sg13_lv_pmos w=2u l=0.13u  ; outputs near 0.65 V need the PMOS
+xrst2 xp cal vref vss sg13_lv_nmos w=4u l=0.13u  ; clears Cs1's p2 charge in 30 ns at slow
+xrst3 xn cal vref vss sg13_lv_nmos w=4u l=0.13u
+
+* wire loads
+xw1 tp vss cparasitic c=3f
+xw2 tn vss cparasitic c=3f
+.ends sc1

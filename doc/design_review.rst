@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirement
+and the plan. They worked concrete cases through it by reading and arithmetic, and reported only
+faults that they could show. A second reading of the plan and the specification added cases A1 and
+A2, again without simulation. Each finding below was fixed in the plan or the design, and the last
+column names the bench, row or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Hot and fast, a -6 dBFS swing pulls the low output of an OTA whose output sits at the
+       input's 0.5 V common mode to about 80 mV of Vds, so the pair leaves saturation, the gain
+       falls to about 20 dB and SNDR to 55 to 62 dB.
+     - loses sndr_peak
+     - The OTA outputs sit at vocm = 0.65 V, an rppd tap above Rsense, while the inputs stay at
+       0.5 V. Headroom is checked at both extremes.
+     - int1_loop and int2_loop at 85 C on every corner; the headroom bench (pair Vds and load Vsd
+       margins at the swing peaks) at typical, slow and fast.
+   * - R2
+     - A circuit frozen in p2 has nodes that only capacitors reach, so .op is singular or parks
+       the pair off, and a gain read through the broken loop is beta A, 2.1 dB below A.
+     - six rows measured wrongly
+     - 1 TOhm ties to the levels of a clocked transient, figures read well above that pole, and
+       dc_gain_db is the OTA's own A.
+     - int1_loop, int2_loop and noise print cm_err_mv, held to 20 mV by rows of signoff/dsm.toml.
+   * - R3
+     - Triode gates at vdd make the bias follow the supply (1.3 to 1.5 %/%), so on a 100 us ramp
+       the current reaches its band 6 to 7 us after the supply's 90 % point.
+     - loses bias_startup
+     - Triode gates from a supply-independent on-level; start-up time defined as the last exit
+       from the 5 % band after the supply's 90 % point, 0 when it never leaves.
+     - startup bench over both ramps and both temperatures at every corner; tests of
+       measure/startup.py with a current settled at the 90 % point and one that re-enters late.
+   * - R4
+     - The search truncates, so its error lies in (-1 step, 0], and the budget added up to exactly
+       6 %; a slow bias could flip bit 3 and give 9.5 %.
+     - loses bias_trim
+     - The comparator reads a centring tap at (1 - step / 2) of Rsense; step at most 2.5 %;
+       comparator offset sigma at most 1.5 mV; bias tau at most 0.6 us; up to 12 cycles a bit.
+     - trim bench, 12 mismatch samples at every corner, printing the untrimmed and final errors.
+   * - R5
+     - A bootstrapped gate at vin + vdd reaches 1.82 V against the substrate at 1.32 V and full
+       scale, above the kit's 1.6 V.
+     - reliability
+     - The boost is limited and the gate pull-down is cascoded.
+     - bootsw_sfdr prints soa_v, the worst terminal-pair voltage of every bootsw device, held to
+       1.6 V by a row of signoff/dsm.toml at every corner.
+   * - R6
+     - 72 runs per CI pass, nine of them whole-modulator transients, about 220 CPU minutes.
+     - CI time
+     - top takes at most 6 minutes on one thread; a 1 us supply ramp and an early reset release.
+     - Run times of each bench are recorded in the README.
+   * - A1
+     - In calibration the reset switches tie both OTA outputs to vocm, an unbuffered tap of the
+       325 kOhm sense string. A 2 % difference between load and tail currents then flows into the
+       string and moves the trimmed current by about 8 %, and the trim bench, without the
+       integrators, would not see it.
+     - loses bias_trim
+     - In reset each OTA's outputs are shorted together and the CMFB sets their level. Nothing
+       connects an OTA output to vocm. The trim bench holds sc1 and sc2 with their reset switches.
+     - trim bench.
+   * - A2
+     - At the slow corner, u = +0.5 and v = -1, each side of the first OTA must move 0.19 pC, which
+       a 6 uA tail takes about 60 ns to slew. The settling error then depends on the step, so it is
+       a distortion that a model with one time constant would not show.
+     - may lose sndr_peak
+     - The first OTA's tail is sized from its settling error against step size. The model (not
+       built yet) is to take that curve, and its SNDR tone is to lie below 8 kHz so that the third
+       harmonic falls in band.
+     - ota1_settle bench; the model bench is pending.

@@ -1,0 +1,1 @@
+"""Measurements on what ngspice writes in a bench's run folder."""

@@ -1,0 +1,76 @@
+"""Reading of ngspice wrdata files and edge finding."""
+
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def run_file(path):
+    """A file of the run: post scripts start in the project's root, so a relative name is taken
+    in SIGNOFF_DIR where that is set."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not os.path.isabs(path):
+        return os.path.join(folder, path)
+    return path
+
+
+def read_table(path, columns):
+    """Return (names, data) of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = run_file(path)
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    if len(names) != columns:
+        raise MeasureError(f"{path}: header has {len(names)} columns, expected {columns}")
+    try:
+        data = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from error
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise MeasureError(f"{path}: ragged rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: first column is not monotonic")
+    return names, data
+
+
+def crossings(time, signal, level, direction):
+    """Times at which signal crosses level, rising (+1) or falling (-1), by linear interpolation."""
+    above = signal > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    x0, x1 = signal[index], signal[index + 1]
+    return t0 + (level - x0) * (t1 - t0) / (x1 - x0)
+
+
+def supply_from_env(value=None):
+    """The corner's supply from SIGNOFF_VDD unless given."""
+    if value is not None:
+        return float(value)
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set and no --vdd was given")
+    return float(text)
+
+
+def run(main):
+    """Call main(), turning a MeasureError into a message and exit status 1."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)
