@@ -10,8 +10,8 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.5
 rref vref_src vref 1k
 cref vref 0 100p
-vocm vocm_src 0 0.65
-rocm vocm_src vocm 325k
+vocm vocm_src 0 0.70
+rocm vocm_src vocm 350k
 cocm vocm 0 20p
 ibn vdd vbn 2u
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
@@ -53,8 +53,8 @@ rdac1n dac1_n_src dac1_n 200
 
 * int2: y2 climbs by 130 mV a cycle to +0.26 V (cycle 3), falls to -0.26 V (cycle 7) and
 * returns, from y1 = +-10 mV at its input
-vy1p y1p_src 0 pwl(0.0n 0.6500 462.5n 0.6500 463.5n 0.6550 1087.5n 0.6550 1088.5n 0.6450 2337.5n 0.6450 2338.5n 0.6550 2962.5n 0.6550 2963.5n 0.6500)
-vy1n y1n_src 0 pwl(0.0n 0.6500 462.5n 0.6500 463.5n 0.6450 1087.5n 0.6450 1088.5n 0.6550 2337.5n 0.6550 2338.5n 0.6450 2962.5n 0.6450 2963.5n 0.6500)
+vy1p y1p_src 0 pwl(0.0n 0.7000 462.5n 0.7000 463.5n 0.7050 1087.5n 0.7050 1088.5n 0.6950 2337.5n 0.6950 2338.5n 0.7050 2962.5n 0.7050 2963.5n 0.7000)
+vy1n y1n_src 0 pwl(0.0n 0.7000 462.5n 0.7000 463.5n 0.6950 1087.5n 0.6950 1088.5n 0.7050 2337.5n 0.7050 2338.5n 0.6950 2962.5n 0.6950 2963.5n 0.7000)
 ry1p y1p_src y1p 1k
 ry1n y1n_src y1n 1k
 vdac2p dac2_p_src 0 pwl(0 0 311.5n 0 312.5n {vdd} 461.5n {vdd} 462.5n 0 1249.0n 0 1250.0n {vdd} 1399.0n {vdd} 1400.0n 0 1561.5n 0 1562.5n {vdd} 1711.5n {vdd} 1712.5n 0 1874.0n 0 1875.0n {vdd} 2024.0n {vdd} 2025.0n 0 2186.5n 0 2187.5n {vdd} 2336.5n {vdd} 2337.5n 0 3436.5n 0 3437.5n {vdd} 3586.5n {vdd} 3587.5n 0 4061.5n 0 4062.5n {vdd} 4211.5n {vdd} 4212.5n 0 4686.5n 0 4687.5n {vdd} 4836.5n {vdd} 4837.5n 0 5311.5n 0 5312.5n {vdd} 5461.5n {vdd} 5462.5n 0)
@@ -63,11 +63,11 @@ rdac2p dac2_p_src dac2_p 200
 rdac2n dac2_n_src dac2_n 200
 
 * devices under test, int1 loaded by an int2 and int2 by the comparator's input capacitance
-xint1 vinp vinn y1a y1b vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac1_p dac1_n cal cal_b vdd 0 int1
-xload y1a y1b ya yb vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
+xint1 vinp vinn y1a y1b vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac1_p dac1_n cal cal_b vdd 0 int1
+xload y1a y1b ya yb vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
 cya ya 0 20f
 cyb yb 0 20f
-xint2 y1p y1n y2a y2b vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
+xint2 y1p y1n y2a y2b vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
 cy2a y2a 0 20f
 cy2b y2b 0 20f
 

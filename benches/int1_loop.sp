@@ -5,14 +5,14 @@
 .param tclk = 312.5n
 .param mode = 0
 .param level_xa = 0.5
-.param level_ca = 0.7 level_oca = 0.65
+.param level_ca = 0.7 level_oca = 0.70
 .param level_ya = 0.5
-.param level_da = 0.7 level_oda = 0.65
+.param level_da = 0.7 level_oda = 0.70
 .param level_sa = 0.5
 .param level_xb = 0.5
-.param level_cb = 0.7 level_ocb = 0.65
+.param level_cb = 0.7 level_ocb = 0.70
 .param level_yb = 0.5
-.param level_db = 0.7 level_odb = 0.65
+.param level_db = 0.7 level_odb = 0.70
 .param level_sb = 0.5
 
 * supply, references and bias
@@ -20,8 +20,8 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.5
 rref vref_src vref 1k
 cref vref 0 100p
-vocm vocm_src 0 0.65
-rocm vocm_src vocm 325k
+vocm vocm_src 0 0.70
+rocm vocm_src vocm 350k
 cocm vocm 0 20p
 ibn vdd vbn 2u
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
@@ -67,7 +67,7 @@ rcalb cal_b_src cal_b 200
 xswp_a vinp bp_a p1d p1d_b vdd 0 bootsw
 xswn_a vinn bn_a p1d p1d_b vdd 0 bootsw
 xsc1_a bp_a bn_a xp_a xn_a outp_a outn_a vref vocm p1 p1d p2 p2d dac_p dac_n cal cal_b vdd 0 sc1
-xota_a xp_a xn_a oxp_a oxn_a vocm vbn vbp p1 p1_b p2 p2_b vdd 0 ota1
+xota_a xp_a xn_a oxp_a oxn_a vocm vbn p1 p1_b p2 p2_b vdd 0 ota1
 xwbp_a bp_a 0 cparasitic c=3f
 xwbn_a bn_a 0 cparasitic c=3f
 xwxp_a xp_a 0 cparasitic c=3f
@@ -78,7 +78,7 @@ vprbp_a outp_a oxp_a dc 0 ac 0
 vprbn_a outn_a oxn_a dc 0 ac 0
 iprbp_a 0 oxp_a dc 0 ac 0
 iprbn_a 0 oxn_a dc 0 ac 0
-xint2_a outp_a outn_a y2p_a y2n_a vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
+xint2_a outp_a outn_a y2p_a y2n_a vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
 cy2p_a y2p_a 0 20f
 cy2n_a y2n_a 0 20f
 
@@ -88,7 +88,7 @@ xswp_b vinp bp_b p1d p1d_b vdd 0 bootsw
 xswn_b vinn bn_b p1d p1d_b vdd 0 bootsw
 xsc1_b bp_b bn_b xp_b xn_b outp_b outn_b vref vocm p1 p1d p2 p2d dac_p dac_n cal cal_b vdd 0 sc1
 xcore_b xp_b xn_b oxp_b oxn_b ctl_b vbn vdd 0 ota1_core
-xcmfb_b outp_b outn_b ctl_b vocm vbp p1 p1_b p2 p2_b vdd 0 ota1_cmfb
+xcmfb_b outp_b outn_b ctl_b vocm vbn p1 p1_b p2 p2_b vdd 0 ota1_cmfb
 xwbp_b bp_b 0 cparasitic c=3f
 xwbn_b bn_b 0 cparasitic c=3f
 xwxp_b xp_b 0 cparasitic c=3f
@@ -99,7 +99,7 @@ vprbp_b outp_b oxp_b dc 0 ac 0
 vprbn_b outn_b oxn_b dc 0 ac 0
 iprbp_b 0 oxp_b dc 0 ac 0
 iprbn_b 0 oxn_b dc 0 ac 0
-xint2_b outp_b outn_b y2p_b y2n_b vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
+xint2_b outp_b outn_b y2p_b y2n_b vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
 cy2p_b y2p_b 0 20f
 cy2n_b y2n_b 0 20f
 
@@ -224,7 +224,7 @@ let node_sb = (v(xint2_b.xsc.bsp) + v(xint2_b.xsc.bsn)) / 2
 meas tran sb_8 find node_sb at = 2.644u
 meas tran sb_9 find node_sb at = 2.9565u
 let level_sb = (sb_8 + sb_9) / 2
-let tran_cm_err_mv = 1000 * abs(level_oca - 0.65)
+let tran_cm_err_mv = 1000 * abs(level_oca - 0.70)
 echo "tran_cm_err_mv = $&tran_cm_err_mv"
 echo "level_x = $&level_xa"
 echo "level_c = $&level_ca"

@@ -3,10 +3,10 @@
 .param tclk = 312.5n
 .param mode = 0
 .param level_xa = 0.5
-.param level_ca = 0.7 level_oca = 0.65
+.param level_ca = 0.7 level_oca = 0.70
 .param level_sa = 0.5
 .param level_xb = 0.5
-.param level_cb = 0.7 level_ocb = 0.65
+.param level_cb = 0.7 level_ocb = 0.70
 .param level_sb = 0.5
 
 * supply, references and bias
@@ -14,8 +14,8 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.5
 rref vref_src vref 1k
 cref vref 0 100p
-vocm vocm_src 0 0.65
-rocm vocm_src vocm 325k
+vocm vocm_src 0 0.70
+rocm vocm_src vocm 350k
 cocm vocm 0 20p
 ibn vdd vbn 2u
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
@@ -23,9 +23,9 @@ ibp vbp 0 2u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u
 
 * y1 = 0 at the output common mode
-vy1p y1p_src 0 0.65
+vy1p y1p_src 0 0.70
 ry1p y1p_src y1p 1k
-vy1n y1n_src 0 0.65
+vy1n y1n_src 0 0.70
 ry1n y1n_src y1n 1k
 
 * Clocks. mode 0: the clocked run starts in p2 with two cycles of reset, and v alternates
@@ -59,7 +59,7 @@ rcalb cal_b_src cal_b 200
 * Copy a: int2 as in circuits/int2.sp, opened at ota2's output ports, for the differential
 * loop. The comparator is stood in for by its input capacitance.
 xsc2_a y1p y1n xp_a xn_a outp_a outn_a vref vocm p1 p1d p1d_b p2 p2d p2d_b dac_p dac_n cal cal_b vdd 0 sc2
-xota_a xp_a xn_a oxp_a oxn_a vocm vbn vbp p1 p1_b p2 p2_b vdd 0 ota2
+xota_a xp_a xn_a oxp_a oxn_a vocm vbn p1 p1_b p2 p2_b vdd 0 ota2
 xwxp_a xp_a 0 cparasitic c=2f
 xwxn_a xn_a 0 cparasitic c=2f
 xwoutp_a outp_a 0 cparasitic c=2f
@@ -75,7 +75,7 @@ cinn_a outn_a 0 20f
 * common-mode loop.
 xsc2_b y1p y1n xp_b xn_b outp_b outn_b vref vocm p1 p1d p1d_b p2 p2d p2d_b dac_p dac_n cal cal_b vdd 0 sc2
 xcore_b xp_b xn_b oxp_b oxn_b ctl_b vbn vdd 0 ota2_core
-xcmfb_b outp_b outn_b ctl_b vocm vbp p1 p1_b p2 p2_b vdd 0 ota2_cmfb
+xcmfb_b outp_b outn_b ctl_b vocm vbn p1 p1_b p2 p2_b vdd 0 ota2_cmfb
 xwxp_b xp_b 0 cparasitic c=2f
 xwxn_b xn_b 0 cparasitic c=2f
 xwoutp_b outp_b 0 cparasitic c=2f
@@ -165,7 +165,7 @@ let node_sb = (v(xsc2_b.bsp) + v(xsc2_b.bsn)) / 2
 meas tran sb_8 find node_sb at = 2.644u
 meas tran sb_9 find node_sb at = 2.9565u
 let level_sb = (sb_8 + sb_9) / 2
-let tran_cm_err_mv = 1000 * abs(level_oca - 0.65)
+let tran_cm_err_mv = 1000 * abs(level_oca - 0.70)
 echo "tran_cm_err_mv = $&tran_cm_err_mv"
 echo "level_x = $&level_xa"
 echo "level_c = $&level_ca"

@@ -1,4 +1,4 @@
-* noise: first integrator frozen in p2, output noise and signal gain for the input-referred estimate
+* noise: first integrator frozen in p2, state noise and signal gain for the input-referred estimate
 
 .include $ROOT/circuits/int1.sp
 .include $ROOT/circuits/int2.sp
@@ -6,9 +6,9 @@
 .param tclk = 312.5n
 .param mode = 0
 .param level_x = 0.5
-.param level_c = 0.7 level_oc = 0.65
+.param level_c = 0.7 level_oc = 0.70
 .param level_y = 0.5
-.param level_d = 0.7 level_od = 0.65
+.param level_d = 0.7 level_od = 0.70
 .param level_s = 0.5
 
 * supply, references and bias
@@ -16,8 +16,8 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.5
 rref vref_src vref 1k
 cref vref 0 100p
-vocm vocm_src 0 0.65
-rocm vocm_src vocm 325k
+vocm vocm_src 0 0.70
+rocm vocm_src vocm 350k
 cocm vocm 0 20p
 ibn vdd vbn 2u
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
@@ -63,10 +63,15 @@ rcalb cal_b_src cal_b 200
 * bottom-plate side of Cs1.
 vsig vref_dac vref dc 0 ac 1
 
-xint1 vinp vinn outp outn vref_dac vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
-xint2 outp outn y2p y2n vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
+xint1 vinp vinn outp outn vref_dac vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
+xint2 outp outn y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
 cy2p y2p 0 20f
 cy2n y2n 0 20f
+
+* Integrator state: output less virtual ground, differential. It is what stays on Ci when
+* p2 ends, so OTA noise counts by (Cs1 + Cp) / Ci and not by the noise gain.
+estate0 state0 0 outp outn 1
+estate state state0 xint1.xn xint1.xp 1
 
 * lone capacitors of the sampling sizes, for caps.txt
 vcs1 ncs1 0 dc 0 ac 1
@@ -161,10 +166,10 @@ echo "cm_err_mv = $&cm_err_mv"
 
 * signal gain, then output noise, on one frequency grid
 ac dec 20 10 1g
-let gain = mag(v(outp) - v(outn))
+let gain = mag(v(state))
 meas ac gain_1k find gain at = 1k
 echo "gain_1k = $&gain_1k"
-noise v(outp, outn) vsig dec 20 10 1g
+noise v(state) vsig dec 20 10 1g
 setplot noise1
 let gain = ac1.gain
 set wr_singlescale

@@ -14,8 +14,8 @@ vdd vdd 0 {vdd}
 vref vref_src 0 0.5
 rref vref_src vref 1k
 cref vref 0 10n
-vocm vocm_src 0 0.65
-rocm vocm_src vocm 325k
+vocm vocm_src 0 0.70
+rocm vocm_src vocm 350k
 cocm vocm 0 20p
 ibn vdd vbn 2u
 xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
@@ -64,8 +64,8 @@ rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
 * int1, loaded by int2 and the comparator's input capacitance
-xint1 vinp vinn y1p y1n vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
-xint2 y1p y1n y2p y2n vref vocm vbn vbp p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
+xint1 vinp vinn y1p y1n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
+xint2 y1p y1n y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
 cy2p y2p 0 20f
 cy2n y2n 0 20f
 

@@ -4,14 +4,17 @@
 
 .param tclk = 312.5n
 .param trelease = 6u
-.param tstop = '{trelease} + 304 * {tclk}'
+* 42 cycles of search, 256 measured and a few to spare
+.param cycles = 304
+.param run_cycles = {cycles}
+.param tend = {trelease + run_cycles*tclk}
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})
 vbench vbench 0 pwl(0 0 1u {vdd})
 
 * reference through a real source impedance
-vref vref_src 0 0.5
+vrefs vref_src 0 0.5
 rref vref_src vref 1k
 
 * +0.25 FS DC: 0.125 V differential around 0.25 V, 1 kOhm each side
@@ -21,31 +24,37 @@ rinp vinp_src vinp 1k
 rinn vinn_src vinn 1k
 
 * clock: 3.2 MHz, 50 %, 1 ns edges through a kit buffer
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n '{tclk}/2 - 1n' {tclk})
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 xclkbuf clk clk_src vbench 0 sg13g2_buf_2
 
 * reset released once the bias is up
-vrst rst_n 0 pwl(0 0 {trelease} 0 '{trelease} + 1n' {vdd})
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
 
 * cal_sar through d_cosim: in = [rst_n clk q], out = [cal code4..code0]
 aadc [rst_n clk q] [drst dclk dq] logic_in
-.model logic_in adc_bridge(in_low = '{vdd}/2' in_high = '{vdd}/2' rise_delay = 10p fall_delay = 10p)
+.model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 10p fall_delay = 10p)
 alogic [drst dclk dq] [dcal dc4 dc3 dc2 dc1 dc0] cal_sar
 .model cal_sar d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/cal_sar.vvp"]
 adac [dcal dc4 dc3 dc2 dc1 dc0] [cal code4 code3 code2 code1 code0] logic_out
-.model logic_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = '{vdd}/2' input_load = 1f t_rise = 1n t_fall = 1n)
+.model logic_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} input_load = 1f t_rise = 1n t_fall = 1n)
 
 xdut vinp vinn vref clk cal code4 code3 code2 code1 code0 q vdd 0 dsm
 
-.options method = gear reltol = 1e-4
+* reltol = 1e-4 more than doubles the run time, which is already over the 6-minute budget, and
+* 1e-3 stopped with a timestep too small at the fast corner
+.options method = gear reltol = 5e-4
+.tran 1n {tend} 0 5n
 .control
-save v(clk) v(rst_n) v(cal) v(q) i(vdd) i(vref)
-tran 1n {tstop}
-meas tran t_cal when v(cal) = '{vdd}/2' fall = 1
-let t_end = t_cal + 256 * {tclk}
-meas tran i_vdd avg i(vdd) from = t_cal to = t_end
-meas tran i_vref avg i(vref) from = t_cal to = t_end
-let power_uw = -({vdd} * i_vdd + 0.5 * i_vref) * 1e6
+save v(vdd) v(clk) v(rst_n) v(cal) v(q) i(vdd) i(vrefs)
+run
+let last = length(time) - 1
+let half = v(vdd)[last] / 2
+let supply = v(vdd)[last]
+meas tran t_cal when v(cal) = $&half fall = 1
+let t_end = t_cal + 256 * 312.5e-9
+meas tran i_vdd avg i(vdd) from = $&t_cal to = $&t_end
+meas tran i_vref avg i(vrefs) from = $&t_cal to = $&t_end
+let power_uw = -(supply * i_vdd + 0.5 * i_vref) * 1e6
 echo "power_uw = $&power_uw"
 set wr_singlescale
 set wr_vecnames

@@ -1,96 +1,82 @@
-* Bias trim: bias, comparator and cal_sar from a cold start
-.param tclk=312.5n trst=5u
+* trim: bias search by cal_sar inside the whole modulator, from a cold start
 
-* supply, reference and clocks
-vsup vdd 0 pwl(0 0 1u {vdd})
-vref0 vref0 0 0.5
-rref vref0 vref 1k
-cref vref 0 10p
-vclk clk0 0 pulse(0 {vdd} {tclk} 1n 1n {tclk/2-1n} {tclk})
-rclk clk0 clk 1k
-* strobe rises with p1, which is clk high less the non-overlap
-vstb stb0 0 pulse(0 {vdd} {tclk+1n} 1n 1n {tclk/2-8n} {tclk})
-rstb stb0 strobe 1k
-vrst rst0 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
-rrst rst0 rst_n 1k
+.include $ROOT/circuits/dsm.sp
 
-* search logic in Icarus
-aclk [rst_n clk q] [rst_d clk_d q_d] tobits
-.model tobits adc_bridge in_low=0.4 in_high=0.7 rise_delay=10p fall_delay=10p
-asar [rst_d clk_d q_d] [cal_d c4_d c3_d c2_d c1_d c0_d] sar
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=10p
-aout [cal_d c4_d c3_d c2_d c1_d c0_d] [cal_l c4_l c3_l c2_l c1_l c0_l] tolevels
-.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
+.param tclk = 312.5n
+.param trelease = 6u
+.param tend = {trelease + 46*tclk}
 
-* logic outputs through kit buffers
-xbcal cal cal_l vdd 0 sg13g2_buf_1
-xical cal_b cal vdd 0 sg13g2_inv_1
-xb4 code4 c4_l vdd 0 sg13g2_buf_1
-xb3 code3 c3_l vdd 0 sg13g2_buf_1
-xb2 code2 c2_l vdd 0 sg13g2_buf_1
-xb1 code1 c1_l vdd 0 sg13g2_buf_1
-xb0 code0 c0_l vdd 0 sg13g2_buf_1
+* supply: 1 us ramp from cold, bench drivers on their own supply
+vdd vdd 0 pwl(0 0 1u {vdd})
+vbench vbench 0 pwl(0 0 1u {vdd})
 
-* blocks
-xbias code4 code3 code2 code1 code0 vbn vbp vocm vsense vdd 0 bias
-* the integrator outputs sit at vocm while both integrators are held in reset
-xcmp vocm vocm vsense vref cal cal_b strobe q qb vbn vdd 0 cmp
-xlq dq q vdd vdd 0 sg13g2_and2_1
-xlqb dqb qb vdd vdd 0 sg13g2_and2_1
+* reference and inputs through real source impedances, inputs at their common mode
+vrefs vref_src 0 0.5
+rref vref_src vref 1k
+vinp vinp_src 0 0.25
+vinn vinn_src 0 0.25
+rinp vinp_src vinp 1k
+rinn vinn_src vinn 1k
 
-* bias loads until the integrators are placed: ota1 tail (four units), ota2 tail,
-* and PMOS current sources; the NMOS tails are read as the bias current
-vtl tl 0 0.3
-vtail tl tails 0
-xt0 tails vbn 0 0 sg13_lv_nmos w=2u l=2u
-xt1 tails vbn 0 0 sg13_lv_nmos w=2u l=2u
-xt2 tails vbn 0 0 sg13_lv_nmos w=2u l=2u
-xt3 tails vbn 0 0 sg13_lv_nmos w=2u l=2u
-xt4 tails vbn 0 0 sg13_lv_nmos w=2u l=2u
-vsl sl 0 0.65
-xs0 sl vbp vdd vdd sg13_lv_pmos w=4u l=2u
-xs1 sl vbp vdd vdd sg13_lv_pmos w=4u l=2u
-xs2 sl vbp vdd vdd sg13_lv_pmos w=4u l=2u
-xs3 sl vbp vdd vdd sg13_lv_pmos w=4u l=2u
+* clock: 3.2 MHz, 50 %, 1 ns edges through a kit buffer
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
+xclkbuf clk clk_src vbench 0 sg13g2_buf_2
 
-.option method=gear reltol=1e-4
-.tran 0.5n {trst+48*tclk+2.5u} 0 2n uic
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
+
+* cal_sar through d_cosim: in = [rst_n clk q], out = [cal code4..code0]
+aadc [rst_n clk q] [drst dclk dq] logic_in
+.model logic_in adc_bridge(in_low = {vdd/2} in_high = {vdd/2} rise_delay = 10p fall_delay = 10p)
+alogic [drst dclk dq] [dcal dc4 dc3 dc2 dc1 dc0] cal_sar
+.model cal_sar d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/cal_sar.vvp"]
+adac [dcal dc4 dc3 dc2 dc1 dc0] [cal code4 code3 code2 code1 code0] logic_out
+.model logic_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd/2} input_load = 1f t_rise = 1n t_fall = 1n)
+
+xdut vinp vinn vref clk cal code4 code3 code2 code1 code0 q vdd 0 dsm
+
+.options method = gear reltol = 1e-4
+.tran 1n {tend} 0 5n
 .control
-save v(vdd) v(vref) v(xbias.top) @n.xbias.xr0.nr1[ibody] i(vtail) v(cal) v(code4) v(code3) v(code2) v(code1) v(code0) v(rst_n) v(vsense)
+save v(vdd) v(vref) v(cal) v(rst_n) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xdut.xbias.top) @n.xdut.xbias.xr0.nr1[ibody]
+save @n.xdut.xint1.xota.xcore.xtail1.nsg13_lv_nmos[ids]
 run
+let last = length(time) - 1
+let half = v(vdd)[last] / 2
+let stop = time[last]
 
-* untrimmed, just before reset release
-meas tran iu0 avg i(vtail) from=4.5u to=4.95u
-meas tran vt0 avg v(xbias.top) from=4.5u to=4.95u
-meas tran ir0 avg @n.xbias.xr0.nr1[ibody] from=4.5u to=4.95u
-meas tran vr0 avg v(vref) from=4.5u to=4.95u
+* Ibias is the current in the sense string and Rsense the string's own resistance below the top
+* tap, so Ibias Rsense is the top tap's voltage.
+meas tran i_before avg @n.xdut.xbias.xr0.nr1[ibody] from = 5.5u to = 5.95u
+meas tran v_before avg v(xdut.xbias.top) from = 5.5u to = 5.95u
+meas tran ref_before avg v(vref) from = 5.5u to = 5.95u
+let from = stop - 0.5u
+meas tran i_after avg @n.xdut.xbias.xr0.nr1[ibody] from = $&from to = $&stop
+meas tran v_after avg v(xdut.xbias.top) from = $&from to = $&stop
+meas tran ref_after avg v(vref) from = $&from to = $&stop
+meas tran tail_after avg @n.xdut.xint1.xota.xcore.xtail1.nsg13_lv_nmos[ids] from = $&from to = $&stop
+meas tran t_release when v(rst_n) = $&half rise = 1
+meas tran t_cal when v(cal) = $&half fall = 1
 
-* after the search
-let tend = length(time) - 1
-let tstop = time[tend]
-let tfrom = tstop - 0.5u
-meas tran iu1 avg i(vtail) from=$&tfrom to=$&tstop
-meas tran vt1 avg v(xbias.top) from=$&tfrom to=$&tstop
-meas tran ir1 avg @n.xbias.xr0.nr1[ibody] from=$&tfrom to=$&tstop
-meas tran vr1 avg v(vref) from=$&tfrom to=$&tstop
-meas tran tcal when v(cal)=0.6 fall=1
-meas tran trel when v(rst_n)=0.6 rise=1
-
-let ib0 = iu0 / 5
-let ib1 = iu1 / 5
-let rs0 = vt0 / abs(ir0)
-let rs1 = vt1 / abs(ir1)
-let untrimmed_pct = (ib0 * rs0 / vr0 - 1) * 100
-let err_pct = abs(ib1 * rs1 / vr1 - 1) * 100
-let i_ua = ib1 * 1e6
-let vh = v(vdd)[tend] / 2
-let final_code = 16*(v(code4)[tend] gt vh) + 8*(v(code3)[tend] gt vh) + 4*(v(code2)[tend] gt vh) + 2*(v(code1)[tend] gt vh) + (v(code0)[tend] gt vh)
-let cal_cycle = (tcal - trel) / 312.5n
+let untrimmed_pct = (v_before / ref_before - 1) * 100
+let err_pct = abs(v_after / ref_after - 1) * 100
+let i_ua = abs(i_after) * 1e6
+let rsense_kohm = v_after / abs(i_after) / 1e3
+let tail_unit_ua = tail_after * 1e6
+let final_code = 16 * (v(code4)[last] gt half) + 8 * (v(code3)[last] gt half) + 4 * (v(code2)[last] gt half) + 2 * (v(code1)[last] gt half) + (v(code0)[last] gt half)
+let search_cycles = (t_cal - t_release) / 312.5e-9
 echo "untrimmed_pct = $&untrimmed_pct"
 echo "err_pct = $&err_pct"
 echo "i_ua = $&i_ua"
+echo "rsense_kohm = $&rsense_kohm"
+echo "tail_unit_ua = $&tail_unit_ua"
 echo "final_code = $&final_code"
-echo "cal_cycle = $&cal_cycle"
-echo "rsense_ohm = $&rs1"
+echo "search_cycles = $&search_cycles"
+
+* the search, for the datasheet
+let sense = v(xdut.xbias.top)
+set wr_singlescale
+set wr_vecnames
+wrdata trim.txt sense v(vref) v(cal)
 .endc
 .end

@@ -13,62 +13,10 @@ xm2 vbp vbn deg vss sg13_lv_nmos w=32u l=2u $ 16x xm1 at Iu/4, about 0.22 V acro
 * The diode is built from the triode unit and stands on deg, so its overdrive follows
 * the triodes over process and temperature, and vdd drops out of the triode drive.
 xp5 von vbp vdd vdd sg13_lv_pmos w=0.75u l=2u $ about Iu/4, sets the diode overdrive
-xd00 von von deg vss sg13_lv_nmos w=0.15u l=15u $ 48 units in parallel, overdrive near 0.15 V
-xd01 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd02 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd03 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd04 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd05 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd06 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd07 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd08 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd09 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd10 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd11 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd12 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd13 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd14 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd15 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd16 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd17 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd18 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd19 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd20 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd21 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd22 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd23 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd24 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd25 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd26 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd27 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd28 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd29 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd30 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd31 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd32 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd33 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd34 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd35 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd36 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd37 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd38 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd39 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd40 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd41 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd42 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd43 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd44 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd45 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd46 von von deg vss sg13_lv_nmos w=0.15u l=15u
-xd47 von von deg vss sg13_lv_nmos w=0.15u l=15u
+xdiode von von deg vss sg13_lv_nmos w=7.2u l=15u ng=48 $ 48 triode units as fingers, overdrive near 0.15 V
 
 * fixed degeneration
-xf0 deg von vss vss sg13_lv_nmos w=0.15u l=15u $ 6 units set the code range to about -27 % and +33 %
-xf1 deg von vss vss sg13_lv_nmos w=0.15u l=15u
-xf2 deg von vss vss sg13_lv_nmos w=0.15u l=15u
-xf3 deg von vss vss sg13_lv_nmos w=0.15u l=15u
-xf4 deg von vss vss sg13_lv_nmos w=0.15u l=15u
-xf5 deg von vss vss sg13_lv_nmos w=0.15u l=15u
+xfixed deg von vss vss sg13_lv_nmos w=0.9u l=15u ng=6 $ 6 triode units as fingers, code range about -27 % to +33 %
 
 * switched legs
 * Leg k is 2^(4-k) units in series. The triode gates stay at von and the leg is
@@ -130,10 +78,11 @@ xr7 r8 r7 vss rppd w=0.5u l=48.96u
 xr8 r9 r8 vss rppd w=0.5u l=48.96u
 xr9 vsense r9 vss rppd w=0.5u l=44.03u
 xr10 top vsense vss rppd w=0.5u l=4.65u $ puts vsense half a code step below top
-xr11 r11 top vss rppd w=0.5u l=48.96u $ 75k above Rsense, vocm at 0.65 V
+xr11 r11 top vss rppd w=0.5u l=48.96u $ 100k above Rsense, vocm at 0.70 V
 xr12 r12 r11 vss rppd w=0.5u l=48.96u
-xr13 vocm r12 vss rppd w=0.5u l=48.96u
-xcv vocm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 325k x 1p = 0.33 us
+xr13 r13 r12 vss rppd w=0.5u l=48.96u
+xr14 vocm r13 vss rppd w=0.5u l=48.96u
+xcv vocm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 350k x 1p = 0.35 us
 
 * wire loads
 xw_deg deg vss cparasitic c=2f

@@ -3,7 +3,7 @@
 
 * input mux
 xmp0 inp cal_b gp vss sg13_lv_nmos w=1u l=0.13u $ wide enough for a few ns into the pair
-xmp1 inp cal gp vdd sg13_lv_pmos w=2u l=0.13u $ carries the 0.65 V running level
+xmp1 inp cal gp vdd sg13_lv_pmos w=2u l=0.13u $ carries the 0.70 V running level
 xmp2 senp cal gp vss sg13_lv_nmos w=1u l=0.13u
 xmp3 senp cal_b gp vdd sg13_lv_pmos w=2u l=0.13u
 xmn0 inn cal_b gn vss sg13_lv_nmos w=1u l=0.13u

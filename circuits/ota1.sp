@@ -4,9 +4,9 @@
 * with 0.65V supply voltage", section III: the loads are long and wide and stay out of the
 * frequency response, so only the input devices' non-quasi-static poles limit the phase margin.
 
-.subckt ota1 inp inn outp outn vocm vbn vbp p1 p1_b p2 p2_b vdd vss
+.subckt ota1 inp inn outp outn vocm vbn p1 p1_b p2 p2_b vdd vss
 xcore inp inn outp outn ctl vbn vdd vss ota1_core
-xcmfb outp outn ctl vocm vbp p1 p1_b p2 p2_b vdd vss ota1_cmfb
+xcmfb outp outn ctl vocm vbn p1 p1_b p2 p2_b vdd vss ota1_cmfb
 .ends ota1
 
 * The core and its CMFB are separate subcircuits so that a loop bench can open the CMFB
@@ -30,8 +30,8 @@ xin2lo mid2 inn tail vss sg13_lv_nmos w=4u l=1u     ; sets Vgs, lower node near 
 xin2hi outp inn mid2 vss sg13_lv_nmos w=32u l=0.5u  ; weak inversion, fT far above the loop
 
 * loads
-xload1 outn ctl vdd vdd sg13_lv_pmos w=16u l=4u  ; 4 uA at vbp (vbp unit W/L doubled), long for ro
-xload2 outp ctl vdd vdd sg13_lv_pmos w=16u l=4u  ; 4 uA at vbp (vbp unit W/L doubled), long for ro
+xload1 outn ctl vdd vdd sg13_lv_pmos w=20u l=4u  ; 5 uA, half the tail, long for ro
+xload2 outp ctl vdd vdd sg13_lv_pmos w=20u l=4u  ; 5 uA, half the tail, long for ro
 
 * wire loads
 xw1 tail vss cparasitic c=2f
@@ -39,9 +39,16 @@ xw2 mid1 vss cparasitic c=1f
 xw3 mid2 vss cparasitic c=1f
 .ends ota1_core
 
-* Each refresh capacitor is charged to vocm - vbp in p1 and put across its sense capacitor
-* in p2, so the outputs settle where the load gates sit at vbp.
-.subckt ota1_cmfb outp outn ctl vocm vbp p1 p1_b p2 p2_b vdd vss
+* Each refresh capacitor is charged to vocm - ref in p1 and put across its sense capacitor
+* in p2, so the outputs settle where the load gates sit at ref.
+.subckt ota1_cmfb outp outn ctl vocm vbn p1 p1_b p2 p2_b vdd vss
+
+* load-gate reference
+* A local diode, not the bias's vbp. The refresh capacitors draw charge from their reference
+* every cycle until the outputs settle, and on vbp that held the bias back for about 10 us
+* after power-up and moved the trimmed current by 7 %.
+xrefn ref vbn vss vss sg13_lv_nmos w=2u l=2u   ; vbn unit, 2 uA
+xrefp ref ref vdd vdd sg13_lv_pmos w=8u l=4u  ; current density of the loads, so ctl at ref gives half the tail
 
 * sense capacitors
 xcsp ctl outp cap_cmim w=8.16u l=8.16u  ; 100 fF, about a fifth of the load gates
@@ -51,15 +58,15 @@ xcsn ctl outn cap_cmim w=8.16u l=8.16u  ; 100 fF
 xcrp rcp rop cap_cmim w=5.77u l=5.77u   ; 50 fF, half the sense capacitor
 xcrn rcn ron cap_cmim w=5.77u l=5.77u   ; 50 fF
 
-* p1: refresh caps to vocm and vbp
+* p1: refresh caps to vocm and ref
 xs1n rop p1 vocm vss sg13_lv_nmos w=1u l=0.13u
 xs1p rop p1_b vocm vdd sg13_lv_pmos w=1u l=0.13u
 xs2n ron p1 vocm vss sg13_lv_nmos w=1u l=0.13u
 xs2p ron p1_b vocm vdd sg13_lv_pmos w=1u l=0.13u
-xs3n rcp p1 vbp vss sg13_lv_nmos w=1u l=0.13u
-xs3p rcp p1_b vbp vdd sg13_lv_pmos w=1u l=0.13u
-xs4n rcn p1 vbp vss sg13_lv_nmos w=1u l=0.13u
-xs4p rcn p1_b vbp vdd sg13_lv_pmos w=1u l=0.13u
+xs3n rcp p1 ref vss sg13_lv_nmos w=1u l=0.13u
+xs3p rcp p1_b ref vdd sg13_lv_pmos w=1u l=0.13u
+xs4n rcn p1 ref vss sg13_lv_nmos w=1u l=0.13u
+xs4p rcn p1_b ref vdd sg13_lv_pmos w=1u l=0.13u
 
 * p2: refresh caps across the sense caps
 xs5n rop p2 outp vss sg13_lv_nmos w=1u l=0.13u
@@ -77,4 +84,5 @@ xw2 ron vss cparasitic c=1f
 xw3 rcp vss cparasitic c=1f
 xw4 rcn vss cparasitic c=1f
 xw5 ctl vss cparasitic c=2f
+xw6 ref vss cparasitic c=2f
 .ends ota1_cmfb

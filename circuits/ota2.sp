@@ -3,9 +3,9 @@
 * Same single-stage pair as ota1, after "A 100KS/s 65dB DR Sigma-Delta ADC with 0.65V supply
 * voltage", section III, which also scales the later integrators' devices and current down.
 
-.subckt ota2 inp inn outp outn vocm vbn vbp p1 p1_b p2 p2_b vdd vss
+.subckt ota2 inp inn outp outn vocm vbn p1 p1_b p2 p2_b vdd vss
 xcore inp inn outp outn ctl vbn vdd vss ota2_core
-xcmfb outp outn ctl vocm vbp p1 p1_b p2 p2_b vdd vss ota2_cmfb
+xcmfb outp outn ctl vocm vbn p1 p1_b p2 p2_b vdd vss ota2_cmfb
 .ends ota2
 
 * The core and its CMFB are separate subcircuits so that a loop bench can open the CMFB
@@ -25,8 +25,8 @@ xin2lo mid2 inn tail vss sg13_lv_nmos w=2u l=1u     ; sets Vgs, lower node near 
 xin2hi outp inn mid2 vss sg13_lv_nmos w=8u l=0.5u   ; weak inversion, fT far above the loop
 
 * loads
-xload1 outn ctl vdd vdd sg13_lv_pmos w=4u l=4u  ; 1 uA at vbp (vbp unit W/L halved), long for ro
-xload2 outp ctl vdd vdd sg13_lv_pmos w=4u l=4u  ; 1 uA at vbp (vbp unit W/L halved), long for ro
+xload1 outn ctl vdd vdd sg13_lv_pmos w=4u l=4u  ; 1 uA, half the tail, long for ro
+xload2 outp ctl vdd vdd sg13_lv_pmos w=4u l=4u  ; 1 uA, half the tail, long for ro
 
 * wire loads
 xw1 tail vss cparasitic c=2f
@@ -34,9 +34,16 @@ xw2 mid1 vss cparasitic c=1f
 xw3 mid2 vss cparasitic c=1f
 .ends ota2_core
 
-* Each refresh capacitor is charged to vocm - vbp in p1 and put across its sense capacitor
-* in p2, so the outputs settle where the load gates sit at vbp.
-.subckt ota2_cmfb outp outn ctl vocm vbp p1 p1_b p2 p2_b vdd vss
+* Each refresh capacitor is charged to vocm - ref in p1 and put across its sense capacitor
+* in p2, so the outputs settle where the load gates sit at ref.
+.subckt ota2_cmfb outp outn ctl vocm vbn p1 p1_b p2 p2_b vdd vss
+
+* load-gate reference
+* A local diode, not the bias's vbp. The refresh capacitors draw charge from their reference
+* every cycle until the outputs settle, and on vbp that held the bias back for about 10 us
+* after power-up and moved the trimmed current by 7 %.
+xrefn ref vbn vss vss sg13_lv_nmos w=1u l=2u   ; half the vbn unit
+xrefp ref ref vdd vdd sg13_lv_pmos w=5u l=4u  ; a load and a quarter, for the tail's low Vds
 
 * sense capacitors
 xcsp ctl outp cap_cmim w=4.47u l=4.47u  ; 30 fF, about a fifth of the load gates
@@ -46,15 +53,15 @@ xcsn ctl outn cap_cmim w=4.47u l=4.47u  ; 30 fF
 xcrp rcp rop cap_cmim w=3.16u l=3.16u   ; 15 fF, half the sense capacitor
 xcrn rcn ron cap_cmim w=3.16u l=3.16u   ; 15 fF
 
-* p1: refresh caps to vocm and vbp
+* p1: refresh caps to vocm and ref
 xs1n rop p1 vocm vss sg13_lv_nmos w=1u l=0.13u
 xs1p rop p1_b vocm vdd sg13_lv_pmos w=1u l=0.13u
 xs2n ron p1 vocm vss sg13_lv_nmos w=1u l=0.13u
 xs2p ron p1_b vocm vdd sg13_lv_pmos w=1u l=0.13u
-xs3n rcp p1 vbp vss sg13_lv_nmos w=1u l=0.13u
-xs3p rcp p1_b vbp vdd sg13_lv_pmos w=1u l=0.13u
-xs4n rcn p1 vbp vss sg13_lv_nmos w=1u l=0.13u
-xs4p rcn p1_b vbp vdd sg13_lv_pmos w=1u l=0.13u
+xs3n rcp p1 ref vss sg13_lv_nmos w=1u l=0.13u
+xs3p rcp p1_b ref vdd sg13_lv_pmos w=1u l=0.13u
+xs4n rcn p1 ref vss sg13_lv_nmos w=1u l=0.13u
+xs4p rcn p1_b ref vdd sg13_lv_pmos w=1u l=0.13u
 
 * p2: refresh caps across the sense caps
 xs5n rop p2 outp vss sg13_lv_nmos w=1u l=0.13u
@@ -72,4 +79,5 @@ xw2 ron vss cparasitic c=1f
 xw3 rcp vss cparasitic c=1f
 xw4 rcn vss cparasitic c=1f
 xw5 ctl vss cparasitic c=2f
+xw6 ref vss cparasitic c=2f
 .ends ota2_cmfb

@@ -32,7 +32,7 @@ xdac4 bn dac_n vref vss sg13_lv_nmos w=12u l=0.13u
 
 * reset: outputs shorted (the CMFB sets their level), summing nodes at vref
 xrst1n outp cal outn vss sg13_lv_nmos w=1u l=0.13u
-xrst1p outp cal_b outn vdd sg13_lv_pmos w=2u l=0.13u  ; outputs near 0.65 V need the PMOS
+xrst1p outp cal_b outn vdd sg13_lv_pmos w=2u l=0.13u  ; outputs near 0.70 V need the PMOS
 xrst2 xp cal vref vss sg13_lv_nmos w=4u l=0.13u  ; clears Cs1's p2 charge in 30 ns at slow
 xrst3 xn cal vref vss sg13_lv_nmos w=4u l=0.13u
 

@@ -19,9 +19,9 @@ xcin2 xp outn cap_cmim w=9.13u l=9.13u
 xcin3 xp outn cap_cmim w=9.13u l=9.13u
 xcin4 xp outn cap_cmim w=9.13u l=9.13u
 
-* p1d: Cs2 bottom plates sample y1 (near 0.65 V, so transmission gates)
+* p1d: Cs2 bottom plates sample y1 (near 0.70 V, so transmission gates)
 xsmp1n bsp p1d inp vss sg13_lv_nmos w=1u l=0.13u
-xsmp1p bsp p1d_b inp vdd sg13_lv_pmos w=2u l=0.13u   ; 12 kOhm at 0.65 V, slow
+xsmp1p bsp p1d_b inp vdd sg13_lv_pmos w=2u l=0.13u   ; 12 kOhm at 0.70 V, slow
 xsmp2n bsn p1d inn vss sg13_lv_nmos w=1u l=0.13u
 xsmp2p bsn p1d_b inn vdd sg13_lv_pmos w=2u l=0.13u
 

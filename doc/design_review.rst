@@ -77,3 +77,39 @@ column names the bench, row or test that covers it now.
        built yet) is to take that curve, and its SNDR tone is to lie below 8 kHz so that the third
        harmonic falls in band.
      - ota1_settle bench; the model bench is pending.
+
+Changes found in simulation
+---------------------------
+
+The first whole-modulator runs changed the plan in three places. Each change was worked through
+in the same way, with its failing case, before it was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The SC CMFB of both OTAs referred the load gates to the bias's vbp. Until the outputs
+       settle, the refresh capacitors pump charge into that diode node every cycle, so the bias
+       took about 10 us to come up in the whole modulator and the search ran on a moving current.
+     - loses bias_trim
+     - Each CMFB has its own diode reference fed by a vbn copy. Nothing outside the bias loads
+       vbp.
+     - trim bench (the whole modulator, 12 mismatch samples a corner); top.
+   * - S2
+     - At fast and 85 C the upper device of ota1's self-cascode input pair had -33 mV of
+       Vds - Vdsat at the -6 dBFS swing peaks with vocm at 0.65 V.
+     - may lose sndr_peak
+     - vocm is 0.70 V. The pair keeps +13 mV at fast and the loads +56 mV at slow.
+     - headroom bench at typical, slow and fast, rows of signoff/dsm.toml.
+   * - S3
+     - Case A2 at the plan's 6 uA tail.
+     - may lose sndr_peak
+     - ota1's tail is five vbn units (about 9 uA at typical), and its settling error is
+       measured against step size up to 0.75 V.
+     - ota1_settle bench at every corner (stretch rows).

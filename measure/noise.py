@@ -1,7 +1,8 @@
 """In-band input-referred noise of the modulator, an estimate from .noise plus kT/C.
 
 ngspice has no periodic noise analysis, so the first integrator is frozen in its integrating
-phase and its output noise is taken as what the end of that phase samples.
+phase. The record is the noise of its state (output less virtual ground, which is what stays on
+Ci when the phase ends) and the gain from a source in series with Cs1.
 """
 
 import argparse
@@ -15,35 +16,47 @@ BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 3.2e6
 OSR = 64
 BAND = SAMPLE_RATE / (2 * OSR)
-LOW_GAIN_BAND = (1e3, BAND)
+# lowest bin of a 65536-point record
+LOWEST = SAMPLE_RATE / 65536
+GAIN_BAND = (1e3, BAND)
 
 
 def ktc_power(temp_c, cs1, cs2, cd2, a1=0.25, osr=OSR):
-    """In-band input-referred kT/C power of every sampling capacitor (V^2, differential).
+    """In-band input-referred kT/C power of the sampling phases (V^2, differential).
 
-    Each capacitor is sampled on both sides and in both phases, so it adds 4 kT/C, spread
-    evenly to fs/2. The second integrator's share is referred through a1 and first-order shaped.
+    Int1's sampling phase puts kT/Cs1 on each side. Its integrating-phase switches are in the
+    .noise record, so they are not counted here. Int2 samples in both phases and is referred
+    through a1 with first-order shaping.
     """
     kt = BOLTZMANN * (temp_c + 273.15)
-    first = 4 * kt / cs1 / osr
+    first = 2 * kt / cs1 / osr
     second = (4 * kt / cs2 + 4 * kt * cd2 / cs2**2) / a1**2
     shaping = np.pi**2 / (3 * osr**3)
     return first + second * shaping
 
 
-def ota_power(frequency, density, gain, osr=OSR, band=BAND):
-    """Sampled OTA noise folded evenly into the band, plus its in-band part taken directly."""
-    low = (frequency >= LOW_GAIN_BAND[0]) & (frequency <= LOW_GAIN_BAND[1])
-    if not np.any(low):
+def loop_power(frequency, density, gain, osr=OSR, band=BAND, lowest=LOWEST):
+    """Integrating-phase noise of the integrator state, referred to the input.
+
+    Returns (folded, direct). Above the band the state noise is sampled once a cycle and folds
+    evenly over fs/2, so 1/OSR of it lands in band. In band it is referred directly.
+    """
+    if frequency[0] > lowest or frequency[-1] < 100 * SAMPLE_RATE:
+        raise MeasureError("the noise record must span the lowest bin to 100 fs at least")
+    in_gain_band = (frequency >= GAIN_BAND[0]) & (frequency <= GAIN_BAND[1])
+    if not np.any(in_gain_band):
         raise MeasureError("the noise record has no point between 1 kHz and the band edge")
-    signal_gain = np.median(gain[low])
+    signal_gain = np.median(gain[in_gain_band])
     if signal_gain <= 0:
         raise MeasureError("signal gain is not positive")
-    sampled = np.trapezoid(density**2, frequency) / signal_gain**2
-    inband = np.append(frequency[frequency < band], band)
-    referred = np.interp(inband, frequency, (density / gain) ** 2)
-    direct = np.trapezoid(referred, inband)
-    return sampled / osr, direct
+
+    above = np.concatenate(([band], frequency[frequency > band]))
+    folded = np.trapezoid(np.interp(above, frequency, density**2), above) / signal_gain**2
+
+    inside = np.concatenate(([lowest], frequency[(frequency > lowest) & (frequency < band)], [band]))
+    referred = np.interp(inside, frequency, (density / gain) ** 2)
+    direct = np.trapezoid(referred, inside)
+    return folded / osr, direct
 
 
 def main():
@@ -56,14 +69,12 @@ def main():
         raise MeasureError("SIGNOFF_TEMP is not set")
     _, data = read_table(args.spectrum, 3)
     frequency, density, gain = data.T
-    if frequency[0] > 100 or frequency[-1] < 100e6:
-        raise MeasureError("the noise record must span 100 Hz to 100 MHz at least")
     names, caps = _read_caps(args.caps)
     ktc = ktc_power(float(temp), **dict(zip(names, caps)))
-    folded, direct = ota_power(frequency, density, gain)
+    folded, direct = loop_power(frequency, density, gain)
     total = ktc + folded + direct
     print(f"vn_ktc_uv = {np.sqrt(ktc) * 1e6:.4g}")
-    print(f"vn_ota_uv = {np.sqrt(folded + direct) * 1e6:.4g}")
+    print(f"vn_loop_uv = {np.sqrt(folded + direct) * 1e6:.4g}")
     print(f"vn_uv = {np.sqrt(total) * 1e6:.4g}")
 
 

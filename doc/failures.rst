@@ -1,0 +1,93 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed. Open failures stay listed in
+signoff/pending as well.
+
+Clock generator delay line
+--------------------------
+
+The first clock generator built its non-overlap from a chain of the kit's delay cells. Its
+operating point failed at the slow corner, and a bench with it took about 8 s of CPU per
+simulated microsecond, too slow for the whole-modulator runs. The delays are now two rppd and
+cap_cmim RC sections with inverters, and the clkgen bench starts from a supply ramp. The gap is
+4.9 ns at typical, 6.3 ns at slow and 3.9 ns at fast (clkgen bench), against 3 ns.
+
+Bootstrapped-switch bench clocked by clkgen
+-------------------------------------------
+
+With the delay-cell clock generator in the loop, the bootsw_sfdr run was estimated at 45 minutes
+of CPU. Its clocks are bench sources shaped like the clkgen outputs instead, and the clkgen bench
+checks those shapes on their own.
+
+Noise referred through the signal gain
+--------------------------------------
+
+The first noise estimate divided the frozen integrator's output noise by its signal gain Cs1/Ci1.
+OTA noise reaches the output through the noise gain, about five times the signal gain, so the
+OTA's share came out about five times too large. The bench now takes the noise of the integrator
+state (output less virtual ground, which is what stays on Ci1 when p2 ends) and refers it through
+the gain from a source in series with Cs1. kT/C is counted for the sampling phase only, because
+the integrating-phase switches are in the .noise record.
+
+Input-pair flicker noise
+------------------------
+
+With the estimate corrected, the noise row still reads 345 uV at typical against 60 uV. The
+.noise contributions show that the flicker of the lower input devices (4 um by 1 um) gives most of
+the in-band part, and the white noise of the loads and input devices, sampled and folded, most of
+the rest. This is open and listed. Meeting the row needs about 25 times the input-pair area, or
+chopping or correlated double sampling of the first OTA.
+
+Brace expressions in a deck
+---------------------------
+
+A deck parameter written as '{a} + {b}' stopped ngspice with an undefined parameter. Expressions
+are written inside one pair of braces, {a + b}.
+
+CMFB reference on the bias node
+-------------------------------
+
+Both OTAs first charged their CMFB refresh capacitors between vocm and the bias's own vbp. Until
+the OTA outputs settle, those capacitors move charge into vbp every cycle, and vbp is a diode node
+carrying a quarter of the unit current. In the whole modulator the bias then took about 10 us to
+come up instead of 1 us, the search ran on a moving current, and at the typical corner the trimmed
+error was 1.3 to 9.1 % over seven mismatch samples, against 1.1 % (without mismatch) once fixed.
+Runs of the trim deck with ideal copies of vbp and of vocm in the CMFB showed that vbp alone was
+the cause. Each CMFB now has its own diode reference (ref), fed by a vbn copy and sized to the load
+current density, and nothing outside the bias draws on vbp.
+
+First-OTA input pair out of saturation at fast
+----------------------------------------------
+
+The headroom bench gave -33 mV of Vds - Vdsat on ota1's upper input devices at the fast corner
+(85 C) and the swing peaks, with vocm at 0.65 V. A quarter of the upper device's width (8 um in
+place of 32 um) raised its Vgs and gave +44 mV, but the gain fell to 34.3 dB, under the 36 dB
+limit, so that change was dropped. vocm was raised to 0.70 V by a fourth 25 kOhm segment above
+Rsense. The margins are now +13 mV (pair, fast) and +56 mV (load, slow).
+
+Second-OTA output CM error
+--------------------------
+
+With a replica of exactly one tail unit and two loads, ota2's output CM sat 23 to 31 mV above
+vocm, over the 20 mV that the loop decks allow. Its tail runs at a low Vds under the self-cascode
+pair and gives less current than the replica's NMOS, whose drain sits at the diode level. The
+replica is now half a unit into a PMOS a quarter wider than a load, which gives 4 to 15 mV.
+
+Run time of the whole modulator
+-------------------------------
+
+The plan allows 6 minutes on one thread for the top bench. A 10 us slice at the slow corner took
+131 s with reltol = 1e-4 and 68 s with 1e-3, and the whole run takes about 12 minutes at typical
+with 1e-3. Profiling shows 88 % of the time in device evaluation, at about one accepted time step
+per nanosecond and five Newton iterations a step. Merging the bias's 48 and 6 parallel triode
+units into multi-finger devices (the same per-finger geometry, the same DC results to 1e-5) cut
+the device count by 52. Loosening vntol to 10 uV stopped the run with a timestep
+too small, and so did reltol = 1e-3 at the fast corner (16.4 us in, on the bias's degeneration
+node), so top runs at 5e-4. This is open and listed.
+
+Trim deck with a loose tolerance
+--------------------------------
+
+The trim deck with reltol = 1e-3 stopped with a timestep too small on the reference node, 18.8 us
+into the run. It runs at 1e-4.
