@@ -41,8 +41,8 @@ adac [dcal dc4 dc3 dc2 dc1 dc0] [cal code4 code3 code2 code1 code0] logic_out
 xdut vinp vinn vref clk cal code4 code3 code2 code1 code0 q vdd 0 dsm
 
 * reltol = 1e-4 more than doubles the run time, which is already over the 6-minute budget, and
-* 1e-3 stopped with a timestep too small at the fast corner
-.options method = gear reltol = 5e-4
+* 1e-3 stopped with a timestep too small at the fast corner, as did 5e-4 with an abstol under 1e-10
+.options method = gear reltol = 5e-4 abstol = 1e-10
 .tran 1n {tend} 0 5n
 .control
 save v(vdd) v(clk) v(rst_n) v(cal) v(q) i(vdd) i(vrefs)

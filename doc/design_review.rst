@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirement
-and the plan. They worked concrete cases through it by reading and arithmetic, and reported only
-faults that they could show. A second reading of the plan and the specification added cases A1 and
-A2, again without simulation. Each finding below was fixed in the plan or the design, and the last
-column names the bench, row or test that covers it now.
+The plan was reviewed before any circuit was designed, from the requirement and the plan alone.
+Concrete cases were worked through it by reading and arithmetic, and only faults that could be
+shown were kept. A second reading of the plan and the specification added cases A1 and A2, again
+without simulation. Each finding below was fixed in the plan or the design, and the last column
+names the bench, row or test that covers it now.
 
 .. list-table::
    :header-rows: 1

@@ -78,13 +78,20 @@ Run time of the whole modulator
 -------------------------------
 
 The plan allows 6 minutes on one thread for the top bench. A 10 us slice at the slow corner took
-131 s with reltol = 1e-4 and 68 s with 1e-3, and the whole run takes about 12 minutes at typical
-with 1e-3. Profiling shows 88 % of the time in device evaluation, at about one accepted time step
+131 s with reltol = 1e-4 and 68 s with 1e-3, and with 5e-4 the whole run takes about 13 minutes at
+typical. Profiling shows 88 % of the time in device evaluation, at about one accepted time step
 per nanosecond and five Newton iterations a step. Merging the bias's 48 and 6 parallel triode
 units into multi-finger devices (the same per-finger geometry, the same DC results to 1e-5) cut
-the device count by 52. Loosening vntol to 10 uV stopped the run with a timestep
-too small, and so did reltol = 1e-3 at the fast corner (16.4 us in, on the bias's degeneration
-node), so top runs at 5e-4. This is open and listed.
+the device count by 52. This is open and listed.
+
+Timestep too small in the whole modulator
+-----------------------------------------
+
+With reltol = 1e-3 the top run stopped with a timestep too small at the fast corner, 16.4 us in,
+on the bias's degeneration node. With 5e-4 it stopped at 45 us (slow) and 70 us (fast), in both
+cases within 10 ns of a clock edge. Loosening vntol to 10 uV or chgtol to 1e-13, or adding rshunt,
+did not help. A time step capped at 2 ns, or abstol = 1e-11, carried the slow run through 50 us,
+and top now runs with reltol = 5e-4 and abstol = 1e-11.
 
 Trim deck with a loose tolerance
 --------------------------------

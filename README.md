@@ -78,10 +78,11 @@ Times are on one thread of this machine, for one run of each bench.
 | noise | | | |
 | bootsw_sfdr | | | |
 
-The plan budgets top at 6 minutes on one thread. A 10 us slice at the slow corner took 131 s at
-reltol = 1e-4 and 68 s at 1e-3, about 13 and 7 s per simulated microsecond, so the budget is not
-met and top runs with reltol = 1e-3. Almost all of the time is spent in device evaluation, and
-most time steps fall on logic edges.
+The plan budgets top at 6 minutes on one thread. A 10 us slice at the slow corner
+(`signoff sim signoff/dsm.toml top --corner slow --at cycles=13`) took 81 s with the final deck,
+about 8 s per simulated microsecond, so the budget is not met. Almost all of the time is spent in
+device evaluation, and most time steps fall near logic edges. The miss is listed in
+signoff/pending, and doc/failures.rst records what was tried.
 
 ## Layout of the repository
 
