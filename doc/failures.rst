@@ -33,11 +33,12 @@ the integrating-phase switches are in the .noise record.
 Input-pair flicker noise
 ------------------------
 
-With the estimate corrected, the noise row still reads 345 uV at typical against 60 uV. The
-.noise contributions show that the flicker of the lower input devices (4 um by 1 um) gives most of
-the in-band part, and the white noise of the loads and input devices, sampled and folded, most of
-the rest. This is open and listed. Meeting the row needs about 25 times the input-pair area, or
-chopping or correlated double sampling of the first OTA.
+With the estimate corrected, the noise row still reads 345 uV at typical and 692 uV at fast,
+against 60 uV. At typical the .noise contributions show that the flicker of the lower input
+devices (4 um by 1 um) gives most of the in-band part, and the white noise of the loads and input
+devices, sampled and folded, most of the rest. This is open and listed. The in-band flicker alone
+needs about 25 times the input-pair area, and the folded part needs less OTA noise bandwidth or
+correlated double sampling of the first OTA.
 
 Brace expressions in a deck
 ---------------------------

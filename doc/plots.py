@@ -23,6 +23,24 @@ CLOCK = 312.5e-9
 OUT = Path(__file__).resolve().parent
 
 
+def finish(figure, axis, name, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=90)
+
+
+def cycle_means(time, value):
+    """Averages over whole clock cycles, so that the switching kicks drop out."""
+    count = int(time[-1] / CLOCK)
+    grid = np.linspace(0, count * CLOCK, count * 64, endpoint=False)
+    means = np.interp(grid, time, value).reshape(count, 64).mean(axis=1)
+    return (np.arange(count) + 0.5) * CLOCK, means
+
+
 def startup(runs):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
@@ -31,14 +49,11 @@ def startup(runs):
             if not path.exists():
                 continue
             _, data = read_table(str(path), 3)
-            axis.plot(data[:, 0] * 1e6, -data[:, 2] * 1e6, label=f"{corner}, {temp} C")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("tail unit current (uA)")
-    axis.set_title("Bias start-up, 1 us supply ramp, code 10000")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "startup.png", dpi=90)
+            axis.plot(data[:, 0] * 1e6, data[:, 2] * 1e6, label=f"{corner}, {temp} C")
+    axis.set_ylim(0, 3)
+    axis.set_xlim(0, 6)
+    finish(figure, axis, "startup.png", "time (us)", "tail unit current (uA)",
+           "Bias start-up, 1 us supply ramp, code 10000")
 
 
 def trim(runs):
@@ -48,16 +63,12 @@ def trim(runs):
         if not path.exists():
             continue
         _, data = read_table(str(path), 4)
-        axis.plot(data[:, 0] * 1e6, data[:, 1] / data[:, 2], label=corner)
+        time, ratio = cycle_means(data[:, 0], data[:, 1] / data[:, 2])
+        axis.plot(time * 1e6, ratio, label=corner)
     axis.axhline(1.0, color="k", linewidth=0.6)
     axis.set_ylim(0.8, 1.2)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("Ibias Rsense / vref")
-    axis.set_title("Bias search after reset release at 6 us (mismatch sample 1)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "trim.png", dpi=90)
+    finish(figure, axis, "trim.png", "time (us)", "Ibias Rsense / vref",
+           "Bias search, cycle means, mismatch sample 1")
 
 
 def top(runs):
@@ -76,13 +87,8 @@ def top(runs):
         axis.plot(np.arange(1, len(bits) + 1), running, label=corner)
     axis.axhline(0.625, color="k", linewidth=0.6)
     axis.set_ylim(0.5, 0.75)
-    axis.set_xlabel("cycles after calibration")
-    axis.set_ylabel("running bitstream density")
-    axis.set_title("+0.25 FS DC input, density target 0.625")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "top.png", dpi=90)
+    finish(figure, axis, "top.png", "cycles after calibration", "running bitstream density",
+           "+0.25 FS DC input, density target 0.625")
 
 
 def main():

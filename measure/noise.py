@@ -10,7 +10,7 @@ import os
 
 import numpy as np
 
-from .table import MeasureError, read_table, run, run_file
+from .table import MeasureError, read_table, read_words, run
 
 BOLTZMANN = 1.380649e-23
 SAMPLE_RATE = 3.2e6
@@ -79,12 +79,7 @@ def main():
 
 
 def _read_caps(path):
-    path = run_file(path)
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
+    path, lines = read_words(path)
     if len(lines) != 2 or lines[0] != ["cs1", "cs2", "cd2"] or len(lines[1]) != 3:
         raise MeasureError(f"{path}: expected a header 'cs1 cs2 cd2' and one row of three values")
     try:

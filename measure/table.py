@@ -19,14 +19,19 @@ def run_file(path):
     return path
 
 
-def read_table(path, columns):
-    """Return (names, data) of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_words(path):
+    """The non-blank lines of a run file, split into words, and the path that was read."""
     path = run_file(path)
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            return path, [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from error
+
+
+def read_table(path, columns):
+    """Return (names, data) of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path, lines = read_words(path)
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     names = lines[0]

@@ -21,30 +21,33 @@ rppd sense resistor with the reference.
 ## Results
 
 Every figure below is from the transistor-level schematic with estimated wire loads, in ngspice,
-unless the source column says otherwise. Nothing is extracted yet, and the real-number model is
-not built. The run column names the command that made the figure.
+from one run of `.ci/run` (the whole `signoff run signoff/dsm.toml`) on a clean clone. Nothing is
+extracted yet, and the real-number model is not built. Each figure is the worst over the
+temperatures, ramps and mismatch samples that its bench runs at that corner, and the last column
+names the bench.
 
-| Figure | Limit | Typical | Slow | Fast | Run |
+| Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | | | top |
-| Calibration, cycles after reset | <= 64 | 41 | | | top |
-| Total power | <= 60 uW | 28.6 uW | | | top |
-| First-OTA gain | >= 36 dB | 44.8 dB | | | int1_loop |
-| First-integrator phase margin | >= 55 deg | 90.8 deg | | | int1_loop |
-| First-OTA CM phase margin | >= 45 deg | 92.2 deg | | | int1_loop |
-| Second-integrator phase margin | >= 55 deg | 92.4 deg | | | int2_loop |
-| Second-OTA CM phase margin | >= 45 deg | 91.1 deg | | | int2_loop |
-| Bias error after trim (no mismatch) | <= 6 % | 1.06 % | | | trim |
-| Bias error before trim (no mismatch) | reported | +2.99 % | | | trim |
-| Bias start-up time | <= 5 us | 0.76 us | 0.80 us | 1.57 us | startup |
-| In-band input noise (estimate) | <= 60 uV | 344 uV | | | noise |
-| Bootstrapped-switch SFDR | 75 dB (stretch) | | | | bootsw_sfdr |
+| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0.0039 | 0 | 0.0039 | top |
+| Calibration, clock cycles after reset release | <= 64 | 41 | 41 | 41 | top |
+| Total power | <= 60 uW (typical) | 28.6 uW | 22.0 uW | 37.2 uW | top |
+| First-OTA gain | >= 36 dB | 44.9 dB | 43.6 dB | 45.5 dB | int1_loop |
+| First-integrator phase margin | >= 55 deg | 90.8 deg | 92.7 deg | 90.2 deg | int1_loop |
+| First-OTA CM phase margin | >= 45 deg | 92.3 deg | 92.1 deg | 92.6 deg | int1_loop |
+| Second-integrator phase margin | >= 55 deg | 92.3 deg | 95.4 deg | 91.5 deg | int2_loop |
+| Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.7 deg | 91.2 deg | int2_loop |
+| Bias error after trim, 12 mismatch samples | <= 6 % | 2.22 % | 2.66 % | 3.38 % | trim |
+| Bias error before trim, 12 mismatch samples | reported | -6.4 to +7.3 % | +1.4 to +17.2 % | -19.9 to -9.1 % | trim |
+| Bias start-up time | <= 5 us | 0.76 us | 0.85 us | 1.57 us | startup |
+| In-band input noise (estimate) | <= 60 uV | 345 uV | 314 uV | 692 uV | noise |
+| Bootstrapped-switch SFDR | 75 dB (stretch) | 132.7 dB | 123.9 dB | 119.2 dB | bootsw_sfdr |
 | Peak SNDR at -6 dBFS (model) | >= 60 dB | not built | | | model |
 
-The noise figure is an estimate from .noise of the first integrator frozen in its integrating
-phase plus kT/C of the sampling phase, because ngspice has no periodic noise analysis. It misses
-its limit, and the cause is in doc/failures.rst. Every figure that misses, and every part not
-built yet, is listed in signoff/pending, which CI prints.
+Power at slow and fast is printed by the same top runs and judged only at typical. The noise
+figure is an estimate from .noise of the first integrator frozen in its integrating phase plus
+kT/C of the sampling phase, because ngspice has no periodic noise analysis. It misses its limit,
+and doc/failures.rst gives the cause. Every figure that misses, and every part not built yet, is
+listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.rst.
 
 ## Running it
 
@@ -56,33 +59,44 @@ bias search to 256 cycles of bitstream, and prints cal_cycles, density_err and p
 The tests build the logic, run the measurement tests and the whole sign-off, and print what is
 still pending:
 
-    .ci/run
+    make check
 
-`.ci/run` makes a Python virtual environment in build/venv and then calls `make check`. It needs
-ngspice, Icarus Verilog and `signoff` on the path. `signoff` is the project's sign-off tool: it
-runs every bench at the typical, slow and fast corners and judges each figure against the
+CI runs `.ci/run`, which makes a Python virtual environment in build/venv (numpy, scipy, pytest
+and matplotlib from PyPI) and then calls `make check`. `make check` uses the python3 on the path, which needs those
+packages, and both need ngspice, Icarus Verilog and `signoff` on the path. `signoff` is the
+project's sign-off tool: it runs every bench at the typical, slow and fast corners and judges each figure against the
 specification's limits in signoff/dsm.limits.toml. The last line of its output is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
 ## Run times
 
-Times are on one thread of this machine, for one run of each bench.
+Each figure is the wall time of one ngspice run in the same `.ci/run`, where eight runs shared the
+machine's eight cores, so each run had one thread. The whole `.ci/run` took 25 minutes.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| top | | | |
-| trim (one sample) | | | |
-| startup (one ramp) | | | |
-| int1_loop | | | |
-| noise | | | |
-| bootsw_sfdr | | | |
+| top | 709 s | 716 s | 703 s |
+| trim (each of 12 samples) | 222 to 241 s | 227 to 247 s | 218 to 282 s |
+| startup (each of 4 runs) | 2 to 6 s | 2 to 5 s | 2 to 6 s |
+| int1_loop (each of 2 temperatures) | 18 s | 18 s | 16 s |
+| int2_loop (each of 2 temperatures) | 6 s | 7 s | 7 s |
+| noise | 10 s | 12 s | 11 s |
+| bootsw_sfdr | 118 s | 119 s | 122 s |
+| headroom | 24 s | 23 s | 22 s |
+| ota1_settle | 41 s | 41 s | 39 s |
+| clkgen | 4 s | 3 s | 3 s |
 
 The plan budgets top at 6 minutes on one thread. A 10 us slice at the slow corner
 (`signoff sim signoff/dsm.toml top --corner slow --at cycles=13`) took 81 s with the final deck,
-about 8 s per simulated microsecond, so the budget is not met. Almost all of the time is spent in
-device evaluation, and most time steps fall near logic edges. The miss is listed in
+about 8 s per simulated microsecond, and the whole run takes about 12 minutes, so the budget is
+not met. Profiling the slice put 88 % of the time in device evaluation. The miss is listed in
 signoff/pending, and doc/failures.rst records what was tried.
+
+The top, trim and bootsw_sfdr decks start from a supply at 0 V, and signoff notes that their
+operating point at time zero converged only through ngspice's transient fallback. The circuits
+are meant to start cold from the supply ramp, so no node is expected to hold a state at that
+point.
 
 ## Layout of the repository
 
@@ -94,4 +108,4 @@ signoff/pending, and doc/failures.rst records what was tried.
 | measure/ | Python measurements that the benches' post steps call |
 | signoff/ | The sign-off configuration, the copied limits and the pending list |
 | tests/ | pytest tests of the measurements, and the planted faults |
-| doc/ | Design review, design failures |
+| doc/ | Design review, design failures, datasheet and its plots (made by doc/plots.py) |
