@@ -71,21 +71,22 @@ pending list.
 
 ## Run times
 
-Each figure is the wall time of one ngspice run in the same `.ci/run`, where eight runs shared the
-machine's eight cores, so each run had one thread. The whole `.ci/run` took 25 minutes.
+Each figure is the wall time of one ngspice run in the same `.ci/run`, read from the times at which
+its deck and its log were last written. Eight runs shared the machine's eight cores, so each run
+had one thread. The whole `.ci/run` took 23 minutes.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| top | 709 s | 716 s | 703 s |
-| trim (each of 12 samples) | 222 to 241 s | 227 to 247 s | 218 to 282 s |
-| startup (each of 4 runs) | 2 to 6 s | 2 to 5 s | 2 to 6 s |
-| int1_loop (each of 2 temperatures) | 18 s | 18 s | 16 s |
-| int2_loop (each of 2 temperatures) | 6 s | 7 s | 7 s |
-| noise | 10 s | 12 s | 11 s |
-| bootsw_sfdr | 118 s | 119 s | 122 s |
-| headroom | 24 s | 23 s | 22 s |
-| ota1_settle | 41 s | 41 s | 39 s |
-| clkgen | 4 s | 3 s | 3 s |
+| top | 721 s | 707 s | 697 s |
+| trim (each of 12 samples) | 212 to 251 s | 208 to 238 s | 210 to 261 s |
+| startup (each of 4 runs) | 2 to 5 s | 2 to 5 s | 2 to 5 s |
+| int1_loop (each of 2 temperatures) | 15 to 16 s | 15 to 16 s | 15 to 16 s |
+| int2_loop (each of 2 temperatures) | 5 to 6 s | 5 to 6 s | 5 s |
+| noise | 7 s | 7 s | 7 s |
+| bootsw_sfdr | 94 s | 94 s | 93 s |
+| headroom | 21 s | 20 s | 19 s |
+| ota1_settle | 35 s | 37 s | 36 s |
+| clkgen | 2 s | 3 s | 2 s |
 
 The plan budgets top at 6 minutes on one thread. A 10 us slice at the slow corner
 (`signoff sim signoff/dsm.toml top --corner slow --at cycles=13`) took 81 s with the final deck,
