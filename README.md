@@ -61,13 +61,13 @@ still pending:
 
     make check
 
-CI runs `.ci/run`, which makes a Python virtual environment in build/venv (numpy, scipy, pytest
-and matplotlib from PyPI) and then calls `make check`. `make check` uses the python3 on the path, which needs those
-packages, and both need ngspice, Icarus Verilog and `signoff` on the path. `signoff` is the
-project's sign-off tool: it runs every bench at the typical, slow and fast corners and judges each figure against the
-specification's limits in signoff/dsm.limits.toml. The last line of its output is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+CI runs `.ci/run`, which makes a Python virtual environment in build/venv (numpy, scipy, pytest and
+matplotlib from PyPI) and then calls `make check`. `make check` uses the python3 on the path, which
+needs those packages, and both need ngspice, Icarus Verilog and `signoff` on the path. `signoff` is
+the project's sign-off tool: it runs every bench at the typical, slow and fast corners and judges
+each figure against the specification's limits in signoff/dsm.limits.toml. The last line of its
+output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 ## Run times
 
