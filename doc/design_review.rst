@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, from the requirement and 
 Concrete cases were worked through it by reading and arithmetic, and only faults that could be
 shown were kept. A second reading of the plan and the specification added cases A1 and A2, again
 without simulation. Each finding below was fixed in the plan or the design, and the last column
-names the bench, row or test that covers it now.
+names the bench, row or test that covers it now. The figures in the failing cases of R1 to R6, A1
+and A2 come from that arithmetic, not from a simulation.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +59,9 @@ names the bench, row or test that covers it now.
      - 72 runs per CI pass, nine of them whole-modulator transients, about 220 CPU minutes.
      - CI time
      - top takes at most 6 minutes on one thread; a 1 us supply ramp and an early reset release.
-     - Run times of each bench are recorded in the README.
+     - A 10 us slice of top at the slow corner (81 s) and every bench's run time are recorded in
+       the README. top takes about 12 minutes, so the 6-minute budget is missed and listed in
+       signoff/pending.
    * - A1
      - In calibration the reset switches tie both OTA outputs to vocm, an unbuffered tap of the
        325 kOhm sense string. A 2 % difference between load and tail currents then flows into the
@@ -82,7 +85,8 @@ Changes found in simulation
 ---------------------------
 
 The first whole-modulator runs changed the plan in three places. Each change was worked through
-in the same way, with its failing case, before it was made.
+in the same way, with its failing case, before it was made. Their figures are from schematic
+simulations in ngspice, by the bench in the last column.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, why, and what was changed. Open failures stay listed in
-signoff/pending as well.
+signoff/pending as well. Every figure here is from the schematic in ngspice (nothing is extracted
+or from the model yet), and each names the bench that made it. Figures of the design as it stands
+are those of the README's run.
 
 Clock generator delay line
 --------------------------
@@ -23,7 +25,7 @@ checks those shapes on their own.
 Noise referred through the signal gain
 --------------------------------------
 
-The first noise estimate divided the frozen integrator's output noise by its signal gain Cs1/Ci1.
+The first noise estimate (noise bench) divided the frozen integrator's output noise by its signal gain Cs1/Ci1.
 OTA noise reaches the output through the noise gain, about five times the signal gain, so the
 OTA's share came out about five times too large. The bench now takes the noise of the integrator
 state (output less virtual ground, which is what stays on Ci1 when p2 ends) and refers it through
@@ -63,9 +65,9 @@ First-OTA input pair out of saturation at fast
 
 The headroom bench gave -33 mV of Vds - Vdsat on ota1's upper input devices at the fast corner
 (85 C) and the swing peaks, with vocm at 0.65 V. A quarter of the upper device's width (8 um in
-place of 32 um) raised its Vgs and gave +44 mV, but the gain fell to 34.3 dB, under the 36 dB
-limit, so that change was dropped. vocm was raised to 0.70 V by a fourth 25 kOhm segment above
-Rsense. The margins are now +13 mV (pair, fast) and +56 mV (load, slow).
+place of 32 um) raised its Vgs and gave +44 mV, but the gain in the int1_loop bench fell to
+34.3 dB, under the 36 dB limit, so that change was dropped. vocm was raised to 0.70 V by a fourth 25 kOhm segment above
+Rsense. The headroom bench now gives +13 mV (pair, fast) and +56 mV (load, slow).
 
 Second-OTA output CM error
 --------------------------
@@ -73,14 +75,15 @@ Second-OTA output CM error
 With a replica of exactly one tail unit and two loads, ota2's output CM sat 23 to 31 mV above
 vocm, over the 20 mV that the loop decks allow. Its tail runs at a low Vds under the self-cascode
 pair and gives less current than the replica's NMOS, whose drain sits at the diode level. The
-replica is now half a unit into a PMOS a quarter wider than a load, which gives 4 to 15 mV.
+replica is now half a unit into a PMOS a quarter wider than a load, which gives 4 to 15 mV
+(int2_loop bench).
 
 Run time of the whole modulator
 -------------------------------
 
 The plan allows 6 minutes on one thread for the top bench. A 10 us slice at the slow corner took
-131 s with reltol = 1e-4 and 68 s with 1e-3, and with 5e-4 the whole run takes about 13 minutes at
-typical. Profiling shows 88 % of the time in device evaluation, at about one accepted time step
+131 s with reltol = 1e-4 and 68 s with 1e-3 (top deck, before the CMFB change), and with the
+final settings the whole run takes about 12 minutes at each corner (README's run). Profiling shows 88 % of the time in device evaluation, at about one accepted time step
 per nanosecond and five Newton iterations a step. Merging the bias's 48 and 6 parallel triode
 units into multi-finger devices (the same per-finger geometry, the same DC results to 1e-5) cut
 the device count by 52. This is open and listed.
@@ -92,7 +95,9 @@ With reltol = 1e-3 the top run stopped with a timestep too small at the fast cor
 on the bias's degeneration node. With 5e-4 it stopped at 45 us (slow) and 70 us (fast), in both
 cases within 10 ns of a clock edge. Loosening vntol to 10 uV or chgtol to 1e-13, or adding rshunt,
 did not help. A time step capped at 2 ns, or abstol = 1e-11, carried the slow run through 50 us,
-and top now runs with reltol = 5e-4 and abstol = 1e-11.
+but abstol = 1e-11 still stopped the fast run at 70 us. abstol = 1e-10, or a 2 or 3 ns step cap,
+carried the fast run through 75 us, and top now runs with reltol = 5e-4 and abstol = 1e-10. All
+runs in this note are of the top deck.
 
 Trim deck with a loose tolerance
 --------------------------------
