@@ -63,7 +63,7 @@ rdac2p dac2_p_src dac2_p 200
 rdac2n dac2_n_src dac2_n 200
 
 * devices under test, int1 loaded by an int2 and int2 by the comparator's input capacitance
-xint1 vinp vinn y1a y1b vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac1_p dac1_n cal cal_b vdd 0 int1
+xint1 vinp vinn y1a y1b y1a y1b x1p x1n t1p t1n b1p b1n ctl1 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac1_p dac1_n cal cal_b vdd 0 int1
 xload y1a y1b ya yb vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
 cya ya 0 20f
 cyb yb 0 20f
@@ -73,7 +73,7 @@ cy2b y2b 0 20f
 
 * Nodes that only capacitors reach are held at t = 0 only (CMFB nodes by the rule that
 * their SC network settles to), through 10 kOhm, and left free afterwards.
-bhctl1 xint1.xota.ctl 0 i = (time > 0 ? 0 : 1e-4) * (v(xint1.xota.ctl) - (v(vbp) + 0.5 * (v(y1a) + v(y1b)) - v(vocm)))
+bhctl1 ctl1 0 i = (time > 0 ? 0 : 1e-4) * (v(ctl1) - (v(vbp) + 0.5 * (v(y1a) + v(y1b)) - v(vocm)))
 bhctll xload.xota.ctl 0 i = (time > 0 ? 0 : 1e-4) * (v(xload.xota.ctl) - (v(vbp) + 0.5 * (v(ya) + v(yb)) - v(vocm)))
 bhbspl xload.xsc.bsp 0 i = (time > 0 ? 0 : 1e-4) * (v(xload.xsc.bsp) - (v(vocm)))
 bhbsnl xload.xsc.bsn 0 i = (time > 0 ? 0 : 1e-4) * (v(xload.xsc.bsn) - (v(vocm)))

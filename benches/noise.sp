@@ -63,7 +63,7 @@ rcalb cal_b_src cal_b 200
 * bottom-plate side of Cs1.
 vsig vref_dac vref dc 0 ac 1
 
-xint1 vinp vinn outp outn vref_dac vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
+xint1 vinp vinn outp outn outp outn x1p x1n t1p t1n b1p b1n ctl1 vref_dac vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
 xint2 outp outn y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
 cy2p y2p 0 20f
 cy2n y2n 0 20f
@@ -71,7 +71,7 @@ cy2n y2n 0 20f
 * Integrator state: output less virtual ground, differential. It is what stays on Ci when
 * p2 ends, so OTA noise counts by (Cs1 + Cp) / Ci and not by the noise gain.
 estate0 state0 0 outp outn 1
-estate state state0 xint1.xn xint1.xp 1
+estate state state0 x1n x1p 1
 
 * lone capacitors of the sampling sizes, for caps.txt
 vcs1 ncs1 0 dc 0 ac 1
@@ -84,15 +84,15 @@ xcd2 ncd2 0 cap_cmim w=9.13u l=9.13u
 
 * Fixtures as in int1_loop: 1 mOhm for the operating point and 1 TOhm (ac=) in the ac and
 * noise analyses, noiseless, at the levels of a clocked run of the same circuit.
-bhx0 xint1.xp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint1.xp) - (v(vref)))
+bhx0 x1p 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(x1p) - (v(vref)))
 bfx0 fx0 0 v = {level_x}
-rfx0 xint1.xp fx0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhx1 xint1.xn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint1.xn) - (v(vref)))
+rfx0 x1p fx0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhx1 x1n 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(x1n) - (v(vref)))
 bfx1 fx1 0 v = {level_x}
-rfx1 xint1.xn fx1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhc0 xint1.xota.ctl 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint1.xota.ctl) - (v(vbp) + 0.5 * (v(outp) + v(outn)) - v(vocm)))
+rfx1 x1n fx1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhc0 ctl1 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(ctl1) - (v(vbp) + 0.5 * (v(outp) + v(outn)) - v(vocm)))
 bfc0 fc0 0 v = {mode} > 0.5 ? {level_c} + 0.5 * (v(outp) + v(outn)) - {level_oc} : {level_c}
-rfc0 xint1.xota.ctl fc0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+rfc0 ctl1 fc0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 bhy0 xint2.xp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xp) - (v(vref)))
 bfy0 fy0 0 v = {level_y}
 rfy0 xint2.xp fy0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
@@ -112,15 +112,15 @@ rfs1 xint2.xsc.bsn fs1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 .options method = gear reltol = 1e-4
 .control
 save v(outp) v(outn) v(y2p) v(y2n) v(vocm) v(vbp) v(vref) i(vcs1) i(vcs2) i(vcd2)
-save v(xint1.xp) v(xint1.xn) v(xint1.xota.ctl) v(xint2.xp) v(xint2.xn) v(xint2.xota.ctl) v(xint2.xsc.bsp) v(xint2.xsc.bsn)
+save v(x1p) v(x1n) v(ctl1) v(xint2.xp) v(xint2.xn) v(xint2.xota.ctl) v(xint2.xsc.bsp) v(xint2.xsc.bsn)
 
 * clocked run, levels read at the end of p2 in the last two cycles (v = +1, then -1)
 tran 1n 3u
-let node_x = (v(xint1.xp) + v(xint1.xn)) / 2
+let node_x = (v(x1p) + v(x1n)) / 2
 meas tran x_8 find node_x at = 2.644u
 meas tran x_9 find node_x at = 2.9565u
 let level_x = (x_8 + x_9) / 2
-let node_c = (v(xint1.xota.ctl)) / 1
+let node_c = (v(ctl1)) / 1
 meas tran c_8 find node_c at = 2.644u
 meas tran c_9 find node_c at = 2.9565u
 let level_c = (c_8 + c_9) / 2

@@ -4,13 +4,13 @@
 * with 0.65V supply voltage", section III: the loads are long and wide and stay out of the
 * frequency response, so only the input devices' non-quasi-static poles limit the phase margin.
 
-.subckt ota1 inp inn outp outn vocm vbn p1 p1_b p2 p2_b vdd vss
+.subckt ota1 inp inn outp outn sensep sensen ctl vocm vbn p1 p1_b p2 p2_b vdd vss
 xcore inp inn outp outn ctl vbn vdd vss ota1_core
-xcmfb outp outn ctl vocm vbn p1 p1_b p2 p2_b vdd vss ota1_cmfb
+xcmfb sensep sensen ctl vocm vbn p1 p1_b p2 p2_b vdd vss ota1_cmfb
 .ends ota1
 
-* The core and its CMFB are separate subcircuits so that a loop bench can open the CMFB
-* loop at the core outputs.
+* The CMFB senses its own pair of ports, which the integrator joins to the outputs on the far
+* side of Ci1, so that a loop bench opening the output opens both loops at one place.
 .subckt ota1_core inp inn outp outn ctl vbn vdd vss
 
 * tail

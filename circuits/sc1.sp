@@ -1,6 +1,6 @@
 * sc1: first integrator's capacitors, top-plate, DAC and reset switches
 
-.subckt sc1 bp bn xp xn outp outn vref vocm p1 p1d p2 p2d dac_p dac_n cal cal_b vdd vss
+.subckt sc1 bp bn tp tn xp xn outp outn vref vocm p1 p1d p2 p2d dac_p dac_n cal cal_b vdd vss
 
 * sampling capacitors, top plates on tp and tn
 xcsp tp bp cap_cmim w=18.26u l=18.26u  ; Cs1 = 0.5 pF, the unit of Ci1
