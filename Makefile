@@ -3,9 +3,11 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl top test signoff check clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: rtl
+.PHONY: all rtl layout top test signoff check clean
+
+all: rtl layout
 
 rtl: $(BUILD)/rtl/cal_sar.vvp
 
@@ -13,15 +15,23 @@ $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# Drawn first integrator and its input switch
+layout: $(BUILD)/gds/int1.gds
+
+$(BUILD)/gds/int1.gds: layout/int1.py
+	rm -f $@ $(BUILD)/gds/bootsw.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/int1.py
+	test -s $@ && test -s $(BUILD)/gds/bootsw.gds
+
 # Main job: the whole modulator at the typical corner
-top: rtl
+top: rtl layout
 	signoff sim signoff/dsm.toml top --corner typical
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Every locked row at every corner; the verdict is the last line of signoff's output
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/dsm.toml; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

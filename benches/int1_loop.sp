@@ -2,6 +2,8 @@
 
 .include $ROOT/circuits/int1.sp
 .include $ROOT/circuits/int2.sp
+.include $ROOT/circuits/sc2.sp
+.include $ROOT/circuits/ota2.sp
 
 .param tclk = 312.5n
 .param mode = 0

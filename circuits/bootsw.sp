@@ -27,11 +27,4 @@ xfollow bottom gate in vss sg13_lv_nmos w=1u l=0.13u ; moves only parasitics, th
 xbottom bottom p1d_b vss vss sg13_lv_nmos w=1u l=0.13u ; minimum practical width
 xcascode gate vdd cascode vss sg13_lv_nmos w=1u l=0.13u ; keeps VDS and VDG of xpulldown under vdd
 xpulldown cascode p1d_b vss vss sg13_lv_nmos w=1u l=0.13u ; gate off within 1 ns of p1d falling
-
-* Wire loads
-xcw1 gate vss cparasitic c=3f
-xcw2 top vss cparasitic c=3f
-xcw3 bottom vss cparasitic c=3f
-xcw4 mid vss cparasitic c=0.5f
-xcw5 cascode vss cparasitic c=0.5f
 .ends bootsw

@@ -12,12 +12,4 @@ xswn vinn bn p1d p1d_b vdd vss bootsw
 
 xsc bp bn tp tn xp xn outp outn vref vocm p1 p1d p2 p2d dac_p dac_n cal cal_b vdd vss sc1
 xota xp xn amp_outp amp_outn outp outn ctl vocm vbn p1 p1_b p2 p2_b vdd vss ota1
-
-* wire loads
-xw1 bp vss cparasitic c=3f
-xw2 bn vss cparasitic c=3f
-xw3 xp vss cparasitic c=3f
-xw4 xn vss cparasitic c=3f
-xw5 outp vss cparasitic c=3f
-xw6 outn vss cparasitic c=3f
 .ends int1

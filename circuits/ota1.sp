@@ -32,11 +32,6 @@ xin2hi outp inn mid2 vss sg13_lv_nmos w=32u l=0.5u  ; weak inversion, fT far abo
 * loads
 xload1 outn ctl vdd vdd sg13_lv_pmos w=20u l=4u  ; 5 uA, half the tail, long for ro
 xload2 outp ctl vdd vdd sg13_lv_pmos w=20u l=4u  ; 5 uA, half the tail, long for ro
-
-* wire loads
-xw1 tail vss cparasitic c=2f
-xw2 mid1 vss cparasitic c=1f
-xw3 mid2 vss cparasitic c=1f
 .ends ota1_core
 
 * Each refresh capacitor is charged to vocm - ref in p1 and put across its sense capacitor
@@ -77,12 +72,4 @@ xs7n rcp p2 ctl vss sg13_lv_nmos w=1u l=0.13u
 xs7p rcp p2_b ctl vdd sg13_lv_pmos w=1u l=0.13u
 xs8n rcn p2 ctl vss sg13_lv_nmos w=1u l=0.13u
 xs8p rcn p2_b ctl vdd sg13_lv_pmos w=1u l=0.13u
-
-* wire loads
-xw1 rop vss cparasitic c=1f
-xw2 ron vss cparasitic c=1f
-xw3 rcp vss cparasitic c=1f
-xw4 rcn vss cparasitic c=1f
-xw5 ctl vss cparasitic c=2f
-xw6 ref vss cparasitic c=2f
 .ends ota1_cmfb

@@ -3,19 +3,30 @@
 .subckt sc1 bp bn tp tn xp xn outp outn vref vocm p1 p1d p2 p2d dac_p dac_n cal cal_b vdd vss
 
 * sampling capacitors, top plates on tp and tn
-xcsp tp bp cap_cmim w=18.26u l=18.26u  ; Cs1 = 0.5 pF, the unit of Ci1
-xcsn tn bn cap_cmim w=18.26u l=18.26u
+* Cs1 and Ci1 are built of one 0.25 pF unit, so that both fill a common-centroid array.
+xcsp1 tp bp cap_cmim w=12.91u l=12.91u  ; Cs1 = 2 units = 0.5 pF
+xcsp2 tp bp cap_cmim w=12.91u l=12.91u
+xcsn1 tn bn cap_cmim w=12.91u l=12.91u
+xcsn2 tn bn cap_cmim w=12.91u l=12.91u
 
-* integrating capacitors, four units a side
+* integrating capacitors, eight units a side
 * The P path (bp) charges xn, the OTA input that drives outp, so y1 grows with u - v.
-xcip1 xn outp cap_cmim w=18.26u l=18.26u  ; Ci1 = 4 Cs1 = 2 pF, a1 = 0.25
-xcip2 xn outp cap_cmim w=18.26u l=18.26u
-xcip3 xn outp cap_cmim w=18.26u l=18.26u
-xcip4 xn outp cap_cmim w=18.26u l=18.26u
-xcin1 xp outn cap_cmim w=18.26u l=18.26u
-xcin2 xp outn cap_cmim w=18.26u l=18.26u
-xcin3 xp outn cap_cmim w=18.26u l=18.26u
-xcin4 xp outn cap_cmim w=18.26u l=18.26u
+xcip1 xn outp cap_cmim w=12.91u l=12.91u  ; Ci1 = 4 Cs1 = 2 pF, a1 = 0.25
+xcip2 xn outp cap_cmim w=12.91u l=12.91u
+xcip3 xn outp cap_cmim w=12.91u l=12.91u
+xcip4 xn outp cap_cmim w=12.91u l=12.91u
+xcip5 xn outp cap_cmim w=12.91u l=12.91u
+xcip6 xn outp cap_cmim w=12.91u l=12.91u
+xcip7 xn outp cap_cmim w=12.91u l=12.91u
+xcip8 xn outp cap_cmim w=12.91u l=12.91u
+xcin1 xp outn cap_cmim w=12.91u l=12.91u
+xcin2 xp outn cap_cmim w=12.91u l=12.91u
+xcin3 xp outn cap_cmim w=12.91u l=12.91u
+xcin4 xp outn cap_cmim w=12.91u l=12.91u
+xcin5 xp outn cap_cmim w=12.91u l=12.91u
+xcin6 xp outn cap_cmim w=12.91u l=12.91u
+xcin7 xp outn cap_cmim w=12.91u l=12.91u
+xcin8 xp outn cap_cmim w=12.91u l=12.91u
 
 * top plates: vref in p1, summing nodes in p2
 * Nodes near 0.5 V see only about 50 kOhm per um of NMOS at the slow corner, hence 4 um.
@@ -35,8 +46,4 @@ xrst1n outp cal outn vss sg13_lv_nmos w=1u l=0.13u
 xrst1p outp cal_b outn vdd sg13_lv_pmos w=2u l=0.13u  ; outputs near 0.70 V need the PMOS
 xrst2 xp cal vref vss sg13_lv_nmos w=4u l=0.13u  ; clears Cs1's p2 charge in 30 ns at slow
 xrst3 xn cal vref vss sg13_lv_nmos w=4u l=0.13u
-
-* wire loads
-xw1 tp vss cparasitic c=3f
-xw2 tn vss cparasitic c=3f
 .ends sc1

@@ -1,0 +1,539 @@
+"""Draws int1 and bootsw on the kit's KLayout device cells: klayout -zz -r layout/int1.py"""
+
+import os
+
+import pya
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
+
+PITCH = 0.5       # M3 tracks
+TRACK = 0.24
+HALF_GAP = 0.7    # between the two halves of a channel
+WIRE = 0.2        # M2 drops and M4 risers
+CUT = 0.19
+END = 0.145       # half a cut plus its end cap
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+class Sheet:
+    """One cell being drawn, in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.m4 = []  # (x0, y0, x1, y1) taken on M4
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = pya.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
+
+    def label(self, metal, text, x, y):
+        number = LAYERS[metal][0]
+        self.cell.shapes(self.layout.layer(number, 25)).insert(pya.Text(text, nm(x), nm(y)))
+
+    def place(self, cell, x, y, mirror=False):
+        turn = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0, nm(x), nm(y))
+        self.cell.insert(pya.CellInstArray(cell.cell_index(), turn))
+
+    def cut(self, lower, x, y):
+        """A single cut from lower to the metal above. The wires that meet there enclose it."""
+        size = 0.42 if lower == "m5" else CUT
+        self.rect(CUTS[lower], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pad(self, metal, x, y, half):
+        self.rect(metal, x - half, y - half, x + half, y + half)
+
+    def vertical(self, metal, x, y0, y1, width=WIRE):
+        self.rect(metal, x - width / 2, min(y0, y1) - END, x + width / 2, max(y0, y1) + END)
+        if metal == "m4":
+            self.m4.append((x - width / 2, min(y0, y1) - END, x + width / 2, max(y0, y1) + END))
+
+    def free(self, x, y0, y1):
+        """The x nearest to x where an M4 riser from y0 to y1 keeps its spacing to every other one."""
+        for step in range(4000):
+            for at in (x + 0.05 * step, x - 0.05 * step):
+                if all(at + 0.35 <= a or at - 0.35 >= c or y1 + 0.5 <= b or y0 - 0.5 >= d for a, b, c, d in self.m4):
+                    return at
+        raise RuntimeError("no room for a riser")
+
+    def horizontal(self, metal, y, x0, x1, width=TRACK):
+        self.rect(metal, min(x0, x1) - END, y - width / 2, max(x0, x1) + END, y + width / 2)
+
+
+def pcell(layout, name, **params):
+    return layout.create_cell(name, "SG13_dev", {key: f"{value:g}u" if isinstance(value, float) else str(value)
+                                                 for key, value in params.items()})
+
+
+class Channel:
+    """Horizontal M3 tracks, one a net, in two halves: the lower half for the row below, the upper for the row above."""
+
+    def __init__(self, sheet, y, lower, upper):
+        self.sheet = sheet
+        self.halves = {"lower": {net: y + n * PITCH for n, net in enumerate(lower)}}
+        top = y + (len(lower) - 1) * PITCH + HALF_GAP if lower else y
+        self.halves["upper"] = {net: top + n * PITCH for n, net in enumerate(upper)}
+        self.bottom, self.top = y - TRACK / 2, top + max(len(upper) - 1, 0) * PITCH + TRACK / 2
+        self.reach = {}
+
+    def tracks(self, net):
+        return [half[net] for half in self.halves.values() if net in half]
+
+    def land(self, net, x, half):
+        """A via from an M2 drop at x onto the net's track; returns the track's y."""
+        y = self.halves[half][net]
+        self.sheet.cut("m2", x, y)
+        self.reach.setdefault((net, y), []).append(x)
+        return y
+
+    def tap(self, net, x):
+        """A via from an M4 riser at x onto every track of the net."""
+        for y in self.tracks(net):
+            self.sheet.cut("m3", x, y)
+            self.reach.setdefault((net, y), []).append(x)
+        return self.tracks(net)
+
+    def finish(self, labels):
+        for (net, y), xs in self.reach.items():
+            middle = (min(xs) + max(xs)) / 2
+            self.sheet.horizontal("m3", y, min(min(xs), middle - 0.3), max(max(xs), middle + 0.3))
+            if net in labels:
+                self.sheet.label("m3", net, min(xs), y)
+                labels.remove(net)
+
+
+class Device:
+    """A kit transistor with its gates joined by a poly bar above the channel."""
+
+    def __init__(self, sheet, kind, w, l, ng, x, y, drain, gate, source):
+        self.sheet, self.x, self.y = sheet, x, y
+        cell = pcell(sheet.layout, kind, w=w, l=l, ng=ng)
+        sheet.place(cell, x, y)
+        m1 = cell.shapes(sheet.layout.layer(*LAYERS["m1"]))
+        poly = cell.shapes(sheet.layout.layer(*LAYERS["poly"]))
+        # The PMOS cell draws each strip twice.
+        self.strips = sorted({shape.box.center().x / 1000 + x for shape in m1.each() if shape.is_box()})
+        self.gates = sorted({(shape.box.left / 1000 + x, shape.box.right / 1000 + x) for shape in poly.each() if shape.is_box()})
+        self.height = w / ng
+        self.nets = [source if n % 2 == 0 else drain for n in range(len(self.strips))]
+        self.gate = gate
+        self.right = max(self.strips) + 0.15
+        self.bar()
+
+    def bar(self):
+        top, centres = self.y + self.height, [(a + b) / 2 for a, b in self.gates]
+        left = min(self.gates[0][0], centres[0] - 0.15)
+        right = max(self.gates[-1][1], centres[-1] + 0.15)
+        self.sheet.rect("poly", left, top + 0.1, right, top + 0.56)
+        for centre in centres:
+            self.sheet.rect("cont", centre - 0.08, top + 0.3, centre + 0.08, top + 0.46)
+        self.sheet.rect("m1", centres[0] - 0.15, top + 0.23, centres[-1] + 0.15, top + 0.54)
+        self.gate_x = centres[(len(centres) - 1) // 2] if len(centres) % 2 else (centres[len(centres) // 2 - 1] + centres[len(centres) // 2]) / 2
+        self.gate_y = top + 0.385
+
+    def wire(self, below, above):
+        """S and D strips drop to the channel below, the gate rises to the one above."""
+        for x, net in zip(self.strips, self.nets):
+            via = self.y + 0.2
+            self.sheet.rect("m1", x - 0.105, via - END, x + 0.105, via + END)
+            self.sheet.rect("v1", x - CUT / 2, via - CUT / 2, x + CUT / 2, via + CUT / 2)
+            track = below.land(net, x, "upper")
+            self.sheet.vertical("m2", x, track, via)
+        x, y = self.gate_x, self.gate_y
+        self.sheet.rect("v1", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        track = above.land(self.gate, x, "lower")
+        self.sheet.vertical("m2", x, y, track)
+
+
+def row(sheet, kind, x, y, specs, gap=0.6):
+    """Devices side by side from x: (w, l, ng, drain, gate, source) each."""
+    devices = []
+    for w, l, ng, drain, gate, source in specs:
+        device = Device(sheet, kind, w, l, ng, x, y, drain, gate, source)
+        devices.append(device)
+        x = device.right + 0.15 + gap
+    return devices
+
+
+def tap_strip(sheet, kind, x0, x1, y, above=False):
+    """A substrate (p) or well (n) tie under a row whose devices start at y, or above one whose devices end
+    at y; returns the y of its M1."""
+    low, high = (y + 0.8, y + 1.1) if above else (y - 0.7, y - 0.4)
+    if kind == "p":
+        sheet.rect("psd", x0 - 0.03, low - 0.03, x1 + 0.03, high + 0.03)
+    sheet.rect("activ", x0, low, x1, high)
+    count = int((x1 - x0 - 0.14 - 0.16) / 0.36) + 1
+    start = (x0 + x1) / 2 - ((count - 1) * 0.36 + 0.16) / 2
+    for n in range(count):
+        sheet.rect("cont", start + n * 0.36, low + 0.07, start + n * 0.36 + 0.16, high - 0.07)
+    sheet.rect("m1", start - 0.05, low + 0.02, start + (count - 1) * 0.36 + 0.21, high - 0.02)
+    return (low + high) / 2
+
+
+def tie(sheet, channel, net, x, y, half="upper"):
+    """A tap strip's M1 at (x, y) to the net's track."""
+    sheet.rect("v1", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    track = channel.land(net, x, half)
+    sheet.vertical("m2", x, track, y)
+
+
+def riser(sheet, x, net, channels, extra=()):
+    ys = [y for channel in channels for y in channel.tap(net, x)] + list(extra)
+    sheet.vertical("m4", x, min(ys), max(ys))
+
+
+class Cap:
+    """A kit MIM capacitor with its MIM's lower left corner at (x, y)."""
+
+    def __init__(self, sheet, w, l, x, y):
+        self.sheet = sheet
+        sheet.place(pcell(sheet.layout, "cmim", w=w, l=l), x, y)
+        self.x0, self.y0, self.x1, self.y1 = x, y, x + w, y + l
+        self.cx, self.cy = x + w / 2, y + l / 2
+
+    def top_down(self, length, x=None):
+        """A TM1 stub down out of the MIM, a TopVia1 and an M5 landing; returns its point."""
+        x = self.cx if x is None else x
+        end = self.y0 - length
+        self.sheet.rect("tm1", x - 0.82, end - 0.82, x + 0.82, self.y0 + 1.5)
+        self.sheet.cut("m5", x, end)
+        self.sheet.pad("m5", x, end, 0.31)
+        return x, end
+
+    def bottom_via(self, x):
+        """A Via4 in the bottom plate's lower rim; returns its point."""
+        y = self.y0 - 0.3
+        self.sheet.cut("m4", x, y)
+        return x, y
+
+
+def bootsw(layout):
+    """The bootstrapped switch. Its ports come down on M4 to its lower edge: returns the sheet and {port: x}."""
+    sheet = Sheet(layout, "bootsw")
+    y_n = 4.2
+    nrow = row(sheet, "nmos", 0.6, y_n, [
+        (2.0, 0.13, 1, "in", "gate", "out"),
+        (1.0, 0.13, 1, "bottom", "gate", "in"),
+        (1.0, 0.13, 1, "bottom", "p1d_b", "vss"),
+        (1.0, 0.13, 1, "gate", "vdd", "cascode"),
+        (1.0, 0.13, 1, "cascode", "p1d_b", "vss"),
+    ])
+    width = nrow[-1].right + 0.6
+    bottom = Channel(sheet, 0.5, [], ["vss", "in", "out", "bottom", "gate", "cascode"])
+    y_tap = tap_strip(sheet, "p", 0.3, width - 0.3, y_n)
+
+    middle_y = y_n + 2.0 + 1.2
+    middle = Channel(sheet, middle_y, ["gate", "p1d_b", "vdd"], ["mid", "vdd", "top", "gate"])
+    y_p = middle.top + 1.6
+    charge = row(sheet, "pmos", 0.9, y_p, [(1.0, 0.13, 1, "mid", "p1d", "vdd")])
+    boosted = row(sheet, "pmos", charge[0].right + 3.6, y_p, [
+        (1.0, 0.13, 1, "mid", "gate", "top"),
+        (2.0, 0.13, 1, "gate", "p1d_b", "top"),
+    ])
+    prow = charge + boosted
+    upper = Channel(sheet, y_p + 2.0 + 1.2, ["p1d", "gate", "p1d_b"], [])
+
+    # wells: one on vdd for the recharge device, one on the boosted node
+    wells = [(charge[0].x - 0.6, charge[0].right + 0.45, "vdd"), (boosted[0].x - 0.6, boosted[-1].right + 0.45, "top")]
+    y_ntap = None
+    for x0, x1, net in wells:
+        sheet.rect("nwell", x0 - 0.31, y_p - 1.0, x1 + 0.31, y_p + 2.0 + 0.31)
+        y_ntap = tap_strip(sheet, "n", x0, x1, y_p)
+
+    for device in nrow:
+        device.wire(bottom, middle)
+    for device in prow:
+        device.wire(middle, upper)
+    tie(sheet, bottom, "vss", (nrow[0].right + nrow[1].x) / 2, y_tap)
+    tie(sheet, middle, "vdd", wells[0][0] + 0.3, y_ntap)
+    tie(sheet, middle, "top", wells[1][0] + 0.3, y_ntap)
+
+    # capacitors: the divider on the left, the boost capacitor on the right, bottom plates joined
+    y_cap = upper.top + 3.0
+    divider = Cap(sheet, 5.5, 5.5, 0.8, y_cap)
+    boost = Cap(sheet, 11.5, 11.5, divider.x1 + 2.4, y_cap)
+    sheet.rect("m5", divider.x1, y_cap - 0.6, boost.x0, y_cap + 5.5 + 0.6)
+    x_gate, y_gate = divider.top_down(2.0)
+    x_top, y_top = boost.top_down(2.0)
+    x_bottom, y_bottom = boost.bottom_via(boost.x0 + 1.0)
+
+    # risers
+    riser(sheet, x_gate, "gate", [bottom, middle, upper], [y_gate])
+    sheet.cut("m4", x_gate, y_gate)
+    riser(sheet, x_top, "top", [middle], [y_top])
+    sheet.cut("m4", x_top, y_top)
+    riser(sheet, x_bottom, "bottom", [bottom], [y_bottom])
+
+    # ports
+    edge = max(width, boost.x1 + 0.6) + 0.5
+    ports = {}
+    for n, (net, channels) in enumerate([("vss", [bottom]), ("in", [bottom]), ("out", [bottom]), ("vdd", [middle]),
+                                         ("p1d_b", [middle, upper]), ("p1d", [upper])]):
+        ports[net] = edge + 0.5 * n
+        riser(sheet, ports[net], net, channels, [0.0])
+    names = {"in", "out", "p1d", "p1d_b", "vdd", "vss", "gate", "top", "bottom", "mid", "cascode"}
+    for channel in (bottom, middle, upper):
+        channel.finish(names)
+    return sheet, ports
+
+UNIT = 12.91      # 0.25 pF
+DUMMY = 4.86      # a width whose TM1 plate sits well inside its MIM
+COLUMN_GAP = 5.0
+ROW_GAP = 2.0
+
+
+def join(sheet, channels, nets):
+    """One M4 riser a net joins its tracks, near the middle of what it serves."""
+    for net in nets:
+        served = [channel for channel in channels if channel.tracks(net)]
+        if len(served) < 2:
+            continue
+        xs = sorted(x for channel in served for (name, _), reach in channel.reach.items() if name == net for x in reach)
+        ys = [y for channel in served for y in channel.tracks(net)]
+        riser(sheet, sheet.free(xs[len(xs) // 2], min(ys), max(ys)), net, served)
+
+
+def cmfb(layout):
+    """ota1's common-mode feedback: its reference, switches and capacitors, ports down on M4 as in bootsw."""
+    sheet = Sheet(layout, "ota1_cmfb")
+
+    # The refresh capacitors' top plates (rcp, rcn) lie next to their own bottom plates (rop, ron), because
+    # every other capacitance on them scales the output common-mode error up.
+    bottom = Channel(sheet, 0.5, [], ["vss", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
+    y_n = bottom.top + 1.6
+    nrow = row(sheet, "nmos", 0.6, y_n, [
+        (2.0, 2.0, 1, "ref", "vbn", "vss"),
+        (1.0, 0.13, 1, "rop", "p1", "vocm"),
+        (1.0, 0.13, 1, "rop", "p2", "outp"),
+        (1.0, 0.13, 1, "rcp", "p1", "ref"),
+        (1.0, 0.13, 1, "rcp", "p2", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p2", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p1", "ref"),
+        (1.0, 0.13, 1, "ron", "p2", "outn"),
+        (1.0, 0.13, 1, "ron", "p1", "vocm"),
+    ])
+    y_tap = tap_strip(sheet, "p", 0.3, nrow[-1].right + 0.45, y_n)
+    middle = Channel(sheet, y_n + 2.0 + 1.2, ["vbn", "p1", "p2"], ["vdd", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
+    y_p = middle.top + 1.6
+    prow = row(sheet, "pmos", 0.9, y_p, [
+        (8.0, 4.0, 1, "ref", "ref", "vdd"),
+        (1.0, 0.13, 1, "rop", "p1_b", "vocm"),
+        (1.0, 0.13, 1, "rop", "p2_b", "outp"),
+        (1.0, 0.13, 1, "rcp", "p1_b", "ref"),
+        (1.0, 0.13, 1, "rcp", "p2_b", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p2_b", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p1_b", "ref"),
+        (1.0, 0.13, 1, "ron", "p2_b", "outn"),
+        (1.0, 0.13, 1, "ron", "p1_b", "vocm"),
+    ])
+    sheet.rect("nwell", 0.0, y_p - 1.0, prow[-1].right + 0.9, y_p + 8.0 + 0.31)
+    y_ntap = tap_strip(sheet, "n", 0.3, prow[-1].right + 0.6, y_p)
+    upper = Channel(sheet, y_p + 8.0 + 1.2, ["ref", "p1_b", "p2_b"], ["ctl", "outp", "rop", "rcp", "rcn", "ron", "outn"])
+    channels = (bottom, middle, upper)
+    for device in nrow:
+        device.wire(bottom, middle)
+    for device in prow:
+        device.wire(middle, upper)
+    tie(sheet, bottom, "vss", nrow[0].right + 0.375, y_tap)
+    tie(sheet, middle, "vdd", prow[0].right + 0.375, y_ntap)
+
+    # sense capacitors on the outer sides, refresh capacitors between them
+    y_cap, x = upper.top + 3.0, 0.6
+    for w, top, plate in ((8.16, "ctl", "outp"), (5.77, "rcp", "rop"), (5.77, "rcn", "ron"), (8.16, "ctl", "outn")):
+        cap = Cap(sheet, w, w, x, y_cap)
+        x_top, y_top = cap.top_down(2.0)
+        sheet.cut("m4", x_top, y_top)
+        riser(sheet, x_top, top, [upper], [y_top])
+        x_plate, y_plate = cap.bottom_via(cap.x0 + 0.6)
+        riser(sheet, x_plate, plate, [upper], [y_plate])
+        x = cap.x1 + 3.0
+
+    ports = {}
+    edge = max(x, prow[-1].right, nrow[-1].right) + 0.5
+    for n, net in enumerate(["vss", "vbn", "p1", "p2", "vocm", "outp", "outn", "ctl", "vdd", "p1_b", "p2_b"]):
+        ports[net] = edge + 0.5 * n
+        riser(sheet, ports[net], net, [channel for channel in channels if channel.tracks(net)], [0.0])
+    join(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"])
+    for channel in channels:
+        channel.finish(set())
+    return sheet, ports
+
+
+def array(sheet, x, y):
+    """Cs1 and Ci1 as columns n p S p n of four units inside a ring of dummies; returns {(net, x): y} of the
+    points where each net comes down on M4."""
+    widths = [DUMMY] + [UNIT] * 5 + [DUMMY]
+    heights = [DUMMY] + [UNIT] * 4 + [DUMMY]
+    xs = [x + sum(widths[:n]) + COLUMN_GAP * n for n in range(7)]
+    ys = [y + sum(heights[:n]) + ROW_GAP * n for n in range(6)]
+    caps = {(c, r): Cap(sheet, widths[c], heights[r], xs[c], ys[r]) for c in range(7) for r in range(6)}
+    gaps = [xs[n] + widths[n] + COLUMN_GAP / 2 for n in range(6)]
+    kinds = {1: "n", 2: "p", 4: "p", 5: "n"}
+    plates = {"n": ("xp", "outn"), "p": ("xn", "outp"), "Sp": ("tp", "bp"), "Sn": ("tn", "bn")}
+    # each unit's top plate reaches its spine, the TM1 wire in the gap on one side of its column
+    spines = {"n": {1: 0, 5: 5}, "p": {2: 1, 4: 4}, "Sp": {3: 2}, "Sn": {3: 3}}
+    landing = ys[0] - 3.6
+    down = {}
+    for c in range(1, 6):
+        for r in range(1, 5):
+            kind = kinds.get(c) or ("Sp" if r in (1, 4) else "Sn")
+            cap, gap = caps[c, r], gaps[spines[kind][c]]
+            sheet.rect("tm1", min(cap.cx, gap), cap.cy - 0.82, max(cap.cx, gap), cap.cy + 0.82)
+    for n, gap in enumerate(gaps):
+        net = ["xp", "xn", "tp", "tn", "xn", "xp"][n]
+        sheet.rect("tm1", gap - 0.82, landing - 0.82, gap + 0.82, caps[1, 4].cy + 0.82)
+        sheet.cut("m5", gap, landing)
+        sheet.pad("m5", gap, landing, 0.31)
+        sheet.cut("m4", gap, landing)
+        down[net, gap] = landing
+
+    # bottom plates: a Ci column is one M5 plate; the S column has Sp at both ends and Sn between
+    for c, kind in kinds.items():
+        sheet.rect("m5", xs[c] - 0.6, ys[1] - 0.6, xs[c] + UNIT + 0.6, ys[4] + UNIT + 0.6)
+        down[plates[kind][1], caps[c, 1].cx] = caps[c, 1].bottom_via(caps[c, 1].cx)[1]
+    sheet.rect("m5", xs[3] - 0.6, ys[2] - 0.6, xs[3] + UNIT + 0.6, ys[3] + UNIT + 0.6)
+    bp, bn = caps[3, 1].cx - 3.0, caps[3, 1].cx + 3.0
+    caps[3, 1].bottom_via(bp)
+    down["bp", bp] = caps[3, 4].bottom_via(bp)[1]
+    down["bn", bn] = caps[3, 2].bottom_via(bn)[1]
+
+    # dummies: both plates on a ring of M5 that is tied to vss
+    band = 2.0
+    left, right = xs[0] - 0.6 - band, xs[6] + DUMMY + 0.6 + band
+    bottom, top = ys[0] - 0.6 - band, ys[5] + DUMMY + 0.6 + band
+    sheet.rect("m5", left, bottom, right, ys[0] + DUMMY + 0.6)
+    sheet.rect("m5", left, ys[5] - 0.6, right, top)
+    sheet.rect("m5", left, bottom, xs[0] + DUMMY + 0.6, top)
+    sheet.rect("m5", xs[6] - 0.6, bottom, right, top)
+    for (c, r), cap in caps.items():
+        if 0 < c < 6 and 0 < r < 5:
+            continue
+        if r == 0:
+            ex, ey = cap.cx, ys[0] - 1.6
+        elif r == 5:
+            ex, ey = cap.cx, cap.y1 + 1.6
+        else:
+            ex, ey = (xs[0] - 1.6 if c == 0 else cap.x1 + 1.6), cap.cy
+        sheet.rect("tm1", min(cap.cx, ex) - 0.82, min(cap.cy, ey) - 0.82, max(cap.cx, ex) + 0.82, max(cap.cy, ey) + 0.82)
+        sheet.cut("m5", ex, ey)
+    ring = caps[0, 0].cx
+    sheet.cut("m4", ring, bottom + 0.3)
+    down["vss", ring] = bottom + 0.3
+    return down, (left, bottom, right, top)
+
+
+def int1(layout, blocks):
+    sheet = Sheet(layout, "int1")
+
+    # rows, from the bottom: sc1's switches, the OTA's tail and input pair, its loads
+    bottom = Channel(sheet, 0.5, [], ["vss", "xp", "vref", "xn", "tp", "vbn", "tn", "bp", "vocm", "bn", "outp", "ctl", "outn",
+                                      "vdd", "vinp", "p1d", "vinn", "p1d_b", "p1", "p1_b", "p2", "p2_b"])
+    y_b = bottom.top + 1.6
+    switches = row(sheet, "nmos", 0.6, y_b, [
+        (4.0, 0.13, 1, "xp", "cal", "vref"),
+        (12.0, 0.13, 3, "tn", "p2", "xp"),
+        (4.0, 0.13, 1, "tn", "p1", "vref"),
+        (12.0, 0.13, 3, "bn", "dac_n", "vref"),
+        (2.0, 0.13, 1, "bn", "dac_p", "vss"),
+        (1.0, 0.13, 1, "outp", "cal", "outn"),
+        (2.0, 0.13, 1, "bp", "dac_n", "vss"),
+        (12.0, 0.13, 3, "bp", "dac_p", "vref"),
+        (4.0, 0.13, 1, "tp", "p1", "vref"),
+        (12.0, 0.13, 3, "tp", "p2", "xn"),
+        (4.0, 0.13, 1, "xn", "cal", "vref"),
+    ])
+    y_tap_b = tap_strip(sheet, "p", 0.3, switches[-1].right + 0.45, y_b)
+
+    lower = Channel(sheet, y_b + 4.0 + 1.2, ["dac_p", "p2", "cal", "p1", "dac_n"],
+                    ["vss", "amp_outn", "mid1", "tail", "mid2", "amp_outp"])
+    y_a = lower.top + 1.6
+    # The input pair is split in halves laid out A B B A, the lower and the upper devices each. The upper
+    # halves are single 16 um fingers: in the kit's model, narrow fingers shift the self-cascode's middle node
+    # and cost 4 dB of gain.
+    side_a, side_b = ("mid1", "xp", "amp_outn"), ("mid2", "xn", "amp_outp")
+    halves = (side_a, side_b, side_b, side_a)
+    core = row(sheet, "nmos", 0.6, y_a, [(2.0, 2.0, 1, "tail", "vbn", "vss")] * 5
+               + [(2.0, 1.0, 1, mid, gate, "tail") for mid, gate, _ in halves]
+               + [(16.0, 0.5, 1, out, gate, mid) for mid, gate, out in halves])
+    y_tap_a = tap_strip(sheet, "p", 0.3, core[-1].right + 0.45, y_a)
+
+    middle = Channel(sheet, y_a + 16.0 + 1.2, ["xp", "vbn", "xn"], ["amp_outn", "outn", "vdd", "outp", "amp_outp"])
+    y_p = middle.top + 1.6
+    # Single 20 um fingers, as drawn in the schematic: split loads carry less current in the kit's model
+    # than the CMFB's reference device expects, which moves the output common mode by 10 mV.
+    loads = row(sheet, "pmos", 0.9, y_p, [(20.0, 4.0, 1, "amp_outn", "ctl", "vdd"), (20.0, 4.0, 1, "amp_outp", "ctl", "vdd"),
+                                          (2.0, 0.13, 1, "outp", "cal_b", "outn")])
+    # the loads are taller than the latch-up rule's reach from one tie, so the well has one at each end
+    sheet.rect("nwell", 0.0, y_p - 1.0, loads[-1].right + 0.9, y_p + 20.0 + 1.4)
+    y_tap_p = tap_strip(sheet, "n", 0.3, loads[-1].right + 0.6, y_p)
+    y_tap_q = tap_strip(sheet, "n", 0.3, loads[-1].right + 0.6, y_p + 20.0, above=True)
+    upper = Channel(sheet, y_p + 20.0 + 2.0, ["ctl", "vdd", "cal_b"], ["vss", "xp", "outn", "tp", "bp", "tn", "bn", "outp", "xn", "p2d", "p2d_b"])
+    channels = (bottom, lower, middle, upper)
+
+    for devices, below, above in ((switches, bottom, lower), (core, lower, middle), (loads, middle, upper)):
+        for device in devices:
+            device.wire(below, above)
+    tie(sheet, bottom, "vss", switches[0].right + 0.375, y_tap_b)
+    tie(sheet, lower, "vss", core[0].right + 0.375, y_tap_a)
+    tie(sheet, middle, "vdd", loads[0].right + 0.375, y_tap_p)
+    tie(sheet, upper, "vdd", loads[0].right + 0.375, y_tap_q, "lower")
+
+    # the CMFB and the two input switches right of the rows, their ports down on the bottom channel
+    down = {}
+    x = max(device.right for device in switches + core + loads) + 3.0
+    for block, names in ((blocks["cmfb"], {}), (blocks["bootsw"], {"in": "vinp", "out": "bp"}),
+                                (blocks["bootsw"], {"in": "vinn", "out": "bn"})):
+        cell, taps = block
+        sheet.place(cell, x, bottom.top + 1.0)
+        for port, px in taps.items():
+            down[names.get(port, port), x + px] = (bottom, bottom.top + 1.0)
+        box = cell.bbox()
+        sheet.m4.append((x, bottom.top + 1.0, x + box.right / 1000, bottom.top + 1.0 + box.top / 1000))
+        x += box.right / 1000 + 2.0
+
+    # the array above the top channel
+    base = upper.top + 6.0
+    found, _ = array(sheet, 2.6, base + 3.6)
+    down.update({key: (upper, y) for key, y in found.items()})
+    for (net, px), (channel, py) in down.items():
+        ys = channel.tap(net, px)
+        sheet.vertical("m4", px, min(ys + [py]), max(ys + [py]))
+
+    join(sheet, channels, ["xp", "xn", "tp", "tn", "bp", "bn", "outp", "outn", "vss", "vdd", "ctl", "vbn", "amp_outn", "amp_outp",
+                           "p1", "p2"])
+    for net in ("p2d", "p2d_b"):
+        upper.reach.setdefault((net, upper.halves["upper"][net]), []).append(-0.6)
+
+    names = {"vinp", "vinn", "outp", "outn", "amp_outp", "amp_outn", "xp", "xn", "tp", "tn", "bp", "bn", "ctl", "vref",
+             "vocm", "vbn", "p1", "p1_b", "p1d", "p1d_b", "p2", "p2_b", "p2d", "p2d_b", "dac_p", "dac_n", "cal", "cal_b",
+             "vdd", "vss"}
+    for channel in channels:
+        channel.finish(names)
+    assert not names, names
+    return sheet
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    switch, ports = bootsw(layout)
+    layout.write(os.path.join(OUT, "bootsw.gds"))
+    feedback, taps = cmfb(layout)
+    int1(layout, {"bootsw": (switch.cell, ports), "cmfb": (feedback.cell, taps)})
+    layout.write(os.path.join(OUT, "int1.gds"))
+
+
+main()
