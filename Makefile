@@ -5,7 +5,7 @@ BUILD := build
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout top test signoff check clean
+.PHONY: all rtl layout picture top test signoff check clean
 
 all: rtl layout
 
@@ -22,6 +22,10 @@ $(BUILD)/gds/int1.gds: layout/int1.py
 	rm -f $@ $(BUILD)/gds/bootsw.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/int1.py
 	test -s $@ && test -s $(BUILD)/gds/bootsw.gds
+
+# doc/int1.png is generated from the layout and committed
+picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 # Main job: the whole modulator at the typical corner
 top: rtl layout

@@ -71,6 +71,21 @@ xint2 y1p y1n y2a y2b vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p d
 cy2a y2a 0 20f
 cy2b y2b 0 20f
 
+* Replicas of ota1's upper input devices and loads. Their terminals copy the node voltages of the
+* devices in int1, whose extracted netlist renumbers its devices, so a replica shows its device's
+* Vds and Vdsat on the drawn int1 as on the schematic.
+brd1 rd1 0 v = v(y1b)
+brg1 rg1 0 v = v(x1p)
+brs1 rs1 0 v = v(xint1.xota.xcore.mid1)
+xr1hi rd1 rg1 rs1 0 sg13_lv_nmos w=32u l=0.5u
+brd2 rd2 0 v = v(y1a)
+brg2 rg2 0 v = v(x1n)
+brs2 rs2 0 v = v(xint1.xota.xcore.mid2)
+xr2hi rd2 rg2 rs2 0 sg13_lv_nmos w=32u l=0.5u
+brl0 rl0 0 v = v(ctl1)
+xr1load rd1 rl0 vdd vdd sg13_lv_pmos w=20u l=4u
+xr2load rd2 rl0 vdd vdd sg13_lv_pmos w=20u l=4u
+
 * Nodes that only capacitors reach are held at t = 0 only (CMFB nodes by the rule that
 * their SC network settles to), through 10 kOhm, and left free afterwards.
 bhctl1 ctl1 0 i = (time > 0 ? 0 : 1e-4) * (v(ctl1) - (v(vbp) + 0.5 * (v(y1a) + v(y1b)) - v(vocm)))
@@ -84,10 +99,10 @@ bhbsn2 xint2.xsc.bsn 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xsc.bsn) - (v(vocm))
 .options method = gear reltol = 1e-4
 .control
 save v(y1a) v(y1b) v(y2a) v(y2b)
-save @n.xint1.xota.xcore.xin1hi.nsg13_lv_nmos[vds] @n.xint1.xota.xcore.xin1hi.nsg13_lv_nmos[vdss]
-save @n.xint1.xota.xcore.xin2hi.nsg13_lv_nmos[vds] @n.xint1.xota.xcore.xin2hi.nsg13_lv_nmos[vdss]
-save @n.xint1.xota.xcore.xload1.nsg13_lv_pmos[vds] @n.xint1.xota.xcore.xload1.nsg13_lv_pmos[vdss]
-save @n.xint1.xota.xcore.xload2.nsg13_lv_pmos[vds] @n.xint1.xota.xcore.xload2.nsg13_lv_pmos[vdss]
+save @n.xr1hi.nsg13_lv_nmos[vds] @n.xr1hi.nsg13_lv_nmos[vdss]
+save @n.xr2hi.nsg13_lv_nmos[vds] @n.xr2hi.nsg13_lv_nmos[vdss]
+save @n.xr1load.nsg13_lv_pmos[vds] @n.xr1load.nsg13_lv_pmos[vdss]
+save @n.xr2load.nsg13_lv_pmos[vds] @n.xr2load.nsg13_lv_pmos[vdss]
 save @n.xint2.xota.xcore.xin1hi.nsg13_lv_nmos[vds] @n.xint2.xota.xcore.xin1hi.nsg13_lv_nmos[vdss]
 save @n.xint2.xota.xcore.xin2hi.nsg13_lv_nmos[vds] @n.xint2.xota.xcore.xin2hi.nsg13_lv_nmos[vdss]
 save @n.xint2.xota.xcore.xload1.nsg13_lv_pmos[vds] @n.xint2.xota.xcore.xload1.nsg13_lv_pmos[vdss]
@@ -103,12 +118,12 @@ meas tran y2_peak1 find y2 at = 1.0815u
 meas tran y2_peak2 find y2 at = 2.3315u
 
 * margins at the peaks, the worst side and instant
-let mpair10 = 1000 * (abs(@n.xint1.xota.xcore.xin1hi.nsg13_lv_nmos[vds]) - abs(@n.xint1.xota.xcore.xin1hi.nsg13_lv_nmos[vdss]))
+let mpair10 = 1000 * (abs(@n.xr1hi.nsg13_lv_nmos[vds]) - abs(@n.xr1hi.nsg13_lv_nmos[vdss]))
 meas tran hr1_pair_00 find mpair10 at = 1.7065u
 meas tran hr1_pair_01 find mpair10 at = 1.8625u
 meas tran hr1_pair_02 find mpair10 at = 4.2065u
 meas tran hr1_pair_03 find mpair10 at = 4.3625u
-let mpair11 = 1000 * (abs(@n.xint1.xota.xcore.xin2hi.nsg13_lv_nmos[vds]) - abs(@n.xint1.xota.xcore.xin2hi.nsg13_lv_nmos[vdss]))
+let mpair11 = 1000 * (abs(@n.xr2hi.nsg13_lv_nmos[vds]) - abs(@n.xr2hi.nsg13_lv_nmos[vdss]))
 meas tran hr1_pair_10 find mpair11 at = 1.7065u
 meas tran hr1_pair_11 find mpair11 at = 1.8625u
 meas tran hr1_pair_12 find mpair11 at = 4.2065u
@@ -122,12 +137,12 @@ let hr1_pair_mv = min(hr1_pair_mv, hr1_pair_11)
 let hr1_pair_mv = min(hr1_pair_mv, hr1_pair_12)
 let hr1_pair_mv = min(hr1_pair_mv, hr1_pair_13)
 echo "hr1_pair_mv = $&hr1_pair_mv"
-let mload10 = 1000 * (abs(@n.xint1.xota.xcore.xload1.nsg13_lv_pmos[vds]) - abs(@n.xint1.xota.xcore.xload1.nsg13_lv_pmos[vdss]))
+let mload10 = 1000 * (abs(@n.xr1load.nsg13_lv_pmos[vds]) - abs(@n.xr1load.nsg13_lv_pmos[vdss]))
 meas tran hr1_load_00 find mload10 at = 1.7065u
 meas tran hr1_load_01 find mload10 at = 1.8625u
 meas tran hr1_load_02 find mload10 at = 4.2065u
 meas tran hr1_load_03 find mload10 at = 4.3625u
-let mload11 = 1000 * (abs(@n.xint1.xota.xcore.xload2.nsg13_lv_pmos[vds]) - abs(@n.xint1.xota.xcore.xload2.nsg13_lv_pmos[vdss]))
+let mload11 = 1000 * (abs(@n.xr2load.nsg13_lv_pmos[vds]) - abs(@n.xr2load.nsg13_lv_pmos[vdss]))
 meas tran hr1_load_10 find mload11 at = 1.7065u
 meas tran hr1_load_11 find mload11 at = 1.8625u
 meas tran hr1_load_12 find mload11 at = 4.2065u
