@@ -34,9 +34,11 @@ top: rtl layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every locked row at every corner; the verdict is the last line of signoff's output
+# Every locked row at every corner; the verdict is the last line of each signoff run
 signoff: rtl layout
-	signoff run signoff/dsm.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/int1.toml || status=1; \
+	signoff run signoff/dsm.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: rtl test signoff

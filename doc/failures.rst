@@ -2,9 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, why, and what was changed. Open failures stay listed in
-signoff/pending as well. Every figure here is from the schematic in ngspice (nothing is extracted
-or from the model yet), and each names the bench that made it. Figures of the design as it stands
-are those of the README's run.
+signoff/pending as well. Every figure here is from the schematic in ngspice unless the note says
+that it is extracted (the drawn first integrator), and each names the bench that made it. Nothing
+is from the model yet. Figures of the design as it stands are those of the README's run.
 
 Clock generator delay line
 --------------------------
@@ -104,3 +104,43 @@ Trim deck with a loose tolerance
 
 The trim deck with reltol = 1e-3 stopped with a timestep too small on the reference node, 18.8 us
 into the run. It runs at 1e-4.
+
+Narrow fingers in the drawn OTA
+-------------------------------
+
+The first drawing of int1 folded ota1's upper input devices into 4 um fingers, and its loads and
+the CMFB's reference PMOS as well. On the extracted netlist the OTA gain fell to 41.1 dB from
+44.9 dB, and the output common-mode error at .op rose to 20 mV from 10 mV (int1_loop, typical,
+85 C, with the extracted capacitors taken out). The kit's model treats a narrow finger as a
+different device: the upper devices' threshold moves the self-cascode's middle node, and the
+loads carry less current than the reference expects. Putting the schematic's single devices back
+into the extracted netlist gave 45.5 dB and 11 mV. The upper input devices are now drawn as two
+16 um single-finger halves a side, the loads as single 20 um fingers and the reference as one 8 um
+finger (44.3 dB and 11.9 mV, extracted with its capacitors).
+
+Refresh-capacitor plates loaded by wiring
+-----------------------------------------
+
+In the first drawing the CMFB switches sat in the main rows, and the refresh capacitors' top
+plates (rcp, rcn) ran beside ctl and vocm on long tracks. The output common-mode error read
+28 mV at typical and 33 mV at fast against the 20 mV row (int1_loop, extracted). Any capacitance
+Cp from a refresh capacitor's top plate to a node other than its own bottom plate scales the
+error by (1 + Cp / Cr), and Cp was about 22 fF against Cr = 50 fF. The CMFB is now a cell of its
+own with its switches, reference and capacitors close together, and each top plate's track lies
+next to its own bottom plate's, which leaves about 9 fF on rcp (13.4 mV at typical, extracted).
+
+Differential nets on long neighbouring tracks
+---------------------------------------------
+
+The first floorplan joined every net's tracks at a column of risers left of the rows, so that most
+tracks crossed the whole cell, and the partners of each differential pair lay side by side. The
+extraction found 41 fF between xp and xn, 49 fF between outp and outn and about 45 fF between the
+CMFB's switched nodes. Each net now gets its riser near the middle of what it serves, and no
+track lies next to its partner (9 fF between xp and xn, 10 fF between outp and outn).
+
+Layout script read each PMOS strip twice
+----------------------------------------
+
+The first bootsw layout failed LVS with vdd, the gate, the boosted node and mid shorted together.
+The kit's PMOS cell draws each source and drain strip twice, so the script counted twice as many
+strips and wired source and drain to the same strip. It now takes each strip position once.

@@ -42,9 +42,8 @@ class Sheet:
         number = LAYERS[metal][0]
         self.cell.shapes(self.layout.layer(number, 25)).insert(pya.Text(text, nm(x), nm(y)))
 
-    def place(self, cell, x, y, mirror=False):
-        turn = pya.Trans(pya.Trans.M90 if mirror else pya.Trans.R0, nm(x), nm(y))
-        self.cell.insert(pya.CellInstArray(cell.cell_index(), turn))
+    def place(self, cell, x, y):
+        self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(nm(x), nm(y))))
 
     def cut(self, lower, x, y):
         """A single cut from lower to the metal above. The wires that meet there enclose it."""
@@ -139,7 +138,7 @@ class Device:
         for centre in centres:
             self.sheet.rect("cont", centre - 0.08, top + 0.3, centre + 0.08, top + 0.46)
         self.sheet.rect("m1", centres[0] - 0.15, top + 0.23, centres[-1] + 0.15, top + 0.54)
-        self.gate_x = centres[(len(centres) - 1) // 2] if len(centres) % 2 else (centres[len(centres) // 2 - 1] + centres[len(centres) // 2]) / 2
+        self.gate_x = (centres[0] + centres[-1]) / 2
         self.gate_y = top + 0.385
 
     def wire(self, below, above):
@@ -193,6 +192,13 @@ def riser(sheet, x, net, channels, extra=()):
     sheet.vertical("m4", x, min(ys), max(ys))
 
 
+def landing(sheet, x, y):
+    """TopVia1 from a TM1 wire onto an M5 pad, and Via4 down to an M4 riser."""
+    sheet.cut("m5", x, y)
+    sheet.pad("m5", x, y, 0.31)
+    sheet.cut("m4", x, y)
+
+
 class Cap:
     """A kit MIM capacitor with its MIM's lower left corner at (x, y)."""
 
@@ -202,14 +208,12 @@ class Cap:
         self.x0, self.y0, self.x1, self.y1 = x, y, x + w, y + l
         self.cx, self.cy = x + w / 2, y + l / 2
 
-    def top_down(self, length, x=None):
-        """A TM1 stub down out of the MIM, a TopVia1 and an M5 landing; returns its point."""
-        x = self.cx if x is None else x
+    def top_down(self, length):
+        """A TM1 stub down out of the MIM to a landing; returns its point."""
         end = self.y0 - length
-        self.sheet.rect("tm1", x - 0.82, end - 0.82, x + 0.82, self.y0 + 1.5)
-        self.sheet.cut("m5", x, end)
-        self.sheet.pad("m5", x, end, 0.31)
-        return x, end
+        self.sheet.rect("tm1", self.cx - 0.82, end - 0.82, self.cx + 0.82, self.y0 + 1.5)
+        landing(self.sheet, self.cx, end)
+        return self.cx, end
 
     def bottom_via(self, x):
         """A Via4 in the bottom plate's lower rim; returns its point."""
@@ -245,9 +249,8 @@ def bootsw(layout):
     upper = Channel(sheet, y_p + 2.0 + 1.2, ["p1d", "gate", "p1d_b"], [])
 
     # wells: one on vdd for the recharge device, one on the boosted node
-    wells = [(charge[0].x - 0.6, charge[0].right + 0.45, "vdd"), (boosted[0].x - 0.6, boosted[-1].right + 0.45, "top")]
-    y_ntap = None
-    for x0, x1, net in wells:
+    wells = [(charge[0].x - 0.6, charge[0].right + 0.45), (boosted[0].x - 0.6, boosted[-1].right + 0.45)]
+    for x0, x1 in wells:
         sheet.rect("nwell", x0 - 0.31, y_p - 1.0, x1 + 0.31, y_p + 2.0 + 0.31)
         y_ntap = tap_strip(sheet, "n", x0, x1, y_p)
 
@@ -270,9 +273,7 @@ def bootsw(layout):
 
     # risers
     riser(sheet, x_gate, "gate", [bottom, middle, upper], [y_gate])
-    sheet.cut("m4", x_gate, y_gate)
     riser(sheet, x_top, "top", [middle], [y_top])
-    sheet.cut("m4", x_top, y_top)
     riser(sheet, x_bottom, "bottom", [bottom], [y_bottom])
 
     # ports
@@ -287,6 +288,7 @@ def bootsw(layout):
         channel.finish(names)
     return sheet, ports
 
+
 UNIT = 12.91      # 0.25 pF
 DUMMY = 4.86      # a width whose TM1 plate sits well inside its MIM
 COLUMN_GAP = 5.0
@@ -294,7 +296,7 @@ ROW_GAP = 2.0
 
 
 def join(sheet, channels, nets):
-    """One M4 riser a net joins its tracks, near the middle of what it serves."""
+    """Joins each net's tracks with one M4 riser, near the middle of what the net serves."""
     for net in nets:
         served = [channel for channel in channels if channel.tracks(net)]
         if len(served) < 2:
@@ -353,7 +355,6 @@ def cmfb(layout):
     for w, top, plate in ((8.16, "ctl", "outp"), (5.77, "rcp", "rop"), (5.77, "rcn", "ron"), (8.16, "ctl", "outn")):
         cap = Cap(sheet, w, w, x, y_cap)
         x_top, y_top = cap.top_down(2.0)
-        sheet.cut("m4", x_top, y_top)
         riser(sheet, x_top, top, [upper], [y_top])
         x_plate, y_plate = cap.bottom_via(cap.x0 + 0.6)
         riser(sheet, x_plate, plate, [upper], [y_plate])
@@ -383,7 +384,7 @@ def array(sheet, x, y):
     plates = {"n": ("xp", "outn"), "p": ("xn", "outp"), "Sp": ("tp", "bp"), "Sn": ("tn", "bn")}
     # each unit's top plate reaches its spine, the TM1 wire in the gap on one side of its column
     spines = {"n": {1: 0, 5: 5}, "p": {2: 1, 4: 4}, "Sp": {3: 2}, "Sn": {3: 3}}
-    landing = ys[0] - 3.6
+    low = ys[0] - 3.6
     down = {}
     for c in range(1, 6):
         for r in range(1, 5):
@@ -392,11 +393,9 @@ def array(sheet, x, y):
             sheet.rect("tm1", min(cap.cx, gap), cap.cy - 0.82, max(cap.cx, gap), cap.cy + 0.82)
     for n, gap in enumerate(gaps):
         net = ["xp", "xn", "tp", "tn", "xn", "xp"][n]
-        sheet.rect("tm1", gap - 0.82, landing - 0.82, gap + 0.82, caps[1, 4].cy + 0.82)
-        sheet.cut("m5", gap, landing)
-        sheet.pad("m5", gap, landing, 0.31)
-        sheet.cut("m4", gap, landing)
-        down[net, gap] = landing
+        sheet.rect("tm1", gap - 0.82, low - 0.82, gap + 0.82, caps[1, 4].cy + 0.82)
+        landing(sheet, gap, low)
+        down[net, gap] = low
 
     # bottom plates: a Ci column is one M5 plate; the S column has Sp at both ends and Sn between
     for c, kind in kinds.items():
@@ -430,7 +429,7 @@ def array(sheet, x, y):
     ring = caps[0, 0].cx
     sheet.cut("m4", ring, bottom + 0.3)
     down["vss", ring] = bottom + 0.3
-    return down, (left, bottom, right, top)
+    return down
 
 
 def int1(layout, blocks):
@@ -442,20 +441,20 @@ def int1(layout, blocks):
     y_b = bottom.top + 1.6
     switches = row(sheet, "nmos", 0.6, y_b, [
         (4.0, 0.13, 1, "xp", "cal", "vref"),
-        (12.0, 0.13, 3, "tn", "p2", "xp"),
+        (12.0, 0.13, 1, "tn", "p2", "xp"),
         (4.0, 0.13, 1, "tn", "p1", "vref"),
-        (12.0, 0.13, 3, "bn", "dac_n", "vref"),
+        (12.0, 0.13, 1, "bn", "dac_n", "vref"),
         (2.0, 0.13, 1, "bn", "dac_p", "vss"),
         (1.0, 0.13, 1, "outp", "cal", "outn"),
         (2.0, 0.13, 1, "bp", "dac_n", "vss"),
-        (12.0, 0.13, 3, "bp", "dac_p", "vref"),
+        (12.0, 0.13, 1, "bp", "dac_p", "vref"),
         (4.0, 0.13, 1, "tp", "p1", "vref"),
-        (12.0, 0.13, 3, "tp", "p2", "xn"),
+        (12.0, 0.13, 1, "tp", "p2", "xn"),
         (4.0, 0.13, 1, "xn", "cal", "vref"),
     ])
     y_tap_b = tap_strip(sheet, "p", 0.3, switches[-1].right + 0.45, y_b)
 
-    lower = Channel(sheet, y_b + 4.0 + 1.2, ["dac_p", "p2", "cal", "p1", "dac_n"],
+    lower = Channel(sheet, y_b + 12.0 + 1.2, ["dac_p", "p2", "cal", "p1", "dac_n"],
                     ["vss", "amp_outn", "mid1", "tail", "mid2", "amp_outp"])
     y_a = lower.top + 1.6
     # The input pair is split in halves laid out A B B A, the lower and the upper devices each. The upper
@@ -504,7 +503,7 @@ def int1(layout, blocks):
 
     # the array above the top channel
     base = upper.top + 6.0
-    found, _ = array(sheet, 2.6, base + 3.6)
+    found = array(sheet, 2.6, base + 3.6)
     down.update({key: (upper, y) for key, y in found.items()})
     for (net, px), (channel, py) in down.items():
         ys = channel.tap(net, px)

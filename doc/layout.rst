@@ -1,0 +1,141 @@
+Layout of the first integrator
+==============================
+
+The first integrator is drawn as one cell, int1, by layout/int1.py on the kit's KLayout device cells
+(library SG13_dev: nmos, pmos, cmim). It holds ota1 with its common-mode feedback, sc1 and the two
+bootstrapped input switches, and its ports are those of circuits/int1.sp, each labelled on its M3
+track in the top cell. ``make layout`` writes build/gds/int1.gds and build/gds/bootsw.gds, and
+``make picture`` renders doc/int1.png from the first. The cell is 136.5 um by 159.5 um
+(21767 um2).
+
+.. image:: int1.png
+
+Floorplan
+---------
+
+Cs1 and Ci1 fill the array at the top. Below it, three rows of transistors run from left to right:
+sc1's switches at the bottom, ota1's tail and input pair, and ota1's loads with sc1's PMOS reset
+switch. ota1's CMFB and the two bootsw cells sit right of the rows. The CMFB is a cell of its own
+(ota1_cmfb) with its reference devices, its sixteen switches and its four capacitors, so that the
+refresh capacitors' plates stay a few micrometres long.
+
+Every row is wired the same way. The source and drain strips of a device drop on Metal2 to the
+Metal3 channel below its row, and its gates, joined by a poly bar, rise to the channel above. Each
+channel holds one track a net in two halves, the lower half for the row below and the upper half
+for the row above, so that the drops of two rows never meet. One Metal4 riser a net joins its
+tracks in different channels, placed near the middle of what the net serves. The capacitors use
+Metal5 and TopMetal1 and come down on Metal4 to the channel under them. The bootsw and CMFB cells
+bring their ports down on Metal4 to their lower edge, where int1 lands them on its bottom channel.
+
+Capacitor array
+---------------
+
+Cs1 and Ci1 are built of one unit of 0.25 pF (12.91 um square), so Cs1 is two units a side and
+Ci1 eight. The units stand in five columns of four: Ci1n, Ci1p, Cs1, Ci1p, Ci1n. The Cs1 column
+holds Cs1p in its outer rows and Cs1n in its inner rows, so both sides of Cs1 and of Ci1 have
+their centroid at the centre of the array. A ring of dummy units surrounds the twenty, with both
+plates on a Metal5 ring that is tied to vss (LVS drops them as shorted devices).
+
+A Ci1 column shares one Metal5 bottom plate. Each top plate reaches, on TopMetal1, a spine in the
+gap beside its column, and the spines run down out of the array to their landings. The gaps are
+5 um wide so that a spine keeps TopMetal1's 1.64 um spacing to the neighbouring column's plates.
+
+Input pair and loads
+--------------------
+
+Each of ota1's input devices is split in two halves, laid out A B B A for the lower devices and
+again for the upper devices. The upper halves are single 16 um fingers and the loads single 20 um
+fingers, as in the schematic. In the kit's model, narrow fingers are not the same device: with
+4 um fingers the upper devices lost 4 dB of gain and the loads moved the output common mode by
+10 mV (see doc/failures.rst). The loads are 20 um tall, more than the latch-up rule allows from one
+well tie, so their well has a tie row above them as well as below.
+
+Checks
+------
+
+``signoff run signoff/int1.toml`` runs the kit's KLayout DRC, LVS with Magic and netgen, a
+capacitance extraction, and int1_loop at three corners and both temperature ends on the extracted
+netlist. Its planted fault (tests/faults/ci1_spine_on_wrong_summing_node.patch) sends one Ci1
+spine to the wrong summing node, and LVS catches it. In signoff/dsm.toml, int1 and bootsw have
+their layouts, so every bench that holds them simulates the extracted netlists.
+
+The headroom bench cannot probe ota1's devices on the extracted netlist, because extraction
+renumbers them. It reads their margins from replicas of the upper input devices and the loads,
+whose terminals copy the node voltages of the drawn int1. On the schematic the replicas give the
+figures of the devices themselves (13.20 mV against 13.19 mV for the pair at fast).
+
+Extracted figures
+-----------------
+
+The figures below are from the extracted netlists of the layout at this commit, each from one
+``signoff sim`` run at the typical corner, except int1_gain, which is from
+``signoff run signoff/int1.toml`` (slow, typical and fast at -20 and 85 C). The schematic column
+is the same bench on the schematic without wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Extracted
+     - Schematic
+     - Bench
+   * - int1_gain, worst of the corners
+     - >= 36 dB
+     - 43.2 dB (slow, 85 C)
+     -
+     - int1_loop (int1.toml)
+   * - ota1 gain, -20 and 85 C
+     - >= 36 dB
+     - 47.6 and 44.3 dB
+     - 48.1 and 44.9 dB
+     - int1_loop
+   * - Phase margin, -20 and 85 C
+     - >= 55 deg
+     - 91.1 and 91.0 deg
+     - 91.0 and 90.8 deg
+     - int1_loop
+   * - Loop unity gain, -20 and 85 C
+     - reported
+     - 12.3 and 9.5 MHz
+     - 17.0 and 13.1 MHz
+     - int1_loop
+   * - CM phase margin, -20 and 85 C
+     - >= 45 deg
+     - 91.6 and 91.8 deg
+     -
+     - int1_loop
+   * - Output CM error at .op, -20 and 85 C
+     - <= 20 mV
+     - 13.4 and 11.9 mV
+     - 11.6 and 10.2 mV
+     - int1_loop
+   * - Pair and load margins at the swing peaks
+     - >= 0 mV
+     - 135 and 146 mV
+     -
+     - headroom
+   * - Settling error, 0.25, 0.5, 0.75 V steps
+     - reported
+     - 61, 96, 147 uV
+     - 1.0, 4.1, 8.9 uV
+     - ota1_settle
+   * - Sampled-sine SFDR
+     - 75 dB (stretch)
+     - 133.5 dB
+     -
+     - bootsw_sfdr
+   * - Worst bootsw terminal voltage
+     - <= 1.6 V
+     - 1.417 V
+     -
+     - bootsw_sfdr
+
+The extraction adds 819 fF of wiring capacitance, and outp and outn each carry about 25 fF of it
+to vss. The loop's unity-gain frequency falls by about a quarter. With the extracted capacitors on
+outp and outn taken out of the netlist it rose from 9.5 to 11.3 MHz (typical, 85 C), and with those
+on xp and xn taken out to 10.4 MHz. The settling error grows exponentially with the time constant,
+from about 1 uV to about 60 uV for a 0.25 V step, while the phase margin does not move.
+
+Not run on the extracted netlists: the slow and fast corners of headroom, ota1_settle and
+bootsw_sfdr (bootsw_soa is judged at fast), trim, and noise.
