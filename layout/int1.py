@@ -192,6 +192,15 @@ def riser(sheet, x, net, channels, extra=()):
     sheet.vertical("m4", x, min(ys), max(ys))
 
 
+def bring_down(sheet, x, nets, channels):
+    """Ports side by side from x, each an M4 riser from its tracks down to the cell's lower edge: {net: x}."""
+    ports = {}
+    for n, net in enumerate(nets):
+        ports[net] = x + 0.5 * n
+        riser(sheet, ports[net], net, [channel for channel in channels if channel.tracks(net)], [0.0])
+    return ports
+
+
 def landing(sheet, x, y):
     """TopVia1 from a TM1 wire onto an M5 pad, and Via4 down to an M4 riser."""
     sheet.cut("m5", x, y)
@@ -276,13 +285,8 @@ def bootsw(layout):
     riser(sheet, x_top, "top", [middle], [y_top])
     riser(sheet, x_bottom, "bottom", [bottom], [y_bottom])
 
-    # ports
-    edge = max(width, boost.x1 + 0.6) + 0.5
-    ports = {}
-    for n, (net, channels) in enumerate([("vss", [bottom]), ("in", [bottom]), ("out", [bottom]), ("vdd", [middle]),
-                                         ("p1d_b", [middle, upper]), ("p1d", [upper])]):
-        ports[net] = edge + 0.5 * n
-        riser(sheet, ports[net], net, channels, [0.0])
+    ports = bring_down(sheet, max(width, boost.x1 + 0.6) + 0.5, ["vss", "in", "out", "vdd", "p1d_b", "p1d"],
+                       (bottom, middle, upper))
     names = {"in", "out", "p1d", "p1d_b", "vdd", "vss", "gate", "top", "bottom", "mid", "cascode"}
     for channel in (bottom, middle, upper):
         channel.finish(names)
@@ -360,11 +364,8 @@ def cmfb(layout):
         riser(sheet, x_plate, plate, [upper], [y_plate])
         x = cap.x1 + 3.0
 
-    ports = {}
-    edge = max(x, prow[-1].right, nrow[-1].right) + 0.5
-    for n, net in enumerate(["vss", "vbn", "p1", "p2", "vocm", "outp", "outn", "ctl", "vdd", "p1_b", "p2_b"]):
-        ports[net] = edge + 0.5 * n
-        riser(sheet, ports[net], net, [channel for channel in channels if channel.tracks(net)], [0.0])
+    ports = bring_down(sheet, max(x, prow[-1].right, nrow[-1].right) + 0.5,
+                       ["vss", "vbn", "p1", "p2", "vocm", "outp", "outn", "ctl", "vdd", "p1_b", "p2_b"], channels)
     join(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"])
     for channel in channels:
         channel.finish(set())
