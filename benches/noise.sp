@@ -1,4 +1,4 @@
-* noise: first integrator frozen in p2, state noise and signal gain for the input-referred estimate
+* noise: first integrator frozen in p2, noise across Cs1 and into the summing nodes
 
 .include $ROOT/circuits/int1.sp
 .include $ROOT/circuits/int2.sp
@@ -31,7 +31,7 @@ vinn vinn_src 0 0.25
 rinn vinn_src vinn 1k
 
 * Clocks. mode 0: the clocked run starts in p2 with two cycles of reset, and v alternates
-* from cycle to cycle. mode 1 and 2: frozen in p2 with v = +1.
+* from cycle to cycle. mode 1 and 2: frozen in p2 with v = +1 (mode 2 holds the summing nodes).
 .param run = {mode < 0.5 ? 1 : 0}
 vp2 p2_src 0 pulse({vdd} {(1-run)*vdd} 145n 1n 1n {tclk-147n} {tclk})
 vp2b p2_b_src 0 pulse(0 {run*vdd} 145n 1n 1n {tclk-147n} {tclk})
@@ -58,9 +58,9 @@ rdacn dac_n_src dac_n 200
 rcal cal_src cal 200
 rcalb cal_b_src cal_b 200
 
-* Signal source for the gain: in p2 with v = +1 only bp's DAC switch reaches int1's vref
-* port, so a source in series with that port is a differential source in series with the
-* bottom-plate side of Cs1.
+* Orientation source: in p2 with v = +1 only bp's DAC switch reaches int1's vref port, so a
+* source in series with that port sits in series with Cs1's P bottom plate. It must show across
+* Cs1 with a gain of -1.
 vsig vref_dac vref dc 0 ac 1
 
 xint1 vinp vinn outp outn outp outn x1p x1n t1p t1n b1p b1n ctl1 vref_dac vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
@@ -68,10 +68,21 @@ xint2 outp outn y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p 
 cy2p y2p 0 20f
 cy2n y2n 0 20f
 
-* Integrator state: output less virtual ground, differential. It is what stays on Ci when
-* p2 ends, so OTA noise counts by (Cs1 + Cp) / Ci and not by the noise gain.
-estate0 state0 0 outp outn 1
-estate state state0 x1n x1p 1
+* differential voltage across Cs1, (tp - bp) - (tn - bn)
+ecsp csp 0 t1p b1p 1
+ecs cs csp b1n t1n 1
+
+* Summing-node currents. In mode 2 each summing node is held through 1 kOhm and the outputs
+* are tied to ac ground, so that ota1's own noise does not reach the summing nodes through Ci1
+* and the pair's Cgd. A known current into x1p checks the sense.
+.param rsense = 1k
+bsense sense 0 v = {level_x}
+rsxp x1p sense 1T ac={mode > 1.5 ? rsense : 1T} noisy=0
+rsxn x1n sense 1T ac={mode > 1.5 ? rsense : 1T} noisy=0
+bhold hold 0 v = {level_oc}
+rhop outp hold 1T ac={mode > 1.5 ? 1m : 1T} noisy=0
+rhon outn hold 1T ac={mode > 1.5 ? 1m : 1T} noisy=0
+iinj 0 x1p dc 0 ac 0
 
 * lone capacitors of the sampling sizes, for caps.txt
 vcs1 ncs1 0 dc 0 ac 1
@@ -111,7 +122,7 @@ rfs1 xint2.xsc.bsn fs1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 
 .options method = gear reltol = 1e-4
 .control
-save v(outp) v(outn) v(y2p) v(y2n) v(vocm) v(vbp) v(vref) i(vcs1) i(vcs2) i(vcd2)
+save v(outp) v(outn) v(y2p) v(y2n) v(vocm) v(vbp) v(vref) i(vcs1) i(vcs2) i(vcd2) v(cs)
 save v(x1p) v(x1n) v(ctl1) v(xint2.xp) v(xint2.xn) v(xint2.xota.ctl) v(xint2.xsc.bsp) v(xint2.xsc.bsn)
 
 * clocked run, levels read at the end of p2 in the last two cycles (v = +1, then -1)
@@ -164,17 +175,35 @@ op
 let cm_err_mv = 1000 * abs(0.5 * (v(outp) + v(outn)) - v(vocm))
 echo "cm_err_mv = $&cm_err_mv"
 
-* signal gain, then output noise, on one frequency grid
-ac dec 20 10 1g
-let gain = mag(v(state))
-meas ac gain_1k find gain at = 1k
-echo "gain_1k = $&gain_1k"
-noise v(state) vsig dec 20 10 1g
-setplot noise1
-let gain = ac1.gain
+* Noise across Cs1 and the orientation source on one grid. The switch noise across Cs1 falls
+* off slowly above 100 MHz, so the record runs to 100 GHz for its last decade to add under 5 %.
+ac dec 10 10 100g
+set gain_plot = $curplot
+let gain = real(v(cs))
+meas ac sig_gain find gain at = 1k
+echo "sig_gain = $&sig_gain"
+noise v(cs) vsig dec 10 10 100g
+setplot previous
+let gain = {$gain_plot}.gain
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt onoise_spectrum gain
+wrdata cs1.txt onoise_spectrum gain
+
+* summing nodes held
+alterparam mode = 2
+reset
+op
+alter @iinj[acmag] = 1
+ac dec 10 10 100k
+set sense_plot = $curplot
+let sense = real(v(x1n) - v(x1p))
+meas ac sense_ohm find sense at = 1k
+echo "sense_ohm = $&sense_ohm"
+alter @iinj[acmag] = 0
+noise v(x1n, x1p) vsig dec 10 10 100k
+setplot previous
+let sense = {$sense_plot}.sense
+wrdata sense.txt onoise_spectrum sense
 
 * capacitances of the corner from the lone capacitors at 1 MHz
 ac lin 1 1meg 1meg

@@ -27,20 +27,30 @@ Noise referred through the signal gain
 
 The first noise estimate (noise bench) divided the frozen integrator's output noise by its signal gain Cs1/Ci1.
 OTA noise reaches the output through the noise gain, about five times the signal gain, so the
-OTA's share came out about five times too large. The bench now takes the noise of the integrator
-state (output less virtual ground, which is what stays on Ci1 when p2 ends) and refers it through
-the gain from a source in series with Cs1. kT/C is counted for the sampling phase only, because
-the integrating-phase switches are in the .noise record.
+OTA's share came out about five times too large. The next bench took the noise of the integrator
+state instead, with the wrong sign on the summing node (next note). kT/C is counted for the
+sampling phase only, because the integrating-phase switches are in the .noise record.
 
-Input-pair flicker noise
-------------------------
+Sign of the summing node in the noise state
+-------------------------------------------
 
-With the estimate corrected, the noise row still reads 345 uV at typical and 692 uV at fast,
-against 60 uV. At typical the .noise contributions show that the flicker of the lower input
-devices (4 um by 1 um) gives most of the in-band part, and the white noise of the loads and input
-devices, sampled and folded, most of the rest. This is open and listed. The in-band flicker alone
-needs about 25 times the input-pair area, and the folded part needs less OTA noise bandwidth or
-correlated double sampling of the first OTA.
+The noise row read 345 uV at typical, 314 uV at slow and 692 uV at fast, against 60 uV, and the
+flicker of ota1's lower input devices was blamed. The circuit was not the cause. The noise bench
+took the integrator state as (outp - outn) + (xn - xp), while the charge on Ci1 is
+(outp - outn) - (xn - xp). In a copy of the typical deck with a source put in series with ota1's
+input, that source read 2.25 at the bench's state, 0.26 at the true state and 0.99 across Cs1, so
+every OTA source counted 8.7 times too high, and the record above the band never converged. The
+frozen integrator also integrated the gate current into the summing nodes as 1/f^2 noise, which
+the running loop takes as a charge per cycle.
+
+The estimate now takes the differential voltage across Cs1, (tp - bp) - (tn - bn), which refers to
+the input with unity gain: in band directly, and above the band 1/OSR of its integral, which runs
+to 100 GHz and fails when its last decade adds 5 % or more. Summing-node currents come from a
+second record with those nodes held through 1 kOhm, and count as i_n / (fs Cs1). Two known
+sources check the deck on every run. A source in series with Cs1's bottom plate must read -1
+across Cs1 (it read -0.84 while the deck was rebuilt, with tn - bn added by mistake), and a current
+into x1p must read -1 kOhm across the held nodes. The noise bench now gives 36.9 uV at typical,
+33.2 uV at slow and 41.1 uV at fast.
 
 Brace expressions in a deck
 ---------------------------

@@ -52,7 +52,7 @@ def test_top_without_a_supply_fails(tmp_path):
 @pytest.mark.parametrize(
     "module,args",
     [("top", ["none.txt", "--vdd", "1.2"]), ("startup", ["none.txt"]), ("sfdr", ["none.txt"]),
-     ("noise", ["none.txt", "caps.txt"])],
+     ("noise", ["none.txt", "sense.txt", "caps.txt"])],
 )
 def test_missing_inputs_fail(tmp_path, module, args):
     result = measure(module, *[tmp_path / a if a.endswith(".txt") else a for a in args],
@@ -61,36 +61,50 @@ def test_missing_inputs_fail(tmp_path, module, args):
     assert "measure error" in result.stderr
 
 
+def noise_inputs(tmp_path, gain=-1.0, sense=-1e3, caps="cs1 cs2 cd2\n5e-13 2.5e-13 1.25e-13\n"):
+    frequency = np.logspace(1, 11, 101)
+    density = 30e-9 / np.sqrt(1 + (frequency / 10e6) ** 2)
+    cs1 = write_columns(tmp_path / "cs1.txt", ["frequency", "onoise_spectrum", "gain"],
+                        (frequency, density, np.full_like(frequency, gain)))
+    frequency = np.logspace(1, 5, 41)
+    held = write_columns(tmp_path / "sense.txt", ["frequency", "onoise_spectrum", "sense"],
+                         (frequency, np.full_like(frequency, 1e-11), np.full_like(frequency, sense)))
+    path = tmp_path / "caps.txt"
+    path.write_text(caps)
+    return cs1, held, path
+
+
 def test_noise_prints_an_estimate(tmp_path):
-    frequency = np.logspace(1, 9, 401)
-    density = np.full_like(frequency, 2e-8)
-    density[frequency > 1e7] = 1e-12
-    spectrum = write_columns(tmp_path / "noise.txt", ["frequency", "onoise", "gain"],
-                             (frequency, density, np.full_like(frequency, 0.25)))
-    caps = tmp_path / "caps.txt"
-    caps.write_text("cs1 cs2 cd2\n5e-13 2.5e-13 1.25e-13\n")
-    result = measure("noise", spectrum, caps, env={"SIGNOFF_TEMP": "85"})
+    # 4.74 uV in band, 14.9 uV folded, 10 fA/rtHz of current (0.99 uV), and kT/C at 85 C of
+    # 17.6 uV from Cs1 and 4.9 uV from int2: 24.0 uV in all
+    result = measure("noise", *noise_inputs(tmp_path), env={"SIGNOFF_TEMP": "85"})
     assert result.returncode == 0, result.stderr
-    assert "vn_uv = " in result.stdout
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["vn_band_uv"]) == pytest.approx(4.74, rel=0.01)
+    assert float(figures["vn_current_uv"]) == pytest.approx(0.987, rel=0.01)
+    assert float(figures["vn_uv"]) == pytest.approx(24.0, rel=0.01)
+
+
+@pytest.mark.parametrize("gain,sense", [(1.0, -1e3), (-0.84, -1e3), (-1.0, 1e3), (-1.0, -2e3)])
+def test_noise_with_a_wrong_orientation_fails(tmp_path, gain, sense):
+    result = measure("noise", *noise_inputs(tmp_path, gain, sense), env={"SIGNOFF_TEMP": "27"})
+    assert result.returncode != 0
+    assert "expected" in result.stderr
 
 
 @pytest.mark.parametrize("text", ["cs1 cs2\n5e-13 2.5e-13\n", "cs1 cs2 cd2\n5e-13 x 1e-13\n", "cs1 cs2 cd2\n5 2.5 1.25\n"])
 def test_noise_with_garbled_caps_fails(tmp_path, text):
-    frequency = np.logspace(1, 9, 401)
-    spectrum = write_columns(tmp_path / "noise.txt", ["frequency", "onoise", "gain"],
-                             (frequency, np.full_like(frequency, 1e-8), np.full_like(frequency, 0.25)))
-    caps = tmp_path / "caps.txt"
-    caps.write_text(text)
-    assert measure("noise", spectrum, caps, env={"SIGNOFF_TEMP": "27"}).returncode != 0
+    assert measure("noise", *noise_inputs(tmp_path, caps=text), env={"SIGNOFF_TEMP": "27"}).returncode != 0
+
+
+def test_noise_with_a_garbled_record_fails(tmp_path):
+    cs1, held, caps = noise_inputs(tmp_path)
+    cs1.write_text(cs1.read_text().replace("e-08", "e-0x", 1))
+    assert measure("noise", cs1, held, caps, env={"SIGNOFF_TEMP": "27"}).returncode != 0
 
 
 def test_noise_without_temperature_fails(tmp_path):
-    frequency = np.logspace(1, 9, 401)
-    spectrum = write_columns(tmp_path / "noise.txt", ["frequency", "onoise", "gain"],
-                             (frequency, np.full_like(frequency, 1e-8), np.full_like(frequency, 0.25)))
-    caps = tmp_path / "caps.txt"
-    caps.write_text("cs1 cs2 cd2\n5e-13 2.5e-13 1.25e-13\n")
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_TEMP"}
-    result = subprocess.run([sys.executable, "-m", "measure.noise", str(spectrum), str(caps)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "measure.noise", *map(str, noise_inputs(tmp_path))], cwd=ROOT,
                             capture_output=True, text=True, env=environment)
     assert result.returncode != 0
