@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl top test signoff check clean
+.PHONY: all rtl top test signoff check crossings clean
 
 all: rtl
 
@@ -26,6 +26,12 @@ signoff: rtl
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: rtl test signoff
+
+# Every block's shortest bench, then trim and top, at each crossing of crossings/crossings.toml,
+# two runs at a time; about four CPU-hours, so it stays out of CI
+crossings: rtl
+	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/report.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,83 @@
+"""Run each block's shortest bench, then trim and top, at every crossing of crossings.toml.
+
+Every run is one `signoff sim` of one bench at one crossing, on one thread, two at a time. Its
+folder under build/crossings/ keeps signoff's table, values and logs, and run.json names the
+commit and the crossing, so that crossings/report.py can write doc/crossings.rst from them.
+"""
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/crossings.toml"
+OUT = ROOT / "build" / "crossings"
+
+# the shortest bench of each block, then the whole modulator
+BLOCKS = ["startup", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom"]
+WHOLE = ["trim", "top"]
+
+
+def crossings():
+    with open(ROOT / CONFIG, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return [dict(corner, res=corner.get("res", "typ"), cap=corner.get("cap", "typ")) for corner in corners]
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode:
+        return "unknown"
+    return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
+
+
+def simulate(bench, corner, revision):
+    folder = OUT / bench / corner["name"]
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    # The loop and start-up rows sweep temperature at every corner; a crossing has its own.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"], "--samples", "0",
+               "--at", f"temp={corner['temp']}", "-j", "1", "--out", str(folder)]
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    record = dict(bench=bench, commit=revision, returncode=result.returncode, seconds=round(seconds, 1),
+                  command=" ".join(command), **corner)
+    (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"{bench} {corner['name']}: exit {result.returncode}, {seconds:.0f} s", flush=True)
+    return result.returncode
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--benches", nargs="+", default=BLOCKS + WHOLE, help="benches to run, in order")
+    parser.add_argument("--crossings", nargs="+", help="crossing names, all by default")
+    parser.add_argument("--parallel", type=int, default=2, help="simulations at once")
+    args = parser.parse_args()
+
+    corners = crossings()
+    if args.crossings:
+        unknown = set(args.crossings) - {corner["name"] for corner in corners}
+        if unknown:
+            sys.exit(f"unknown crossings: {', '.join(sorted(unknown))}")
+        corners = [corner for corner in corners if corner["name"] in args.crossings]
+    revision = commit()
+
+    # Block benches at every crossing first, then the whole modulator, bench by bench.
+    failed = 0
+    for group in ([b for b in args.benches if b not in WHOLE], [b for b in args.benches if b in WHOLE]):
+        with ThreadPoolExecutor(args.parallel) as pool:
+            jobs = [pool.submit(simulate, bench, corner, revision) for bench in group for corner in corners]
+            failed += sum(1 for job in jobs if job.result() != 0)
+    print(f"{failed} runs failed or missed a row; see doc/crossings.rst once crossings/report.py has run")
+
+
+if __name__ == "__main__":
+    main()
