@@ -15,8 +15,17 @@ xmn3 senn cal_b gn vdd sg13_lv_pmos w=2u l=0.13u
 xtail tail vbn vss vss sg13_lv_nmos w=1.5u l=2u $ 3/4 of the 2u/2u unit, 1.5 uA
 xinp dm gp tail vss sg13_lv_nmos w=10u l=6u $ 60 um2 each, about 0.7 mV of pair offset
 xinn dp gn tail vss sg13_lv_nmos w=10u l=6u
-xldm dm vss vdd vdd sg13_lv_pmos w=0.45u l=16u $ triode load near 500k, gain about 10
-xldp dp vss vdd vdd sg13_lv_pmos w=0.45u l=16u
+* Loads of rppd, twice Rsense, so that the drop of 0.75 units across them is 0.75 vref at every
+* corner. A triode PMOS load dropped so much more when hot and slow that at 1.08 V and 85 C the
+* outputs fell onto the tail and the latch never fired.
+xldm1 vdd ldm1 vss rppd w=0.5u l=244.8u $ four 125k segments, 500k
+xldm2 ldm1 ldm2 vss rppd w=0.5u l=244.8u
+xldm3 ldm2 ldm3 vss rppd w=0.5u l=244.8u
+xldm4 ldm3 dm vss rppd w=0.5u l=244.8u
+xldp1 vdd ldp1 vss rppd w=0.5u l=244.8u
+xldp2 ldp1 ldp2 vss rppd w=0.5u l=244.8u
+xldp3 ldp2 ldp3 vss rppd w=0.5u l=244.8u
+xldp4 ldp3 dp vss rppd w=0.5u l=244.8u
 
 * strobed latch
 * Both outputs rest high while strobe is low; on its rise the side of the higher

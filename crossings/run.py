@@ -76,7 +76,7 @@ def main():
         with ThreadPoolExecutor(args.parallel) as pool:
             jobs = [pool.submit(simulate, bench, corner, revision) for bench in group for corner in corners]
             failed += sum(1 for job in jobs if job.result() != 0)
-    print(f"{failed} runs failed or missed a row; see doc/crossings.rst once crossings/report.py has run")
+    print(f"{failed} runs exited non-zero; crossings/report.py lists every row that was missed")
 
 
 if __name__ == "__main__":

@@ -58,6 +58,11 @@ Brace expressions in a deck
 A deck parameter written as '{a} + {b}' stopped ngspice with an undefined parameter. Expressions
 are written inside one pair of braces, {a + b}.
 
+In a B-source the opposite holds. In the first cmp deck, 'v = {test < 0.5 ? 1 : 0} * v(dseq)'
+gave a differential input of 1 V in place of -1 mV, and the comparator decided the same way at
+every strobe. Such factors are now .params, and a B-source line holds only single parameters in
+braces, as in 'v = {use_seq} * v(dseq)'.
+
 CMFB reference on the bias node
 -------------------------------
 
