@@ -5,7 +5,7 @@ BUILD := build
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout picture top test signoff check clean
+.PHONY: all rtl layout picture top test signoff check crossings clean
 
 all: rtl layout
 
@@ -42,6 +42,12 @@ signoff: rtl layout
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: rtl test signoff
+
+# Every block's shortest bench, then trim and top, at each crossing of crossings/crossings.toml,
+# two runs at a time; about four CPU-hours, so it stays out of CI
+crossings: rtl
+	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/report.py
 
 clean:
 	rm -rf $(BUILD)
