@@ -2,8 +2,13 @@
 
 PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl top test signoff check clean
+# signoff's post steps call python3, so they must find the environment's first
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+
+.PHONY: all rtl venv top test signoff runtimes check clean
 
 all: rtl
 
@@ -13,17 +18,34 @@ $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Main job: the whole modulator at the typical corner
-top: rtl
-	signoff sim signoff/dsm.toml top --corner typical
+top: rtl venv
+	$(WITH_VENV) signoff sim signoff/dsm.toml top --corner typical
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
 
-# Every locked row at every corner; the verdict is the last line of signoff's output
-signoff: rtl
-	signoff run signoff/dsm.toml; status=$$?; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+# Every configuration whole; a failing one does not stop the others
+signoff: rtl venv
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "--- signoff run $$config"; \
+	  $(WITH_VENV) signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- run times"; $(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff || true; \
+	exit $$status
+
+# Run time of every tool run of the last sign-off
+runtimes: venv
+	$(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff
 
 check: rtl test signoff
 

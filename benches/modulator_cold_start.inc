@@ -4,7 +4,11 @@
 .include $ROOT/circuits/dsm.sp
 
 .param tclk = 312.5n
-.param trelease = 6u
+.param trelease = 5.5u
+
+* reltol = 1e-3 and 5e-4 with abstol under 1e-10 stopped with a timestep too small, and 5e-4 did
+* with the decks' xtrtol too, unless the step was capped at 3 ns
+.options method = gear reltol = 5e-4 abstol = 1e-10
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -23,6 +27,9 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 xclkbuf clk clk_src vbench 0 sg13g2_buf_2
 
 * reset released once the bias is up
+* The first decision comes 10 cycles after release, and the bias before trim is read just
+* before it. The sense tap settles last, at about 8 us at slow, because the CMFB of both OTAs
+* draws on vocm until their outputs have come up from the cold start.
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
 
 * cal_sar through d_cosim: in = [rst_n clk q], out = [cal code4..code0]

@@ -9,11 +9,11 @@
 .param run_cycles = {cycles}
 .param tend = {trelease + run_cycles*tclk}
 
-* reltol = 1e-4 more than doubles the run time, which is already over the 6-minute budget, and
-* 1e-3 stopped with a timestep too small at the fast corner, as did 5e-4 with an abstol under 1e-10
-.options method = gear reltol = 5e-4 abstol = 1e-10
 .tran 1n {tend} 0 5n
 .control
+* The bridges and d_cosim are XSPICE devices, and with any of them in a circuit ngspice cuts
+* trtol from 7 to 1 everywhere. xtrtol gives the transistors their default back.
+set xtrtol = 4
 save v(vdd) v(clk) v(rst_n) v(cal) v(q) i(vdd) i(vrefs)
 run
 let last = length(time) - 1

@@ -62,8 +62,9 @@ def trim(runs):
         path = runs / "trim" / f"{corner}_sample_1" / "trim.txt"
         if not path.exists():
             continue
-        _, data = read_table(str(path), 4)
-        time, ratio = cycle_means(data[:, 0], data[:, 1] / data[:, 2])
+        names, data = read_table(str(path), 12)
+        sense, vref = data[:, names.index("sense")], data[:, names.index("v(vref)")]
+        time, ratio = cycle_means(data[:, 0], sense / vref)
         axis.plot(time * 1e6, ratio, label=corner)
     axis.axhline(1.0, color="k", linewidth=0.6)
     axis.set_ylim(0.8, 1.2)

@@ -56,18 +56,23 @@ bias search to 256 cycles of bitstream, and prints cal_cycles, density_err and p
 
     make top
 
-The tests build the logic, run the measurement tests and the whole sign-off, and print what is
-still pending:
+The full check builds the logic, runs the measurement tests, runs `signoff run` whole on every
+configuration in signoff/ (each *.toml there except the limits files), and prints what is still
+pending and the run time of every simulation:
 
     make check
 
-CI runs `.ci/run`, which makes a Python virtual environment in build/venv (numpy, scipy, pytest and
-matplotlib from PyPI) and then calls `make check`. `make check` uses the python3 on the path, which
-needs those packages, and both need ngspice, Icarus Verilog and `signoff` on the path. `signoff` is
-the project's sign-off tool: it runs every bench at the typical, slow and fast corners and judges
-each figure against the specification's limits in signoff/dsm.limits.toml. The last line of its
-output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+Both targets make a Python virtual environment in build/venv from requirements.txt (numpy, scipy,
+pytest and matplotlib from PyPI) the first time, and reuse it after that. They put build/venv/bin
+first on the path, so that the post steps of the benches, which call python3, find those packages.
+ngspice, Icarus Verilog, `signoff` and a python3 with the venv module must be on the path. CI runs
+`.ci/run`, which checks for those tools and calls `make check`.
+
+`signoff` is the project's sign-off tool: it runs every bench at the typical, slow and fast
+corners and judges each figure against the specification's limits in signoff/dsm.limits.toml.
+The last line of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list. `make check` fails when any
+configuration ends in SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
