@@ -2,10 +2,14 @@
 
 PYTHON ?= python3
 BUILD := build
-
+VENV := $(BUILD)/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout picture top test signoff check crossings clean
+# signoff's post steps call python3, so they must find the environment's first
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
+
+.PHONY: all rtl venv layout picture top test signoff runtimes check crossings clean
 
 all: rtl layout
 
@@ -14,6 +18,13 @@ rtl: $(BUILD)/rtl/cal_sar.vvp
 $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Drawn first integrator and its input switch
 layout: $(BUILD)/gds/int1.gds
@@ -28,26 +39,34 @@ picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 # Main job: the whole modulator at the typical corner
-top: rtl layout
-	signoff sim signoff/dsm.toml top --corner typical
+top: rtl layout venv
+	$(WITH_VENV) signoff sim signoff/dsm.toml top --corner typical
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
 
-# Every locked row at every corner; the verdict is the last line of each signoff run
-signoff: rtl layout
-	status=0; \
-	signoff run signoff/int1.toml || status=1; \
-	signoff run signoff/dsm.toml || status=1; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+# Every configuration whole; a failing one does not stop the others
+signoff: rtl layout venv
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "--- signoff run $$config"; \
+	  $(WITH_VENV) signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- run times"; $(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff || true; \
+	exit $$status
+
+# Run time of every tool run of the last sign-off
+runtimes: venv
+	$(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff
 
 check: rtl test signoff
 
 # Every block's shortest bench, then trim and top, at each crossing of crossings/crossings.toml,
-# two runs at a time; about four CPU-hours, so it stays out of CI
-crossings: rtl
-	$(PYTHON) crossings/run.py
-	$(PYTHON) crossings/report.py
+# several runs at a time; about four CPU-hours, so it stays out of CI
+crossings: rtl layout venv
+	$(WITH_VENV) python3 crossings/run.py
+	$(WITH_VENV) python3 crossings/report.py
 
 clean:
 	rm -rf $(BUILD)
