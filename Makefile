@@ -63,9 +63,10 @@ runtimes: venv
 check: rtl test signoff
 
 # Every block's shortest bench, then trim and top, at each crossing of crossings/crossings.toml,
-# several runs at a time; about four CPU-hours, so it stays out of CI
+# PARALLEL runs at a time; about four CPU-hours, so it stays out of CI
+PARALLEL ?= 2
 crossings: rtl layout venv
-	$(WITH_VENV) python3 crossings/run.py
+	$(WITH_VENV) python3 crossings/run.py --parallel $(PARALLEL)
 	$(WITH_VENV) python3 crossings/report.py
 
 clean:

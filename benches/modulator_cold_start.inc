@@ -6,9 +6,11 @@
 .param tclk = 312.5n
 .param trelease = 5.5u
 
-* reltol = 1e-3 and 5e-4 with abstol under 1e-10 stopped with a timestep too small, and 5e-4 did
-* with the decks' xtrtol too, unless the step was capped at 3 ns
-.options method = gear reltol = 5e-4 abstol = 1e-10
+* reltol = 1e-3, and 5e-4 with abstol under 1e-10, stopped with a timestep too small. On the
+* extracted int1, half of the trim samples stopped the same way as a bias code bit switched, with
+* or without xtrtol, until each time point was given up to 100 Newton iterations (itl4) in place
+* of 10 (doc/failures.rst).
+.options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -11,9 +11,6 @@
 
 .tran 1n {tend} 0 5n
 .control
-* The bridges and d_cosim are XSPICE devices, and with any of them in a circuit ngspice cuts
-* trtol from 7 to 1 everywhere. xtrtol gives the transistors their default back.
-set xtrtol = 4
 save v(vdd) v(clk) v(rst_n) v(cal) v(q) i(vdd) i(vrefs)
 run
 let last = length(time) - 1

@@ -10,9 +10,6 @@
 
 .tran 1n {tend} 0 3n
 .control
-* The bridges and d_cosim are XSPICE devices, and with any of them in a circuit ngspice cuts
-* trtol from 7 to 1 everywhere. xtrtol gives the transistors their default back.
-set xtrtol = 7
 save v(clk) v(rst_n) v(cal) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.xbias.top) v(vref) @n.xdut.xbias.xr0.nr1[ibody]
 run

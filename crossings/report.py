@@ -11,8 +11,8 @@ OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 CONFIGS = ["signoff/dsm.limits.toml", "signoff/dsm.toml", "crossings/crossings.toml"]
 ORDER = ["startup", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom", "trim", "top"]
-BLOCK = {"startup": "bias", "int1_loop": "ota1, sc1", "int2_loop": "ota2, sc2", "cmp": "cmp", "clkgen": "clkgen",
-         "bootsw_sfdr": "bootsw", "noise": "int1", "headroom": "int1, int2", "trim": "dsm", "top": "dsm"}
+BLOCK = {"startup": "bias", "int1_loop": "int1 (drawn)", "int2_loop": "ota2, sc2", "cmp": "cmp", "clkgen": "clkgen",
+         "bootsw_sfdr": "bootsw (drawn)", "noise": "int1", "headroom": "int1, int2", "trim": "dsm", "top": "dsm"}
 
 INTRODUCTION = """\
 Each block's shortest bench, then the trim and top benches, were run once at every crossing of
@@ -20,8 +20,9 @@ process, supply and temperature, and at two crossings of the transistors against
 outside CI and without mismatch. The crossings are the corners of crossings/crossings.toml.
 signoff judges every figure against the same rows as at the three corners, the loop and start-up
 rows at the crossing's own temperature, and the trim at a crossing against the 6 % of its locked
-row. Every figure is from the schematic in ngspice. A run that failed, or a row that was missed,
-is listed as it came out.
+row. Every figure is from ngspice: benches that hold the first integrator or the bootstrapped
+switch simulate the extracted netlists of their layouts, and the rest the schematic, as each
+row's status says. A run that failed, or a row that was missed, is listed as it came out.
 
 The transistors are set against the passives twice. ff with the wcs resistors and capacitors runs
 hot at 1.08 V, where the input pair has the least Vgs and headroom and the bias the largest sense

@@ -117,3 +117,65 @@ simulations in ngspice, by the bench in the last column.
      - ota1's tail is five vbn units (about 9 uA at typical), and its settling error is
        measured against step size up to 0.75 V.
      - ota1_settle bench at every corner (stretch rows).
+
+After the first complete circuit
+--------------------------------
+
+A review of the first complete circuit, with every transistor row run at the three corners, found
+four more faults. Each was shown on the decks of that circuit before it was fixed. The figures in
+the failing cases are from those decks in ngspice at the commit that the review read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The noise bench took the first integrator's state as the output plus the summing node,
+       where the charge on Ci1 is the output minus the summing node. A source at ota1's input read
+       2.25 at the bench's state instead of 0.26, so every OTA source counted 8.7 times too high
+       and the record above the band never converged. The noise row read 345 to 692 uV against
+       60 uV, and the circuit was blamed.
+     - the noise row was no measurement
+     - The estimate takes the differential voltage across Cs1, which refers to the input with
+       unity gain: in band directly and 1/OSR of its integral above the band. The deck checks
+       its own orientation on every run: a known source in series with Cs1 must arrive with gain
+       -1 within 2 %, or the run fails.
+     - noise row at typical, slow and fast (noise bench, extracted int1); the deck's sig_gain
+       check; tests test_gain_off_its_hand_value_fails and
+       test_noise_with_a_wrong_orientation_fails.
+   * - R8
+     - The frozen integrator integrated the currents into its summing nodes (the gate currents of
+       the pair and of the CMFB's switches) as 1/f^2 noise, and at ff and 85 C the nodes' leakage
+       conductance gave the OTA noise a 1/f^2 rise that the running loop does not have.
+     - the noise row was no measurement
+     - Currents into the summing nodes come from a second record with those nodes held through
+       1 kOhm and count as a charge per cycle, i_n / (fs Cs1). A record whose last decade adds
+       5 % or more fails.
+     - tests test_current_source_of_known_density, test_white_source_of_known_bandwidth,
+       test_flicker_source_in_band and test_record_that_has_not_converged_fails; the deck's
+       sense check (a known current into the held node must read -1 kOhm).
+   * - R9
+     - CI took about 3 CPU-hours, 2.3 of them in the 36 trim samples, so about 95 minutes on a
+       2-core machine before the drawn block and the model were added; CI must end within
+       120 minutes.
+     - blocks every landing
+     - The trim deck releases reset at 5.5 us, once the bias has settled, and ends 47 cycles after
+       release; its measurement reads the bias over whole clock periods and reports how far it
+       still drifts. The README records every run's time and the sum.
+     - the README's run-time table, printed by make check (measure/runtimes.py, tests in
+       tests/test_runtimes.py); the trim_settled_before row.
+   * - R10
+     - The locked row int1_gain needs int1_loop to hold the drawn int1 whole, but in its extracted
+       netlist ota1's output, Ci1's plate and y1 are one net, and a deck can probe inner nets but
+       not break them, so neither gain nor phase margin could be measured.
+     - blocks the extracted gain and phase-margin rows
+     - int1 brings out ota1's outputs (amp_outp, amp_outn) apart from Ci1's output plates
+       (outp, outn), and the summing nodes, Cs1's plates and ota1's CMFB control node as pins.
+       dsm joins the outputs, and int1_loop breaks the loop between them with its probe.
+     - int1_gain in signoff/int1.toml on the drawn int1; ota1_gain and int1_phase_margin in
+       signoff/dsm.toml on the extracted netlist.

@@ -118,7 +118,32 @@ Trim deck with a loose tolerance
 --------------------------------
 
 The trim deck with reltol = 1e-3 stopped with a timestep too small on the reference node, 18.8 us
-into the run. It runs at 1e-4.
+into the run. It ran at 1e-4 until the next note.
+
+Timestep too small in the trim samples on the extracted int1
+------------------------------------------------------------
+
+To fit the CI budget the trim deck moved to the top deck's reltol = 5e-4 and abstol = 1e-10, and
+both decks set xtrtol, which gives the transistors beside the XSPICE bridges their default
+truncation tolerance back. On the schematic that ran. Once int1 was simulated from its extracted
+netlist, 6 of the 12 typical trim samples stopped with a timestep too small, each at the moment a
+bias code bit switched (for example 16.096 us, as code1 fell and code0 rose), and top stopped at
+45.9 us at typical. Without xtrtol, one typical and one slow sample of four still stopped; with
+xtrtol = 2 or 4, or with 5 ns code edges in place of 1 ns, others did; with reltol = 1e-4, two of
+eight stopped at 16.096 us. gmin = 1e-10 carried every failing sample through but moved the
+untrimmed figure by 0.3 %. Up to 100 Newton iterations a time point (itl4 = 100, default 10)
+carried them all through with the figures of reltol = 1e-4, and both decks now run that way,
+without xtrtol. Runs: copies of the trim samples' decks from `signoff sim signoff/dsm.toml trim`.
+
+Comparator preamplifier load when hot at 1.08 V
+-----------------------------------------------
+
+In the first crossings run the comparator bench missed its decision rows at 1.08 V and 85 C (tt:
+1 and 3 wrong decisions, 68 ns from strobe to q; ff: 3 and 2 wrong). The preamplifier's loads were
+long PMOS devices in triode, whose resistance grew so much when hot and slow that the outputs fell
+onto the tail and the latch never fired. The loads are now rppd strings of 500 kOhm, twice Rsense,
+so that the drop across them tracks vref at every corner. The same crossings then decided every
+strobe right in 0.71 ns (tt) and 0.59 ns (ff with the wcs passives), cmp bench on the schematic.
 
 Narrow fingers in the drawn OTA
 -------------------------------
