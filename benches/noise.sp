@@ -176,13 +176,14 @@ let cm_err_mv = 1000 * abs(0.5 * (v(outp) + v(outn)) - v(vocm))
 echo "cm_err_mv = $&cm_err_mv"
 
 * Noise across Cs1 and the orientation source on one grid. The switch noise across Cs1 falls
-* off slowly above 100 MHz, so the record runs to 100 GHz for its last decade to add under 5 %.
-ac dec 10 10 100g
+* off slowly above 100 MHz, so the record runs to 1 THz for its last decade to add under 5 %
+* (on the extracted int1 at fast, 10 to 100 GHz still added 5.2 %).
+ac dec 10 10 1t
 set gain_plot = $curplot
 let gain = real(v(cs))
 meas ac sig_gain find gain at = 1k
 echo "sig_gain = $&sig_gain"
-noise v(cs) vsig dec 10 10 100g
+noise v(cs) vsig dec 10 10 1t
 setplot previous
 let gain = {$gain_plot}.gain
 set wr_singlescale

@@ -45,7 +45,7 @@ the running loop takes as a charge per cycle.
 
 The estimate now takes the differential voltage across Cs1, (tp - bp) - (tn - bn), which refers to
 the input with unity gain: in band directly, and above the band 1/OSR of its integral, which runs
-to 100 GHz and fails when its last decade adds 5 % or more. Summing-node currents come from a
+to 1 THz (100 GHz until the extracted int1 at fast needed more) and fails when its last decade adds 5 % or more. Summing-node currents come from a
 second record with those nodes held through 1 kOhm, and count as i_n / (fs Cs1). Two known
 sources check the deck on every run. A source in series with Cs1's bottom plate must read -1
 across Cs1 (it read -0.84 while the deck was rebuilt, with tn - bn added by mistake), and a current
@@ -184,3 +184,15 @@ Layout script read each PMOS strip twice
 The first bootsw layout failed LVS with vdd, the gate, the boosted node and mid shorted together.
 The kit's PMOS cell draws each source and drain strip twice, so the script counted twice as many
 strips and wired source and drain to the same strip. It now takes each strip position once.
+
+Offset from a clock riser in the drawn int1
+-------------------------------------------
+
+On the extracted int1 the first integrator's offset bench read -6.6 mV at typical and -7.6 mV at
+fast (0.26 and 0.28 mV on the schematic), and its 3-sigma row over six mismatch samples missed at
+fast (-10.8 mV against 10 mV). In the extracted netlist p2 coupled 3.3 fF into tp and 0.12 fF into
+tn. The layout script had placed p2's M4 riser at the nearest free x, beside tp's riser, so each
+p2 edge put about 4 fC onto one plate of Cs1 alone, some 7 mV at the input. Clock risers now keep
+3 um clear of every other riser, and the bench reads 0.75 mV at typical and 0.80 mV at fast
+(int1_offset, extracted, no mismatch).
+

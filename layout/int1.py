@@ -58,11 +58,11 @@ class Sheet:
         if metal == "m4":
             self.m4.append((x - width / 2, min(y0, y1) - END, x + width / 2, max(y0, y1) + END))
 
-    def free(self, x, y0, y1):
-        """The x nearest to x where an M4 riser from y0 to y1 keeps its spacing to every other one."""
+    def free(self, x, y0, y1, clear=0.35):
+        """The x nearest to x where an M4 riser from y0 to y1 keeps clear of every other one."""
         for step in range(4000):
             for at in (x + 0.05 * step, x - 0.05 * step):
-                if all(at + 0.35 <= a or at - 0.35 >= c or y1 + 0.5 <= b or y0 - 0.5 >= d for a, b, c, d in self.m4):
+                if all(at + clear <= a or at - clear >= c or y1 + 0.5 <= b or y0 - 0.5 >= d for a, b, c, d in self.m4):
                     return at
         raise RuntimeError("no room for a riser")
 
@@ -299,15 +299,21 @@ COLUMN_GAP = 5.0
 ROW_GAP = 2.0
 
 
+# A clock riser next to one of a differential pair's risers couples into that side alone: p2 beside
+# tp's riser put 3.3 fF on tp (0.1 fF on tn) and 6.6 mV of offset on the first integrator.
+CLOCKS = {"p1", "p2"}
+
+
 def join(sheet, channels, nets):
-    """Joins each net's tracks with one M4 riser, near the middle of what the net serves."""
+    """Joins each net's tracks with one M4 riser, near the middle of what the net serves; clocks keep 3 um clear."""
     for net in nets:
         served = [channel for channel in channels if channel.tracks(net)]
         if len(served) < 2:
             continue
         xs = sorted(x for channel in served for (name, _), reach in channel.reach.items() if name == net for x in reach)
         ys = [y for channel in served for y in channel.tracks(net)]
-        riser(sheet, sheet.free(xs[len(xs) // 2], min(ys), max(ys)), net, served)
+        clear = 3.0 if net in CLOCKS else 0.35
+        riser(sheet, sheet.free(xs[len(xs) // 2], min(ys), max(ys), clear), net, served)
 
 
 def cmfb(layout):
