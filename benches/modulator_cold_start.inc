@@ -9,8 +9,9 @@
 * reltol = 1e-3, and 5e-4 with abstol under 1e-10, stopped with a timestep too small. On the
 * extracted int1, half of the trim samples stopped the same way as a bias code bit switched, with
 * or without xtrtol, until each time point was given up to 100 Newton iterations (itl4) in place
-* of 10 (doc/failures.rst).
-.options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100
+* of 10. Trapezoidal integration gave the same trim figures as gear to 0.01 % in about 20 % less
+* time (doc/failures.rst). Both decks cap the step at 3 ns.
+.options method = trap reltol = 5e-4 abstol = 1e-10 itl4 = 100
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})

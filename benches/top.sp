@@ -9,7 +9,9 @@
 .param run_cycles = {cycles}
 .param tend = {trelease + run_cycles*tclk}
 
-.tran 1n {tend} 0 5n
+* With gear integration a 5 ns step cap stopped with a timestep too small at a clock edge, 7.3 us
+* in at tt, 1.08 V and 85 C (a crossing); 3 ns, as in the trim deck, carried it through.
+.tran 1n {tend} 0 3n
 .control
 save v(vdd) v(clk) v(rst_n) v(cal) v(q) i(vdd) i(vrefs)
 run

@@ -22,7 +22,9 @@ signoff judges every figure against the same rows as at the three corners, the l
 rows at the crossing's own temperature, and the trim at a crossing against the 6 % of its locked
 row. Every figure is from ngspice: benches that hold the first integrator or the bootstrapped
 switch simulate the extracted netlists of their layouts, and the rest the schematic, as each
-row's status says. A run that failed, or a row that was missed, is listed as it came out.
+row's status says. A run that failed, or a row that was missed, is listed as it came out. Where a
+run was repeated after a fix, the table holds the repeat with its commit, and doc/failures.rst
+the first run.
 
 The transistors are set against the passives twice. ff with the wcs resistors and capacitors runs
 hot at 1.08 V, where the input pair has the least Vgs and headroom and the bias the largest sense

@@ -134,6 +134,12 @@ eight stopped at 16.096 us. gmin = 1e-10 carried every failing sample through bu
 untrimmed figure by 0.3 %. Up to 100 Newton iterations a time point (itl4 = 100, default 10)
 carried them all through with the figures of reltol = 1e-4, and both decks now run that way,
 without xtrtol. Runs: copies of the trim samples' decks from `signoff sim signoff/dsm.toml trim`.
+In the crossings that followed, top still stopped at tt, 1.08 V and 85 C, 7.34 us in, as the clock
+source began to fall. With gmin = 1e-10 it went on to 16.7 us, and with itl4 = 400 it stopped at
+the same point; with the trim deck's 3 ns step cap in place of 5 ns it ran through, and so did
+trapezoidal integration. On four trim samples that had stopped before (three typical, one fast),
+trapezoidal integration with itl4 = 100 and the 3 ns cap ran through in 128 to 134 s against 165 s
+for gear, with every trim figure within 0.01 % of gear's. Both decks now run that way.
 
 Comparator preamplifier load when hot at 1.08 V
 -----------------------------------------------
