@@ -2,6 +2,7 @@
 
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,11 +21,13 @@ process, supply and temperature, and at two crossings of the transistors against
 outside CI and without mismatch. The crossings are the corners of crossings/crossings.toml.
 signoff judges every figure against the same rows as at the three corners, the loop and start-up
 rows at the crossing's own temperature, and the trim at a crossing against the 6 % of its locked
-row. Every figure is from ngspice: benches that hold the first integrator or the bootstrapped
-switch simulate the extracted netlists of their layouts, and the rest the schematic, as each
-row's status says. A run that failed, or a row that was missed, is listed as it came out. Where a
+row. Every figure is from ngspice. The benches that hold the first integrator or the bootstrapped
+switch (int1_loop, bootsw_sfdr, noise, headroom, trim and top) simulate the extracted netlists of
+int1 and bootsw, and signoff's 'on the schematic' there refers to the other blocks in the deck;
+the rest simulate schematics only. A run that failed, or a row that was missed, is listed as it came out. Where a
 run was repeated after a fix, the table holds the repeat with its commit, and doc/failures.rst
-the first run.
+the first run. The trim and top decks moved from gear to trapezoidal integration after most of
+these runs (doc/failures.rst); each run's commit tells which deck it ran.
 
 The transistors are set against the passives twice. ff with the wcs resistors and capacitors runs
 hot at 1.08 V, where the input pair has the least Vgs and headroom and the bias the largest sense
@@ -46,7 +49,8 @@ def read_table(path):
     """signoff's spec/table.md as (about, limit, status) rows."""
     rows = []
     for line in path.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a row's words may hold an escaped pipe, as in \|Ibias * Rsense / Vref - 1\|
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) == 8:
             rows.append((cells[0], cells[1], cells[7]))
     return rows

@@ -139,7 +139,20 @@ source began to fall. With gmin = 1e-10 it went on to 16.7 us, and with itl4 = 4
 the same point; with the trim deck's 3 ns step cap in place of 5 ns it ran through, and so did
 trapezoidal integration. On four trim samples that had stopped before (three typical, one fast),
 trapezoidal integration with itl4 = 100 and the 3 ns cap ran through in 128 to 134 s against 165 s
-for gear, with every trim figure within 0.01 % of gear's. Both decks now run that way.
+for gear, with every trim figure within 0.01 % of gear's.
+
+Those four samples were of the layout before its clock risers moved. The next CI run, on the moved
+risers, stopped 15 of its 36 trim samples (10 of 12 at slow), each as a bias code bit switched on,
+most with trouble on vbp. Saving the bias's inner nodes in a copy of slow sample 3 showed why: the
+legs that are switched off float up to 0.24 V, above deg, with their series devices in
+subthreshold, so their nodes hang on a few femtofarads and leakage, and the switch that closes on
+them empties them at once. On copies of the stopped samples, gear with itl4 = 100 stopped 1 of 8,
+a 10 kOhm and 20 fF edge on each code line stopped 2 of 8, and gmin = 1e-10, rshunt = 1e12,
+vntol = 1e-5 and a 1 ns step cap each stopped slow sample 3 again. cshunt = 1e-15, 1 fF from every
+node to ground, carried all six that were tried through (the three hardest among them) in 116 to
+124 s, and moved the trim figures by under 0.05 %, except in one fast sample whose last bit was a
+tie and fell the other way (final code 22 against 21, both within the row). Both decks now run
+with trapezoidal integration, itl4 = 100, cshunt = 1e-15 and a 3 ns step cap.
 
 Comparator preamplifier load when hot at 1.08 V
 -----------------------------------------------

@@ -23,7 +23,9 @@ Every row is wired the same way. The source and drain strips of a device drop on
 Metal3 channel below its row, and its gates, joined by a poly bar, rise to the channel above. Each
 channel holds one track a net in two halves, the lower half for the row below and the upper half
 for the row above, so that the drops of two rows never meet. One Metal4 riser a net joins its
-tracks in different channels, placed near the middle of what the net serves. The capacitors use
+tracks in different channels, placed near the middle of what the net serves. The risers of the
+clocks p1 and p2 keep 3 um clear of every other riser, so that no clock edge lands on one side
+of a differential pair alone. The capacitors use
 Metal5 and TopMetal1 and come down on Metal4 to the channel under them. The bootsw and CMFB cells
 bring their ports down on Metal4 to their lower edge, where int1 lands them on its bottom channel.
 
@@ -67,9 +69,11 @@ figures of the devices themselves (13.20 mV against 13.19 mV for the pair at fas
 Extracted figures
 -----------------
 
-The figures below are from the extracted netlists of the layout at this commit, each from one
+The figures below are from the extracted netlists of the layout at commit 9721e49, before the
+clock risers were moved away from the other risers (doc/failures.rst), each from one
 ``signoff sim`` run at the typical corner, except int1_gain, which is from
-``signoff run signoff/int1.toml`` (slow, typical and fast at -20 and 85 C). The schematic column
+``signoff run signoff/int1.toml`` (slow, typical and fast at -20 and 85 C). The figures of the
+current layout, at every corner, are those of the CI run in the README. The schematic column
 is the same bench on the schematic without wire loads.
 
 .. list-table::
@@ -137,5 +141,5 @@ outp and outn taken out of the netlist it rose from 9.5 to 11.3 MHz (typical, 85
 on xp and xn taken out to 10.4 MHz. The settling error grows exponentially with the time constant,
 from about 1 uV to about 60 uV for a 0.25 V step, while the phase margin does not move.
 
-Not run on the extracted netlists: the slow and fast corners of headroom, ota1_settle and
-bootsw_sfdr (bootsw_soa is judged at fast), trim, and noise.
+At 9721e49 the slow and fast corners of headroom, ota1_settle and bootsw_sfdr, trim and noise had
+not been run on the extracted netlists; the CI run in the README ran them all.
