@@ -12,7 +12,7 @@
 * iteration limit or code edge carried every sample through; 1 fF from every node to ground
 * (cshunt) did, with trapezoidal integration, and moved the trim figures by under 0.05 % except
 * where the last bit was a tie (doc/failures.rst). Both decks cap the step at 3 ns.
-.options method = trap reltol = 5e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
+.options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})

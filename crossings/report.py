@@ -26,8 +26,9 @@ switch (int1_loop, bootsw_sfdr, noise, headroom, trim and top) simulate the extr
 int1 and bootsw, and signoff's 'on the schematic' there refers to the other blocks in the deck;
 the rest simulate schematics only. A run that failed, or a row that was missed, is listed as it came out. Where a
 run was repeated after a fix, the table holds the repeat with its commit, and doc/failures.rst
-the first run. The trim and top decks moved from gear to trapezoidal integration after most of
-these runs (doc/failures.rst); each run's commit tells which deck it ran.
+the first run. The trim and top decks changed their simulator options (gear to trapezoidal
+integration, then 1 fF from every node to ground) after most of these runs, so that every trim
+sample runs through (doc/failures.rst); each run's commit tells which deck it ran.
 
 The transistors are set against the passives twice. ff with the wcs resistors and capacitors runs
 hot at 1.08 V, where the input pair has the least Vgs and headroom and the bias the largest sense
