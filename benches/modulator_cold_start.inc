@@ -6,13 +6,8 @@
 .param tclk = 312.5n
 .param trelease = 5.5u
 
-* reltol = 1e-3, and 5e-4 with abstol under 1e-10, stopped with a timestep too small. With the
-* extracted int1, trim samples stopped the same way whenever a bias code bit switched on: the
-* switched-off legs float in subthreshold on femtofarads. No choice of method, tolerance,
-* iteration limit or code edge carried every sample through; 1 fF from every node to ground
-* (cshunt) did, with trapezoidal integration, and moved the trim figures by under 0.05 % except
-* where the last bit was a tie (doc/failures.rst). Both decks cap the step at 3 ns.
-.options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
+* The including deck sets the simulator's options, which differ between top and trim
+* (doc/failures.rst).
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -151,8 +151,17 @@ a 10 kOhm and 20 fF edge on each code line stopped 2 of 8, and gmin = 1e-10, rsh
 vntol = 1e-5 and a 1 ns step cap each stopped slow sample 3 again. cshunt = 1e-15, 1 fF from every
 node to ground, carried all six that were tried through (the three hardest among them) in 116 to
 124 s, and moved the trim figures by under 0.05 %, except in one fast sample whose last bit was a
-tie and fell the other way (final code 22 against 21, both within the row). Both decks now run
-with trapezoidal integration, itl4 = 100, cshunt = 1e-15 and a 3 ns step cap.
+tie and fell the other way (final code 22 against 21, both within the row).
+
+The next CI run, with trapezoidal integration and cshunt in both decks, still stopped 2 of 36 trim
+samples (fast, at 10.3 and 17.3 us) and top at typical (25.0 us), each within a few nanoseconds of
+a clock edge. With gear integration and cshunt in both decks the CI run after that carried all 36
+trim samples through, but top at typical stopped at 98.0 us, 0.35 ns after a falling clock edge;
+top at slow and fast ran through. Top with trapezoidal integration and no cshunt had run through
+at every corner and at the crossing. So the decks now differ: trim runs gear, itl4 = 100,
+cshunt = 1e-15 and a 3 ns cap; top runs trapezoidal integration, itl4 = 100 and a 3 ns cap. Each
+set is the one that carried every run of its deck through in a whole CI run on the same netlists;
+a stop in a later run would show up as a row that was not measured, never as a pass.
 
 Comparator preamplifier load when hot at 1.08 V
 -----------------------------------------------
