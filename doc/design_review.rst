@@ -166,7 +166,9 @@ the failing cases are from those decks in ngspice at the commit that the review 
      - blocks every landing
      - The trim deck releases reset at 5.5 us, once the bias has settled, and ends 47 cycles after
        release; its measurement reads the bias over whole clock periods and reports how far it
-       still drifts. The README records every run's time and the sum.
+       still drifts. The README records every run's time and the sum. The sum is under the
+       3.2 CPU-hours, but each trim sample still takes about 2.5 to 3 minutes, over its
+       2-minute line, which is listed (trim-run-time in signoff/pending).
      - the README's run-time table, printed by make check (measure/runtimes.py, tests in
        tests/test_runtimes.py); the trim_settled_before row.
    * - R10

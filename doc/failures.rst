@@ -163,8 +163,8 @@ cshunt = 1e-15 and a 3 ns cap; top runs trapezoidal integration, itl4 = 100 and 
 set is the one that carried every run of its deck through in a whole CI run on the same netlists;
 a stop in a later run would show up as a row that was not measured, never as a pass.
 
-These sets are not robust. With them, trim ran through at all 14 crossings, but top stopped at
-several (doc/crossings.rst), each within a few nanoseconds of a clock edge, 9.5 us to 91 us in.
+These sets are not robust. With them, trim ran through at all 14 crossings, but top stopped at 7 of
+them (doc/crossings.rst), each within a few nanoseconds of a clock edge, 9.5 us to 91 us in.
 Clocking cal_sar's bridge from the ideal clock source in place of the buffered clock stopped the
 ff, 1.32 V, 85 C copy at the same point, so the stop comes from the analog circuit switching at
 the edge, not from the bridge. It is open and listed (top-crossings in signoff/pending).
