@@ -53,7 +53,7 @@ signoff: rtl layout venv
 	  $(WITH_VENV) signoff run $$config || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	echo "--- run times"; $(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff || true; \
+	echo "--- run times"; $(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff || status=1; \
 	exit $$status
 
 # Run time of every tool run of the last sign-off
