@@ -62,6 +62,27 @@ def crossings(time, signal, level, direction):
     return t0 + (level - x0) * (t1 - t0) / (x1 - x0)
 
 
+def calibration_window(time, rst_n, cal, half):
+    """(release, end): the first rise of rst_n, and the first fall of cal after it."""
+    release = crossings(time, rst_n, half, +1)
+    if len(release) == 0:
+        raise MeasureError("rst_n never rises")
+    release = release[0]
+    done = crossings(time, cal, half, -1)
+    done = done[done > release]
+    if len(done) == 0:
+        raise MeasureError("cal never falls after reset release")
+    return release, done[0]
+
+
+def read_columns(path, columns):
+    """read_table of a record that must hold time and then exactly the named columns."""
+    names, data = read_table(path, 1 + len(columns))
+    if tuple(names[1:]) != tuple(columns):
+        raise MeasureError(f"{path}: columns {names[1:]}, expected {list(columns)}")
+    return data
+
+
 def supply_from_env(value=None):
     """The corner's supply from SIGNOFF_VDD unless given."""
     if value is not None:

@@ -5,7 +5,7 @@ import argparse
 import numpy as np
 
 from .density import density, sinc2_density
-from .table import MeasureError, crossings, read_table, run, supply_from_env
+from .table import MeasureError, calibration_window, crossings, read_columns, run, supply_from_env
 
 COLUMNS = ("v(clk)", "v(rst_n)", "v(cal)", "v(q)")
 TARGET = 0.625
@@ -14,16 +14,7 @@ MEASURED_CYCLES = 256
 
 def analyse(time, clk, rst_n, cal, q, vdd, cycles=MEASURED_CYCLES):
     half = vdd / 2
-    release = crossings(time, rst_n, half, +1)
-    if len(release) == 0:
-        raise MeasureError("rst_n never rises")
-    release = release[0]
-
-    calibrated = crossings(time, cal, half, -1)
-    calibrated = calibrated[calibrated > release]
-    if len(calibrated) == 0:
-        raise MeasureError("cal never falls after reset release")
-    calibrated = calibrated[0]
+    release, calibrated = calibration_window(time, rst_n, cal, half)
 
     rising = crossings(time, clk, half, +1)
     cal_cycles = int(np.count_nonzero((rising > release) & (rising <= calibrated)))
@@ -48,9 +39,7 @@ def main():
     parser.add_argument("--vdd")
     args = parser.parse_args()
     vdd = supply_from_env(args.vdd)
-    names, data = read_table(args.path, 1 + len(COLUMNS))
-    if tuple(names[1:]) != COLUMNS:
-        raise MeasureError(f"{args.path}: columns {names[1:]}, expected {list(COLUMNS)}")
+    data = read_columns(args.path, COLUMNS)
     figures = analyse(data[:, 0], *data[:, 1:].T, vdd=vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -4,7 +4,7 @@ import argparse
 
 import numpy as np
 
-from .table import MeasureError, crossings, read_table, run, supply_from_env
+from .table import MeasureError, calibration_window, crossings, read_columns, run, supply_from_env
 
 COLUMNS = ("v(clk)", "v(rst_n)", "v(cal)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
            "sense", "v(vref)", "isense")
@@ -63,15 +63,7 @@ def analyse(time, clk, rst_n, cal, bits, sense, vref, isense, vdd):
     of the reset code, just before the first decision, and after trim in the last periods of
     the record, which runs on past the fall of cal."""
     half = vdd / 2
-    release = crossings(time, rst_n, half, +1)
-    if len(release) == 0:
-        raise MeasureError("rst_n never rises")
-    release = release[0]
-    done = crossings(time, cal, half, -1)
-    done = done[done > release]
-    if len(done) == 0:
-        raise MeasureError("cal never falls after reset release")
-    done = done[0]
+    release, done = calibration_window(time, rst_n, cal, half)
 
     search = grouped(time, bits, half, periods(time, clk, half, release, done))
     if not search:
@@ -107,9 +99,7 @@ def main():
     parser.add_argument("--vdd")
     args = parser.parse_args()
     vdd = supply_from_env(args.vdd)
-    names, data = read_table(args.path, 1 + len(COLUMNS))
-    if tuple(names[1:]) != COLUMNS:
-        raise MeasureError(f"{args.path}: columns {names[1:]}, expected {list(COLUMNS)}")
+    data = read_columns(args.path, COLUMNS)
     time, clk, rst_n, cal = data[:, :4].T
     bits = data[:, 4:9].T
     sense, vref, isense = data[:, 9:].T
