@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # signoff's post steps call python3, so they must find the environment's first
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all rtl venv layout picture top test signoff runtimes check crossings clean
+.PHONY: all rtl venv layout picture top model-check model-sweep test signoff runtimes check crossings clean
 
 all: rtl layout
 
@@ -42,6 +42,13 @@ picture: layout
 top: rtl layout venv
 	$(WITH_VENV) signoff sim signoff/dsm.toml top --corner typical
 
+# The model's block simulations and the model at one corner, without the transistor run, held
+# to the specification's 60 dB. The planted fault ota1_tail_one_unit runs this.
+CORNER ?= typical
+model-check: rtl layout venv
+	$(WITH_VENV) signoff sim signoff/dsm.toml model_blocks --corner $(CORNER) --out $(BUILD)/model-check
+	$(VENV)/bin/python -m measure.model --check $(BUILD)/model-check/spec/model_blocks/$(CORNER)/command.log
+
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
@@ -68,6 +75,11 @@ PARALLEL ?= 2
 crossings: rtl layout venv
 	$(WITH_VENV) python3 crossings/run.py --parallel $(PARALLEL)
 	$(WITH_VENV) python3 crossings/report.py
+
+# The model's SNDR against input level at the three corners and every crossing, PARALLEL runs
+# at a time; doc/model_sweep.rst and doc/model_sweep.csv hold the recorded results
+model-sweep: rtl layout venv
+	$(WITH_VENV) python3 crossings/model_sweep.py --parallel $(PARALLEL)
 
 clean:
 	rm -rf $(BUILD)

@@ -8,6 +8,10 @@
 .param cm_run = 0.70
 .param cm_cal = 0.5
 
+* The model bench needs the running offset alone (cases 1 and 2 below).
+.param offset_only = 0
+.csparam offset_only = {offset_only}
+
 * supply and bias unit
 vdd vdd 0 {vdd}
 ibn vdd vbn 2u
@@ -75,7 +79,11 @@ set wr_vecnames
 * their means are the offsets. Case 5 follows a low decision on 250 mV, the swing of y2, at the
 * running level, and is searched over +-60 mV because mismatch moves it by tens of mV.
 alterparam test = 1
-foreach case 1 2 3 4 5
+set cases = ( 1 2 3 4 5 )
+if offset_only > 0.5
+  set cases = ( 1 2 )
+end
+foreach case $cases
   if $case eq 1
     alterparam cal_on = 0
     alterparam pre = 1
@@ -120,31 +128,33 @@ foreach case 1 2 3 4 5
 end
 
 let offset_run = ($threshold_1 + $threshold_2) / 2
-let offset_cal = ($threshold_3 + $threshold_4) / 2
 let run_offset_mv = 1000 * offset_run
 let run_memory_mv = 1000 * ($threshold_1 - $threshold_2)
-let cal_offset_mv = 1000 * offset_cal
-let cal_memory_mv = 1000 * ($threshold_3 - $threshold_4)
-let run_overdrive_mv = 1000 * $threshold_5 - run_offset_mv
 echo "run_offset_mv = $&run_offset_mv"
 echo "run_memory_mv = $&run_memory_mv"
-echo "run_overdrive_mv = $&run_overdrive_mv"
-echo "cal_offset_mv = $&cal_offset_mv"
-echo "cal_memory_mv = $&cal_memory_mv"
-set offset_run = "$&offset_run"
-set offset_cal = "$&offset_cal"
+if offset_only < 0.5
+  let offset_cal = ($threshold_3 + $threshold_4) / 2
+  let cal_offset_mv = 1000 * offset_cal
+  let cal_memory_mv = 1000 * ($threshold_3 - $threshold_4)
+  let run_overdrive_mv = 1000 * $threshold_5 - run_offset_mv
+  echo "run_overdrive_mv = $&run_overdrive_mv"
+  echo "cal_offset_mv = $&cal_offset_mv"
+  echo "cal_memory_mv = $&cal_memory_mv"
+  set offset_run = "$&offset_run"
+  set offset_cal = "$&offset_cal"
 
-* decisions about the offset, at the running level, then at the calibrating level
-alterparam test = 0
-alterparam cal_on = 0
-reset
-alter vtrial dc = $offset_run
-tran 5n 1.7u
-wrdata cmp_run.txt v(strobe) v(q) v(dseq)
-alterparam cal_on = 1
-reset
-alter vtrial dc = $offset_cal
-tran 5n 1.7u
-wrdata cmp_cal.txt v(strobe) v(q) v(dseq)
+  * decisions about the offset, at the running level, then at the calibrating level
+  alterparam test = 0
+  alterparam cal_on = 0
+  reset
+  alter vtrial dc = $offset_run
+  tran 5n 1.7u
+  wrdata cmp_run.txt v(strobe) v(q) v(dseq)
+  alterparam cal_on = 1
+  reset
+  alter vtrial dc = $offset_cal
+  tran 5n 1.7u
+  wrdata cmp_cal.txt v(strobe) v(q) v(dseq)
+end
 .endc
 .end

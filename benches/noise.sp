@@ -93,22 +93,27 @@ xcs2b ncs2 0 cap_cmim w=9.13u l=9.13u
 vcd2 ncd2 0 dc 0 ac 1
 xcd2 ncd2 0 cap_cmim w=9.13u l=9.13u
 
+* Differential steps of the summing-node fixtures, 0 here. The model bench sweeps them to read
+* each OTA's gain against its output swing.
+vsweep1 sweep1 0 dc 0
+vsweep2 sweep2 0 dc 0
+
 * Fixtures as in int1_loop: 1 mOhm for the operating point and 1 TOhm (ac=) in the ac and
 * noise analyses, noiseless, at the levels of a clocked run of the same circuit.
 bhx0 x1p 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(x1p) - (v(vref)))
-bfx0 fx0 0 v = {level_x}
+bfx0 fx0 0 v = {level_x} + 0.5 * v(sweep1)
 rfx0 x1p fx0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 bhx1 x1n 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(x1n) - (v(vref)))
-bfx1 fx1 0 v = {level_x}
+bfx1 fx1 0 v = {level_x} - 0.5 * v(sweep1)
 rfx1 x1n fx1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 bhc0 ctl1 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(ctl1) - (v(vbp) + 0.5 * (v(outp) + v(outn)) - v(vocm)))
 bfc0 fc0 0 v = {mode} > 0.5 ? {level_c} + 0.5 * (v(outp) + v(outn)) - {level_oc} : {level_c}
 rfc0 ctl1 fc0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 bhy0 xint2.xp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xp) - (v(vref)))
-bfy0 fy0 0 v = {level_y}
+bfy0 fy0 0 v = {level_y} + 0.5 * v(sweep2)
 rfy0 xint2.xp fy0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 bhy1 xint2.xn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xn) - (v(vref)))
-bfy1 fy1 0 v = {level_y}
+bfy1 fy1 0 v = {level_y} - 0.5 * v(sweep2)
 rfy1 xint2.xn fy1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 bhd0 xint2.xota.ctl 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xota.ctl) - (v(vbp) + 0.5 * (v(y2p) + v(y2n)) - v(vocm)))
 bfd0 fd0 0 v = {mode} > 0.5 ? {level_d} + 0.5 * (v(y2p) + v(y2n)) - {level_od} : {level_d}

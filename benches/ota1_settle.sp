@@ -4,7 +4,7 @@
 .include $ROOT/circuits/int2.sp
 
 .param tclk = 312.5n
-.param stretch = 0
+.param stretch = 0.3u
 .param tc = {tclk + stretch}
 .param tw = {145n + stretch}
 
@@ -22,7 +22,7 @@ xbn vbn vbn 0 0 sg13_lv_nmos w=2u l=2u
 ibp vbp 0 2u
 xbp vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u
 
-* Clocks. stretch lengthens p2 (and the cycle) so that a second run gives the settled value.
+* Clocks. stretch lengthens p2 (and the cycle) so that the same run gives the settled value.
 vp2 p2_src 0 pulse({vdd} 0 {tw} 1n 1n {tc-tw-2n} {tc})
 vp2b p2_b_src 0 pulse(0 {vdd} {tw} 1n 1n {tc-tw-2n} {tc})
 vp2d p2d_src 0 pulse({vdd} 0 {tw+4n} 1n 1n {tc-tw-6n} {tc})
@@ -80,27 +80,20 @@ bhsn xint2.xsc.bsn 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xsc.bsn) - v(vocm))
 .control
 save v(y1p) v(y1n)
 
-* one clock period of p2
-tran 0.5n 2.1u
+* p2 is 0.3 us longer than in the modulator, ten more time constants at slow. Up to p2's
+* normal end, 144 ns in, the integration follows the modulator's, and by the lengthened end it
+* has settled. Integration k (2, 4, 6) starts at k (tclk + 0.3 us).
+tran 0.5n 4.2u
 let y1 = v(y1p) - v(y1n)
-meas tran y1_a find y1 at = 0.7690u
-meas tran y1_b find y1 at = 1.3940u
-meas tran y1_c find y1 at = 2.0190u
-set ya = $&y1_a
-set yb = $&y1_b
-set yc = $&y1_c
-
-* p2 lengthened by 1.2 us, the settled reference
-alterparam stretch = 1.2u
-reset
-tran 0.5n 10.5u
-let y1 = v(y1p) - v(y1n)
-meas tran y1_a_ref find y1 at = 4.3690u
-meas tran y1_b_ref find y1 at = 7.3940u
-meas tran y1_c_ref find y1 at = 10.4190u
-let settle_err_uv_at_0p25 = 1e6 * abs($ya - y1_a_ref)
-let settle_err_uv_at_0p5 = 1e6 * abs($yb - y1_b_ref)
-let settle_err_uv_at_0p75 = 1e6 * abs($yc - y1_c_ref)
+meas tran y1_a find y1 at = 1.3690u
+meas tran y1_b find y1 at = 2.5940u
+meas tran y1_c find y1 at = 3.8190u
+meas tran y1_a_ref find y1 at = 1.6690u
+meas tran y1_b_ref find y1 at = 2.8940u
+meas tran y1_c_ref find y1 at = 4.1190u
+let settle_err_uv_at_0p25 = 1e6 * abs(y1_a - y1_a_ref)
+let settle_err_uv_at_0p5 = 1e6 * abs(y1_b - y1_b_ref)
+let settle_err_uv_at_0p75 = 1e6 * abs(y1_c - y1_c_ref)
 echo "settle_err_uv_at_0p25 = $&settle_err_uv_at_0p25"
 echo "settle_err_uv_at_0p5 = $&settle_err_uv_at_0p5"
 echo "settle_err_uv_at_0p75 = $&settle_err_uv_at_0p75"

@@ -96,6 +96,36 @@ def check_gain(frequency, gain, expected, what, band=BAND):
     return value
 
 
+def estimate(cs1_path, sense_path, caps_path, temp):
+    """Figures of the noise estimate, in the order the bench prints them."""
+    _, data = read_table(cs1_path, 3)
+    frequency, density, gain = data.T
+    _, data = read_table(sense_path, 3)
+    sense_frequency, sense_density, transimpedance = data.T
+    names, caps = _read_caps(caps_path)
+    caps = dict(zip(names, caps))
+
+    figures = {"sig_gain_expected": GAIN_EXPECTED}
+    check_gain(frequency, gain, GAIN_EXPECTED, "gain from a source in series with Cs1")
+    figures["sense_ohm_expected"] = SENSE_EXPECTED
+    check_gain(sense_frequency, transimpedance, SENSE_EXPECTED, "transimpedance of the held summing nodes")
+
+    ktc = ktc_power(float(temp), **caps)
+    direct, folded, share = loop_power(frequency, density)
+    current = current_power(sense_frequency, sense_density, transimpedance, caps["cs1"])
+    total = ktc + direct + folded + current
+    figures.update({
+        "last_decade_pct": 100 * share,
+        "vn_ktc_uv": np.sqrt(ktc) * 1e6,
+        "vn_band_uv": np.sqrt(direct) * 1e6,
+        "vn_folded_uv": np.sqrt(folded) * 1e6,
+        "vn_loop_uv": np.sqrt(direct + folded) * 1e6,
+        "vn_current_uv": np.sqrt(current) * 1e6,
+        "vn_uv": np.sqrt(total) * 1e6,
+    })
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cs1", help="frequency, noise across Cs1, gain from the orientation source")
@@ -105,30 +135,8 @@ def main():
     temp = os.environ.get("SIGNOFF_TEMP")
     if temp is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
-
-    _, data = read_table(args.cs1, 3)
-    frequency, density, gain = data.T
-    _, data = read_table(args.sense, 3)
-    sense_frequency, sense_density, transimpedance = data.T
-    names, caps = _read_caps(args.caps)
-    caps = dict(zip(names, caps))
-
-    print(f"sig_gain_expected = {GAIN_EXPECTED:.4g}")
-    check_gain(frequency, gain, GAIN_EXPECTED, "gain from a source in series with Cs1")
-    print(f"sense_ohm_expected = {SENSE_EXPECTED:.4g}")
-    check_gain(sense_frequency, transimpedance, SENSE_EXPECTED, "transimpedance of the held summing nodes")
-
-    ktc = ktc_power(float(temp), **caps)
-    direct, folded, share = loop_power(frequency, density)
-    current = current_power(sense_frequency, sense_density, transimpedance, caps["cs1"])
-    total = ktc + direct + folded + current
-    print(f"last_decade_pct = {100 * share:.3g}")
-    print(f"vn_ktc_uv = {np.sqrt(ktc) * 1e6:.4g}")
-    print(f"vn_band_uv = {np.sqrt(direct) * 1e6:.4g}")
-    print(f"vn_folded_uv = {np.sqrt(folded) * 1e6:.4g}")
-    print(f"vn_loop_uv = {np.sqrt(direct + folded) * 1e6:.4g}")
-    print(f"vn_current_uv = {np.sqrt(current) * 1e6:.4g}")
-    print(f"vn_uv = {np.sqrt(total) * 1e6:.4g}")
+    for name, value in estimate(args.cs1, args.sense, args.caps, temp).items():
+        print(f"{name} = {value:.4g}")
 
 
 def _read_caps(path):
