@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # signoff's post steps call python3, so they must find the environment's first
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all rtl venv layout picture top test signoff runtimes check crossings clean
+.PHONY: all rtl venv layout picture top logic bias-table test signoff runtimes check crossings clean
 
 all: rtl layout
 
@@ -41,6 +41,14 @@ picture: layout
 # Main job: the whole modulator at the typical corner
 top: rtl layout venv
 	$(WITH_VENV) signoff sim signoff/dsm.toml top --corner typical
+
+# cal_sar around the trim path model, and its reset test, in Icarus
+logic:
+	sh benches/logic.sh
+
+# rtl/bias_code_table.svh from one typical transient of the bias, about a minute on one thread
+bias-table: venv
+	$(VENV)/bin/python -m measure.bias_table
 
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
