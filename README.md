@@ -90,6 +90,12 @@ bias search to 256 cycles of bitstream, and prints cal_cycles, density_err and p
 
     make top
 
+The logic bench runs cal_sar around a real-number model of the trim path, and its reset test, in
+Icarus Verilog in under a second, and prints failures and reset_unknowns. Both are described in
+"cal_sar, the bias trim search".
+
+    make logic
+
 The full check builds the logic and the layout, runs the measurement tests, runs `signoff run`
 whole on every configuration in signoff/ (dsm.toml and int1.toml; the limits files are included
 by them), and prints what is still pending and the run time of every simulation:
@@ -164,8 +170,8 @@ point.
 |---|---|
 | circuits/ | One SPICE subcircuit a block; int1, int2 and dsm are the levels above the leaves |
 | layout/ | The script that draws int1 and bootsw on the kit's KLayout device cells, and its picture |
-| rtl/ | cal_sar and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench |
+| rtl/ | cal_sar, its d_cosim wrapper, and the trim path model with its generated code table |
+| benches/ | ngspice decks, one a bench, and the logic bench's testbenches and script |
 | measure/ | Python measurements that the benches' post steps call, and the run-time table |
 | crossings/ | The crossings' corners, their runner and the generator of doc/crossings.rst |
 | signoff/ | The sign-off configurations, the copied limits and the pending list |
