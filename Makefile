@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # signoff's post steps call python3, so they must find the environment's first
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all rtl venv layout picture top test signoff runtimes check crossings clean
+.PHONY: all rtl venv layout picture top flow test signoff runtimes check crossings clean
 
 all: rtl layout
 
@@ -41,6 +41,11 @@ picture: layout
 # Main job: the whole modulator at the typical corner
 top: rtl layout venv
 	$(WITH_VENV) signoff sim signoff/dsm.toml top --corner typical
+
+# cal_sar through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.rst), into build/flow, and its
+# figures from the flow's reports; about a minute. signoff runs the same script as the bench flow.
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
