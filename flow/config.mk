@@ -2,6 +2,10 @@
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 
+# OpenROAD's threads spin at every step, and a 100-cell block gains nothing from more than two. With
+# all eight, global placement took 45 s instead of under one while one ngspice run shared the machine.
+export NUM_CORES = 2
+
 export DESIGN_NAME = cal_sar
 export DESIGN_NICKNAME = cal_sar
 export PLATFORM = ihp-sg13g2
@@ -33,9 +37,9 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing
-# With the platform's own tracks and its 0.05 layer adjustment the steps took 69 s, against 15 s with
-# tracks on the cells' grid and 0.3 (routability-driven placement and both routers gain). The decap
-# cells are left out of the fill, and the fillers are placed before detailed routing.
+# Tracks on the cells' grid and a layer adjustment of 0.3 in place of the platform's 0.05 cut global
+# and detailed routing from 35 s to 12 s. The decap cells are left out of the fill, and the fillers
+# are placed before detailed routing.
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
