@@ -61,7 +61,8 @@ integrator frozen in its integrating phase (the voltage across Cs1, in band dire
 its integral above the band), plus kT/C of the sampling phase and the summing-node currents as a
 charge per cycle, because ngspice has no periodic noise analysis; doc/failures.rst tells how the
 earlier estimate went wrong. Every figure that misses, and every part not built yet, is listed in
-signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the layout doc/layout.rst.
+signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the layout doc/layout.rst,
+and cal_sar's run through the stock OpenROAD flow (`make flow`) doc/flow.rst.
 
 ### Mismatch
 
