@@ -4,6 +4,7 @@ ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # OpenROAD's threads spin at every step, and a 100-cell block gains nothing from more than two. With
 # all eight, global placement took 45 s instead of under one while one ngspice run shared the machine.
+# Under signoff, flow/run.sh passes the one core that signoff grants.
 export NUM_CORES = 2
 
 export DESIGN_NAME = cal_sar

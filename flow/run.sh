@@ -16,9 +16,15 @@ for kind in logs objects reports results; do
   rm -rf "$out/$kind/ihp-sg13g2/cal_sar"
 done
 
+# signoff grants a command one core and says so in OMP_NUM_THREADS
+threads=()
+if [ -n "${SIGNOFF_DIR:-}" ] && [ -n "${OMP_NUM_THREADS:-}" ]; then
+  threads=(NUM_CORES="$OMP_NUM_THREADS")
+fi
+
 start=$(date +%s)
 if ! (cd "$out" && make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
-        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" finish) >"$out/flow.log" 2>&1; then
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" "${threads[@]}" finish) >"$out/flow.log" 2>&1; then
   tail -n 40 "$out/flow.log" >&2
   echo "flow: a step of the flow failed; the whole log is $out/flow.log" >&2
   exit 1
