@@ -98,21 +98,22 @@ Routing
 The platform's Metal1 to Metal5 tracks do not line up with the cells. ``MAKE_TRACKS`` puts them at
 0.48 um in x (the site width) and 0.42 um in y (a ninth of the row), and ``FASTROUTE_TCL`` leaves
 more room on each layer (an adjustment of 0.3 in place of 0.05). With both, global and detailed
-routing take 12 s instead of 35 s. The fill uses sg13g2_fill_1 and sg13g2_fill_2 only, without the
+routing take 12 s instead of 35 s on two threads. The fill uses sg13g2_fill_1 and sg13g2_fill_2 only, without the
 decap cells, and a ``PRE_DETAIL_ROUTE_TCL`` hook places the fillers before detailed routing, so the
 router's violation count covers them. The flow's own fill step after routing then finds the rows
 full.
 
-OpenROAD runs with two threads (``NUM_CORES = 2``). Its threads spin at every step, and with all
-eight, global placement of these 100 cells took 45 s instead of under a second while a single
-ngspice run shared the machine.
+OpenROAD runs with two threads (``NUM_CORES = 2``), and with the one core that signoff grants a
+command when the bench runs under signoff. Its threads spin at every step, and with all eight,
+global placement of these 100 cells took 45 s instead of under a second while a single ngspice run
+shared the machine.
 
 Results
 -------
 
 Every figure below comes from one run, ``signoff sim signoff/dsm.toml flow --corner typical --out
-/tmp/runs/flow`` at commit 128e581, which took 65 s of wall time (62 s user and 17 s system CPU) on
-8 cores. The route violations are the detailed router's count after its last iteration
+/tmp/runs/flow`` at commit 7407d65, which took 63 s of wall time (53 s user and 16 s system CPU,
+OpenROAD on one thread). The route violations are the detailed router's count after its last iteration
 (5_route_drc.rpt, checked against the step's metrics). The slacks are the worst over every path
 group in the flow's final session, read for each corner from 6_finish_corners.rpt and checked
 against the flow's own worst slack in 6_report.json.
@@ -175,7 +176,7 @@ increment, at the fast corner.
      - 1573.1
 
 The 484 fillers add 1692.8 um2. ``make flow`` at commit f770f2c, with eight threads, gave the same
-figures and the same layout.
+figures and the same layout, as did the same sign-off command at 128e581 with two.
 
 Limits of this check
 --------------------
