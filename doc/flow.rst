@@ -75,7 +75,8 @@ Constraints
    * - q
      - Input delay 50 ns max and 0 min after the rise of clk, driven by sg13g2_nor2_1
      - q comes from the comparator's SR latch and changes after the strobe that follows the rise.
-       50 ns covers the clkgen's RC delay to the strobe and the comparator's 20 ns decision.
+       50 ns covers the clkgen's RC delay to the strobe and the comparator's 20 ns decision,
+       with room to spare.
        The registers sample q half a period later, on the fall.
    * - rst_n
      - set_max_delay of half a period, no hold check, driven by sg13g2_buf_4
@@ -98,10 +99,10 @@ Routing
 The platform's Metal1 to Metal5 tracks do not line up with the cells. ``MAKE_TRACKS`` puts them at
 0.48 um in x (the site width) and 0.42 um in y (a ninth of the row), and ``FASTROUTE_TCL`` leaves
 more room on each layer (an adjustment of 0.3 in place of 0.05). With both, global and detailed
-routing take 12 s instead of 35 s on two threads. The fill uses sg13g2_fill_1 and sg13g2_fill_2 only, without the
-decap cells, and a ``PRE_DETAIL_ROUTE_TCL`` hook places the fillers before detailed routing, so the
-router's violation count covers them. The flow's own fill step after routing then finds the rows
-full.
+routing take 12 s instead of 35 s on two threads. The fill uses sg13g2_fill_1 and sg13g2_fill_2
+only, without the decap cells, and a ``PRE_DETAIL_ROUTE_TCL`` hook places the fillers before
+detailed routing, so the router's violation count covers them. The flow's own fill step after
+routing then finds the rows full.
 
 OpenROAD runs with two threads (``NUM_CORES = 2``), and with the one core that signoff grants a
 command when the bench runs under signoff. Its threads spin at every step, and with all eight,
@@ -113,10 +114,10 @@ Results
 
 Every figure below comes from one run, ``signoff sim signoff/dsm.toml flow --corner typical --out
 /tmp/runs/flow`` at commit 7407d65, which took 63 s of wall time (53 s user and 16 s system CPU,
-OpenROAD on one thread). The route violations are the detailed router's count after its last iteration
-(5_route_drc.rpt, checked against the step's metrics). The slacks are the worst over every path
-group in the flow's final session, read for each corner from 6_finish_corners.rpt and checked
-against the flow's own worst slack in 6_report.json.
+OpenROAD on one thread). The route violations are the detailed router's count after its last
+iteration (5_route_drc.rpt, checked against the step's metrics). The slacks are the worst over
+every path group in the flow's final session, read for each corner from 6_finish_corners.rpt and
+checked against the flow's own worst slack in 6_report.json.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +143,7 @@ against the flow's own worst slack in 6_report.json.
      - 0.116 ns
      - 0.116 ns
 
-The setup figure is set by our output budget, not by the logic. The other path groups have more
+The setup figure is set by our output budget, not by the logic. The other paths have more
 slack: q to the registers 105.2 ns (slow), rst_n to the reset pins 155.4 ns (slow) and register to
 register 310.6 ns (slow). The hold figure is the shortest register-to-register path, the count
 increment, at the fast corner.
@@ -181,6 +182,10 @@ figures and the same layout, as did the same sign-off command at 128e581 with tw
 Limits of this check
 --------------------
 
-The flow's ``make lvs`` fails as installed, so the layout gets no LVS, and the kit's KLayout DRC
-is not run on it either. The sign-off configuration is of kind models, so signoff judges the three
-figures that the script prints and does not look at the layout itself.
+The flow's ``make lvs`` fails as installed, so the layout gets no LVS. The bench does not run the
+flow's ``make drc`` (the platform's minimal KLayout deck) either. Run by hand in the folder of the
+run above, it took 7 s and flagged 15 rules, all of them global density rules (Activ, GatPoly,
+Metal1 to Metal5, TopMetal1 and TopMetal2) measured over this small block as if it were a chip.
+Those belong to the chip's fill, and no width, spacing or enclosure rule was flagged. The sign-off
+configuration is of kind models, so signoff judges the three figures that the script prints and
+does not look at the layout itself.
