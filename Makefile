@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # signoff's post steps call python3, so they must find the environment's first
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all rtl venv layout picture top model-check model-sweep logic bias-table test signoff runtimes check crossings clean
+.PHONY: all rtl venv layout picture top model-check model-sweep logic bias-table flow test signoff runtimes check crossings clean
 
 all: rtl layout
 
@@ -56,6 +56,11 @@ logic:
 # rtl/bias_code_table.svh from one typical transient of the bias, about a minute on one thread
 bias-table: venv
 	$(VENV)/bin/python -m measure.bias_table
+
+# cal_sar through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.rst), into build/flow, and its
+# figures from the flow's reports; about a minute. signoff runs the same script as the bench flow.
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
