@@ -24,12 +24,19 @@ OUT = ROOT / "build" / "model_sweep"
 DOC = ROOT / "doc"
 FULL_SCALE = 2 * AMPLITUDE  # 0 dBFS, V differential peak
 LEVELS = [-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1, 0]
-FIGURES = ["ota1_gain_db", "ota1_gain_db_at_swing", "ota1_swing_high_v", "ota2_gain_db_at_swing",
+FIGURES = ["commit", "ota1_gain_db", "ota1_gain_db_at_swing", "ota1_swing_high_v", "ota2_gain_db_at_swing",
            "ota1_offset_mv", "vn_uv", "sndr_db"]
 
 
-def blocks(config, corner):
+def blocks(config, corner, reuse, revision):
+    """The run folder of the corner's model_blocks bench, and a failure or None."""
     folder = OUT / corner
+    if reuse:
+        runs = list((folder / "spec" / "model_blocks").glob("*/model.par"))
+        if len(runs) == 1 and (folder / "commit").exists():
+            return runs[0].parent, None
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit").write_text(revision)
     command = ["signoff", "sim", config, "model_blocks", "--corner", corner, "--samples", "0",
                "-j", "1", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -64,22 +71,26 @@ def level_sndr(run, level):
         return None, str(error)
 
 
-def sweep(config, corner):
-    run, failure = blocks(config, corner)
+def sweep(config, corner, reuse, revision):
+    run, failure = blocks(config, corner, reuse, revision)
     if run is None:
         return corner, {}, [(level, None, failure) for level in LEVELS], None
-    return corner, printed(run), [(level, *level_sndr(run, level)) for level in LEVELS], run
+    figures = printed(run)
+    figures["commit"] = (OUT / corner / "commit").read_text().strip()
+    return corner, figures, [(level, *level_sndr(run, level)) for level in LEVELS], run
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parallel", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep the block simulations of an earlier sweep, rerun the levels only")
     args = parser.parse_args()
     revision = commit()
     jobs = [("signoff/dsm.toml", name) for name in ("typical", "slow", "fast")]
     jobs += [("crossings/crossings.toml", corner["name"]) for corner in crossings()]
     with ThreadPoolExecutor(args.parallel) as pool:
-        results = list(pool.map(lambda job: sweep(*job), jobs))
+        results = list(pool.map(lambda job: sweep(*job, args.reuse, revision), jobs))
 
     with open(DOC / "model_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -99,9 +110,10 @@ def main():
         "Model at the corners and crossings",
         "==================================",
         "",
-        f"Each row is one run of the model_blocks bench at commit {revision}: the block simulations",
-        "of that corner or crossing and the model fed by them, then the same model at each input",
-        "level of doc/model_sweep.csv. Peak SNDR is the best over those levels.",
+        "Each row is one run of the model_blocks bench, at the commit in its first column: the block",
+        "simulations of that corner or crossing and the model fed by them. The same model then ran",
+        f"at each input level of doc/model_sweep.csv, at commit {revision}. Peak SNDR is the best",
+        "over those levels, and sndr_db the bench's own figure at -6 dBFS.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -12,9 +12,11 @@ LENGTH = 65536
 DC_BINS = 3
 TONE_SIDE = 1
 
-# A coherent tone leaves nothing two bins out but the noise floor; one off its bin leaks
-# through the window's side lobes.
-LEAKAGE_LIMIT = 1e-6
+# A coherent tone leaves nothing two bins out but the noise floor there. One off its bin leaks
+# through the window's side lobes, which fall as the cube of the distance, so its skirt stands
+# far above the median of the bins a few to thirty bins out.
+FLOOR_SPAN = 30
+LEAKAGE_RATIO = 100
 
 
 def power_spectrum(samples):
@@ -45,9 +47,13 @@ def analyse(samples, tone_bin, length=LENGTH, rate=RATE, band=BAND):
     if np.argmax(power[DC_BINS:top + 1]) + DC_BINS != tone_bin:
         raise MeasureError(f"the largest bin in band is not the tone's ({tone_bin})")
     skirt = max(power[tone_bin - TONE_SIDE - 1], power[tone_bin + TONE_SIDE + 1])
-    if skirt > LEAKAGE_LIMIT * signal:
-        raise MeasureError(f"the tone leaks {10 * np.log10(skirt / signal):.1f} dB into the bins "
-                           f"two away from bin {tone_bin}, so it is not on its bin")
+    near = np.concatenate([power[max(DC_BINS, tone_bin - FLOOR_SPAN):tone_bin - TONE_SIDE - 1],
+                           power[tone_bin + TONE_SIDE + 2:tone_bin + FLOOR_SPAN + 1]])
+    floor = np.median(near)
+    if skirt > LEAKAGE_RATIO * floor:
+        raise MeasureError(f"the bins two away from bin {tone_bin} stand "
+                           f"{10 * np.log10(skirt / floor):.1f} dB above the floor near the tone, "
+                           "so the tone is not on its bin")
 
     in_band = power[DC_BINS:top + 1].sum()
     return {"signal": signal, "noise": in_band - signal, "bins": top}

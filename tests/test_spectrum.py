@@ -24,6 +24,13 @@ def test_sine_in_white_noise(sigma):
     assert abs(found - expected_snr_db(0.5, sigma)) < 0.5
 
 
+def test_small_tone_in_noise_is_on_its_bin():
+    # 80 dB below the large tone, 35 dB above the noise in band
+    noise = np.random.default_rng(11).normal(0, 1e-5, LENGTH)
+    found = sndr_db(sine(1e-4) + noise, TONE_BIN)
+    assert abs(found - expected_snr_db(1e-4, 1e-5)) < 0.5
+
+
 def test_amplitude_and_noise_scale():
     noise = np.random.default_rng(3).normal(0, 1e-3, LENGTH)
     low = sndr_db(sine(0.25) + noise, TONE_BIN)
@@ -46,11 +53,13 @@ def test_harmonic_out_of_band_is_not_counted():
     assert sndr_db(sine() + harmonic + noise, TONE_BIN) > expected_snr_db(0.5, 1e-5) - 0.5
 
 
-def test_tone_off_its_bin_fails():
+@pytest.mark.parametrize("offset", [0.3, -0.1])
+def test_tone_off_its_bin_fails(offset):
     n = np.arange(LENGTH)
-    off = 0.5 * np.sin(2 * np.pi * (TONE_BIN + 0.3) * n / LENGTH)
+    off = 0.5 * np.sin(2 * np.pi * (TONE_BIN + offset) * n / LENGTH)
+    noise = np.random.default_rng(2).normal(0, 1e-5, LENGTH)
     with pytest.raises(MeasureError, match="not on its bin"):
-        sndr_db(off, TONE_BIN)
+        sndr_db(off + noise, TONE_BIN)
 
 
 def test_wrong_bin_named_fails():
