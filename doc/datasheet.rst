@@ -1,46 +1,73 @@
 atacama-loop datasheet
 ======================
 
-atacama-loop is a second-order, single-bit switched-capacitor delta-sigma modulator on IHP SG13G2.
+atacama-loop is a second-order, single-bit switched-capacitor delta-sigma modulator on IHP
+SG13G2, for the readout of a wireless sensor node. It converts a 25 kHz band at a 3.2 MHz clock
+(OSR 64) from a 1.08 to 1.32 V supply, with a 0.5 V reference and 1 V peak-to-peak differential
+full scale, for about 30 uW.
+
 Two delaying integrators in the Boser-Wooley arrangement (a1 = 0.25, a2 = 0.5, c = 0.5) feed a
-latched comparator, and the bitstream density follows (1 + u) / 2 for an input u in full-scale
-units. A self-referenced bias with 5-bit triode degeneration feeds every block and is trimmed
-after reset by cal_sar, a successive-approximation search that uses the modulator's own
+latched comparator. The noise transfer function is (1 - z^-1)^2, and the bitstream density
+follows (1 + u) / 2 for an input u in full-scale units. Each integrator is built on a single-stage
+NMOS pair with long, wide sg13_lv PMOS loads and switched-capacitor common-mode feedback, which
+gives 40 to 48 dB with no second stage. The input is sampled on the bottom plates of Cs1 through
+bootstrapped switches. A self-referenced bias with 5-bit triode-MOS degeneration feeds every
+block. After reset, cal_sar trims it with a successive-approximation search that compares the
+current through an rppd sense resistor with the reference, through the modulator's own
 comparator.
-
-Every figure here is from the transistor-level schematic with estimated wire loads, run in ngspice
-by the sign-off (``signoff run signoff/dsm.toml``) unless it says otherwise, from runs made before
-the first integrator was drawn. The README's results come from the latest CI run, with the drawn
-first integrator simulated from its extracted netlist, and doc/layout.rst describes the layout.
-The real-number model is not built yet, so there is no SNDR figure.
-
-Ports
------
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
+   * - Block
+     - Contents
+   * - bootsw
+     - Bootstrapped NMOS input switch with a cap_cmim boost capacitor, one a side
+   * - int1 (sc1, ota1)
+     - Cs1 = 0.5 pF and Ci1 = 2 pF a side in common-centroid cap_cmim arrays, self-cascode NMOS
+       pair on a 10 uA tail; drawn (doc/layout.rst)
+   * - int2 (sc2, ota2)
+     - Cs2 = 0.25 pF, Cd2 = 0.125 pF and Ci2 = 0.5 pF a side, the same OTA on 2 uA
+   * - cmp
+     - Input mux, NMOS preamplifier, cross-coupled latch and SR latch
+   * - bias
+     - Self-referenced mirror, 5-bit triode degeneration, start-up, Rsense = 250 kOhm rppd
+   * - clkgen
+     - Non-overlapping phases and DAC gates from kit cells and rppd-cap_cmim delays
+   * - cal_sar
+     - The trim search in SystemVerilog, 100 sg13g2_stdcell cells from the stock OpenROAD flow
+       (doc/cal_sar.rst, doc/flow.rst)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
      - Direction
      - Description
    * - vinp, vinn
      - in
-     - Differential input, 0 to 0.5 V per side, common mode 0.25 V, full scale 1 V peak-to-peak
+     - Differential input, 0 to 0.5 V a side, common mode 0.25 V, full scale 1 V peak-to-peak
    * - vref
      - in
-     - 0.5 V reference from the system, also the search target
+     - 0.5 V reference, also the target of the bias trim
    * - clk
      - in
      - 3.2 MHz, 50 % duty cycle
-   * - cal
+   * - rst_n
      - in
-     - From cal_sar. High during reset and the search: integrators held, comparator on vsense
-   * - code4 .. code0
-     - in
-     - From cal_sar. Bias trim code, 10000 at reset
+     - To cal_sar. Low holds the integrators in reset and starts a new trim when it rises
    * - q
      - out
-     - Bitstream, valid from the rise of clk for a whole cycle
+     - Bitstream, decided at the rise of clk and held for the whole cycle (1 is +full scale)
+   * - cal
+     - out
+     - From cal_sar. High during reset and the search
+   * - code[4:0]
+     - out
+     - From cal_sar. Bias trim code, 10000 during reset
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
@@ -55,7 +82,7 @@ Operating conditions
      - Process
      - Supply
      - Temperature
-     - Passives
+     - Resistors and capacitors
    * - typical
      - tt
      - 1.2 V
@@ -72,33 +99,260 @@ Operating conditions
      - 85 C
      - bcs
 
-Main figures
-------------
+The loop and start-up rows also run at -20 C and 85 C at every corner. Every combination of
+process, supply and temperature, and the passives against the transistors, was run once outside CI
+(doc/crossings.rst, doc/model_sweep.rst). The reference and the inputs are driven through 1 kOhm,
+and the clock through a kit buffer.
 
-See the results table of README.md, which names the bench of each figure.
+Specification
+-------------
 
-Start-up and calibration
-------------------------
+Every figure below is from one run of ``.ci/run`` on a clean clone (commit f7defe7), in ngspice and,
+for the model, Icarus Verilog. The view says what was simulated: the schematic of the leaf blocks
+with estimated wire loads, the extracted netlist of the drawn first integrator (capacitance only)
+with the other blocks as schematics, or the real-number model fed by block simulations of the same
+corner. A figure is the worst over the temperatures, ramps and mismatch samples that its row runs
+at that corner.
 
-After the supply ramps, the start-up circuit lifts the bias out of its zero-current state, and the
-tail current settles within 5 % in under 2 us at every corner (startup bench).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - View
+     - Bench
+   * - Peak SNDR at -6 dBFS in 25 kHz
+     - at least 60 dB
+     - 68.5 dB
+     - 68.7 dB
+     - 68.1 dB
+     - model
+     - model
+   * - Model against transistors, sinc-squared density over 256 cycles
+     - at most 2 % FS
+     - 0.05 %
+     - 0.06 %
+     - 0.07 %
+     - model, extracted int1
+     - model
+   * - Density error at +0.25 FS DC, 256 cycles after calibration
+     - at most 0.02
+     - 0.0039
+     - 0.0039
+     - 0
+     - extracted int1
+     - top
+   * - Calibration, clock cycles after reset release
+     - at most 64
+     - 42
+     - 42
+     - 42
+     - extracted int1
+     - top
+   * - Total power
+     - at most 60 uW at typical
+     - 29.2 uW
+     - 22.4 uW
+     - 37.9 uW
+     - extracted int1
+     - top
+   * - First-OTA DC gain, -20 and 85 C
+     - at least 36 dB
+     - 44.3 dB
+     - 43.2 dB
+     - 44.7 dB
+     - extracted int1
+     - int1_loop
+   * - First-integrator phase margin, -20 and 85 C
+     - at least 55 deg
+     - 90.8 deg
+     - 92.1 deg
+     - 90.3 deg
+     - extracted int1
+     - int1_loop
+   * - Second-integrator phase margin, -20 and 85 C
+     - at least 55 deg
+     - 92.3 deg
+     - 95.4 deg
+     - 91.5 deg
+     - schematic
+     - int2_loop
+   * - CM loop phase margins, both OTAs
+     - at least 45 deg
+     - 91.2 deg
+     - 91.7 deg
+     - 91.2 deg
+     - extracted int1, schematic
+     - int1_loop, int2_loop
+   * - Bias current after trim against vref / Rsense, 12 mismatch samples
+     - within 6 %
+     - 3.82 %
+     - 2.61 %
+     - 3.60 %
+     - extracted int1
+     - trim
+   * - Bias error before trim, 12 mismatch samples
+     - reported
+     - -5.7 to +8.1 %
+     - +2.5 to +18.5 %
+     - -19.5 to -8.6 %
+     - extracted int1
+     - trim
+   * - Bias current after trim, 12 mismatch samples
+     - reported
+     - 1.99 to 2.07 uA
+     - 1.78 to 1.86 uA
+     - 2.19 to 2.27 uA
+     - extracted int1
+     - trim
+   * - Bias start-up, 1 us and 100 us ramps, -20 and 85 C
+     - at most 5 us
+     - 0.76 us
+     - 0.85 us
+     - 1.57 us
+     - schematic
+     - startup
+   * - In-band input-referred noise (estimate from .noise and kT/C)
+     - at most 60 uV
+     - 36.0 uV
+     - 32.7 uV
+     - 39.8 uV
+     - extracted int1
+     - noise
+   * - Bootstrapped-switch SFDR, 21.9 kHz (stretch)
+     - 75 dB
+     - 133.5 dB
+     - 123.8 dB
+     - 114.1 dB
+     - extracted bootsw
+     - bootsw_sfdr
+   * - Logic bench failures
+     - 0
+     - 0 of 279 cases
+     -
+     -
+     - RTL and trim path model
+     - logic
+   * - Unknown outputs of cal_sar after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - logic
+   * - Routing violations of cal_sar
+     - 0
+     - 0
+     -
+     -
+     - stock OpenROAD flow
+     - flow
+   * - Setup and hold slack, slow and fast Liberty corners, 5 % derate
+     - at least 0 ns
+     - 55.1 and 0.116 ns
+     -
+     -
+     - stock OpenROAD flow
+     - flow
+
+Planted faults check the benches in every CI run. Each is a patch applied to a copy of the
+project: the triode gates of the bias tied to vdd (caught by bias_startup), ota1's tail drawn and
+netlisted as one unit instead of five (the model's own check, make model-check, finds 16.5 dB),
+Ci1's output spine on the wrong summing node in the drawn int1 (caught by LVS), and cal_sar
+clearing the bit under test on the wrong comparator level (caught by the logic bench).
+
+Curves
+------
+
+The spectrum below is the model's at typical, from the parameters of the block simulations
+recorded in doc/model_typical.par. The third harmonic of the 6.2 kHz tone falls at 18.6 kHz, in
+band.
+
+.. image:: spectrum.png
+
+SNDR against input level comes from ``make model-sweep``, which runs the model_blocks bench at the
+three corners and the fourteen crossings and the model at each level (doc/model_sweep.rst). The
+peak, 68.0 to 69.7 dB, lies between -6 and -3 dBFS at every corner and crossing. Above -2 dBFS the
+SNDR falls, to 58.6 to 60.4 dB at -1 dBFS and about 41 dB at full scale, where the second-order
+loop overloads.
+
+.. image:: sndr_level.png
+
+Bias start-up from a 1 us supply ramp, at each corner and both ends of the temperature range
+(startup bench):
 
 .. image:: startup.png
 
-rst_n is released 5.5 us after the start of the ramp. cal_sar then tests the five code bits from
-the MSB, waiting eight cycles for the bias to settle before each decision, and drops cal 41 clock
-cycles after reset release. The comparator reads a tap half a code step below the top of Rsense, so the
-truncating search ends within half a step of the target.
+The first integrator as drawn, with ota1, its common-mode feedback, sc1 and the two bootstrapped
+switches (doc/layout.rst):
+
+.. image:: int1.png
+
+Calibration
+-----------
+
+While rst_n is low the bias runs at code 10000, cal is high, both integrators are held in reset and
+the comparator reads the sense tap against vref. After rst_n rises, cal_sar takes two falling edges
+to synchronise the release and then tests one code bit every eight cycles, MSB first. A bit is
+cleared when the comparator finds the sense tap above vref, which means the current is too high.
+The sense tap sits half a code step below the top of Rsense, so the truncating search ends within
+about half a step (1 %) of vref / Rsense. cal falls 42 cycles after the release, within the limit
+of 64, and the code holds until the next reset. doc/cal_sar.rst gives the logic, its ports and
+registers, a worked example and its testbenches.
 
 .. image:: trim.png
 
-Bitstream
----------
+The plot shows the current, as Ibias Rsense / vref averaged over each cycle, through the search at
+each corner (trim bench, mismatch sample 1). The bias settles more slowly after a code change
+than the plan's 0.6 us: the cycle means still move by 0.2 to 0.35 % a cycle at the decisions. The
+trim rows are met over mismatch at every corner, and signoff/pending lists the settling
+(bias-code-settling).
 
-With +0.25 FS of DC input, the running density of the 256 cycles after calibration settles at
-0.625.
+After calibration the bitstream follows the input. With +0.25 FS of DC input, the running density
+of the 256 cycles after calibration settles at 0.625 (top bench):
 
 .. image:: top.png
 
-The plots are generated by doc/plots.py from the run folders of the sign-off run that made the
-figures of README.md.
+The model
+---------
+
+rtl/dsm_model.sv is the modulator as a real-number model, one update a clock, written as the
+loop's equations in volts. Each integrator balances charge at its summing node, so an OTA's gain
+enters as the summing-node voltage e(y) that its output y needs, and the model solves
+
+    y' + (1 + a) e(y') = y + e(y) + a (u - v vref)
+
+for the new output y', with a the sum of the input capacitors over Ci. The parameters come from
+block simulations of the same corner, run by the model bench through the corner's netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Effect
+     - Taken from
+   * - Gain against swing and the swing limit of both OTAs
+     - DC sweeps of the summing nodes of both integrators, frozen in p2 as in the noise deck
+   * - ota1's settling error against the bottom-plate step
+     - The ota1_settle deck, at 0.25, 0.5 and 0.75 V steps, linear between them
+   * - ota1's input offset
+     - The noise deck's clocked run, from the drift of y1 with alternating feedback
+   * - ota2's offset
+     - The same DC sweep, the summing-node voltage at zero output
+   * - The comparator's offset
+     - The cmp deck, its running offset alone
+   * - Input-referred noise
+     - The noise bench's estimate, as white noise of 8 times its in-band rms (OSR 64) from a
+       seeded generator
+
+The capacitor ratios are the design's (Cs1/Ci1 = 0.25, Cs2/Ci2 = 0.5, Cd2/Ci2 = 0.25). Driving
+5 mV of differential input through the noise deck's clocked run raised the offset that it reads by
+4.89 mV at typical, 2.2 % less than the 5 mV that a ratio of exactly 0.25 gives, so the drawn
+int1's ratio is about 0.2445. The loop does not depend on it for its DC transfer, because Cs1 takes
+both the input and the reference.
+
+The model agrees with the transistors on the density of the +0.25 FS DC record: the sinc-squared
+weighted densities over the 256 cycles after calibration differ by 0.07 % of full scale at most
+(limit 2 %).

@@ -3,8 +3,8 @@ Design failures
 
 Each note gives what failed, why, and what was changed. Open failures stay listed in
 signoff/pending as well. Every figure here is from the schematic in ngspice unless the note says
-that it is extracted (the drawn first integrator), and each names the bench that made it. Nothing
-is from the model yet. Figures of the design as it stands are those of the README's run.
+that it is extracted (the drawn first integrator) or from the model, and each names the bench that
+made it. Figures of the design as it stands are those of the README's run.
 
 Clock generator delay line
 --------------------------
@@ -229,4 +229,36 @@ tn. The layout script had placed p2's M4 riser at the nearest free x, beside tp'
 p2 edge put about 4 fC onto one plate of Cs1 alone, some 7 mV at the input. Clock risers now keep
 3 um clear of every other riser, and the bench reads 0.75 mV at typical and 0.80 mV at fast
 (int1_offset, extracted, no mismatch).
+
+Model's gain table read with the wrong scale
+--------------------------------------------
+
+The first run of the real-number model (rtl/dsm_model.sv) with a linear 40 dB OTA in both
+integrators gave 37.5 dB of SNDR at -6 dBFS, where the loop's equations run in numpy give 69.7 dB.
+The table lookup multiplied the slope in V/V by the distance in table steps, so every summing-node
+voltage came out 1/step times too large. It now interpolates between the two table points, and the
+model then gave the numpy run's bitstream bit for bit. tests/test_model.py keeps that comparison
+on 4096 cycles, with the 65536-point SNDR and the DC density.
+
+Spectrum window and a tone off its bin
+--------------------------------------
+
+The spectrum measurement (measure/spectrum.py) first used numpy's symmetric Hann window, which
+spreads even a coherent tone a little beyond its three bins. A -60 dBc harmonic out of band and a
+noise floor 109 dB down read 102.7 dB. The periodic Hann window keeps a coherent tone in its three
+bins and reads the floor within 0.5 dB. The check that rejects a tone off its bin first compared
+the bins two away from the tone with the tone itself, and so rejected every level from -80 to
+-50 dBFS in the model's sweep, where the noise floor lies within 60 dB of the tone. It now compares
+them with the median of the bins up to thirty away, which a tone off its bin exceeds by far
+(tests/test_spectrum.py has both).
+
+Settling reference of the ota1_settle bench
+-------------------------------------------
+
+The ota1_settle bench took its settled reference from a second run with every p2 lengthened by
+1.2 us, 38 s a corner, too long for the model bench, which runs the same deck. The reference now
+comes from the same run with p2 0.3 us longer (ten more time constants at slow), read at p2's
+normal end and at its lengthened end, 14 s a corner. The errors read lower by 5 to 20 uV (84 uV
+instead of 103 uV at typical for the 0.75 V step, 260 uV instead of 286 uV at slow), because the
+two runs of the old deck started their integrations from slightly different reset states.
 

@@ -21,15 +21,20 @@ rppd sense resistor with the reference.
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone with an empty HOME (commit
-9dd05c6), in ngspice. The first integrator (int1, with its two bootstrapped switches) is drawn,
-and every bench that holds it simulates its extracted netlist (capacitance only): int1_loop,
-noise, headroom, ota1_settle, int1_offset, trim and top; bootsw_sfdr simulates the extracted
-bootsw. The other blocks are transistor-level schematics. The real-number model is not built yet.
-Each figure is the worst over the temperatures, ramps and mismatch samples that its bench runs at
-that corner, and the last columns name the view and the bench.
+f7defe7), in ngspice and, for the model, Icarus Verilog. The first integrator (int1, with its two
+bootstrapped switches) is drawn, and every bench that holds it simulates its extracted netlist
+(capacitance only): int1_loop, noise, headroom, ota1_settle, int1_offset, trim, top and the model's
+block simulations and transistor run; bootsw_sfdr simulates the extracted bootsw. The other blocks
+are transistor-level schematics. The model rows come from the real-number model fed by block
+simulations of the same corner. Each figure is the worst over the temperatures, ramps and
+mismatch samples that its bench runs at that corner, and the last columns name the view and the
+bench. `signoff run signoff/dsm.toml` ended in SIGNOFF PASS, with all 40 row items met and its
+three planted faults caught.
 
 | Figure | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
+| Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | 68.5 dB | 68.7 dB | 68.1 dB | model | model |
+| Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | 0.05 % | 0.06 % | 0.07 % | model and extracted int1 | model |
 | Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0.0039 | 0.0039 | 0 | extracted int1 | top |
 | Calibration, clock cycles after reset release | <= 64 | 42 | 42 | 42 | extracted int1 | top |
 | Total power | <= 60 uW (typical) | 29.2 uW | 22.4 uW | 37.9 uW | extracted int1 | top |
@@ -40,29 +45,38 @@ that corner, and the last columns name the view and the bench.
 | Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.7 deg | 91.2 deg | schematic | int2_loop |
 | Bias error after trim, 12 mismatch samples | <= 6 % | 3.82 % | 2.61 % | 3.60 % | extracted int1 | trim |
 | Bias error before trim, 12 mismatch samples | reported | -5.7 to +8.1 % | +2.5 to +18.5 % | -19.5 to -8.6 % | extracted int1 | trim |
-| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.062 % | 0.073 % | 0.017 % | extracted int1 | trim |
+| Bias current after trim, 12 mismatch samples | reported | 1.99 to 2.07 uA | 1.78 to 1.86 uA | 2.19 to 2.27 uA | extracted int1 | trim |
 | Bias start-up time | <= 5 us | 0.76 us | 0.85 us | 1.57 us | schematic | startup |
 | In-band input noise (estimate) | <= 60 uV | 36.0 uV | 32.7 uV | 39.8 uV | extracted int1 | noise |
 | Bootstrapped-switch SFDR | 75 dB (stretch) | 133.5 dB | 123.8 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
+| Failures of the logic bench | 0 | 0 of 279 cases | | | RTL and trim path model | logic |
+| Unknown outputs after reset | 0 | 0 | | | RTL | logic |
+| Routing violations of cal_sar | 0 | 0 | | | stock OpenROAD flow | flow |
+| Setup slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 55.1 ns | | | stock OpenROAD flow | flow |
+| Hold slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 0.116 ns | | | stock OpenROAD flow | flow |
+| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.062 % | 0.073 % | 0.017 % | extracted int1 | trim |
 | Worst bootsw terminal voltage | <= 1.6 V | 1.42 V | 1.33 V | 1.49 V | extracted bootsw | bootsw_sfdr |
 | ota1 pair and load margins at the -6 dBFS peaks | >= 0 mV | 138 and 152 mV | 235 and 56 mV | 31 and 245 mV | extracted int1 | headroom |
 | First-integrator offset, nominal | within 10 mV | 0.75 mV | 0.80 mV | 0.80 mV | extracted int1 | int1_offset |
 | First-integrator offset, 3 sigma of 6 samples | within 10 mV | -2.4 to +3.5 mV | | | extracted int1 | int1_offset |
 | Comparator wrong decisions at 1 mV, running and calibrating CM | 0 | 0 | 0 | 0 | schematic | cmp |
 | Comparator offset, 3 sigma of 6 samples, running and calibrating CM | within 4.5 mV | -3.9 to +3.2 mV | | | schematic | cmp |
-| First-integrator settling error, 0.75 V step | reported | 103 uV | 286 uV | 108 uV | extracted int1 | ota1_settle |
-| Peak SNDR at -6 dBFS (model) | >= 60 dB | not built | | | | model |
+| First-integrator settling error, 0.75 V step | reported | 84 uV | 260 uV | 88 uV | extracted int1 | ota1_settle |
 
+The rows down to the flow's hold slack are the specification's, with its stretch and reported
+rows; the rows below them are the project's own. The flow's figures are the worst of the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners of sg13g2_stdcell, one run; doc/flow.rst has each corner.
 `signoff run signoff/int1.toml` in the same run gave SIGNOFF PASS for the drawn int1: no DRC
 error, an LVS match, capacitance extraction, int1_gain at least 43.2 dB (worst, slow at 85 C)
-against 36 dB, and its planted layout fault caught by LVS. Power at slow and fast is printed by the same
-top runs and judged only at typical. The noise figure is an estimate from .noise of the first
+against 36 dB, and its planted layout fault caught by LVS. Power at slow and fast is printed by the
+same top runs and judged only at typical. The noise figure is an estimate from .noise of the first
 integrator frozen in its integrating phase (the voltage across Cs1, in band directly and 1/OSR of
 its integral above the band), plus kT/C of the sampling phase and the summing-node currents as a
 charge per cycle, because ngspice has no periodic noise analysis; doc/failures.rst tells how the
 earlier estimate went wrong. Every figure that misses, and every part not built yet, is listed in
 signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the layout doc/layout.rst,
-and cal_sar's run through the stock OpenROAD flow (`make flow`) doc/flow.rst.
+the model's sweep over input level, corners and crossings doc/model_sweep.rst, cal_sar and its
+logic bench doc/cal_sar.rst, and cal_sar's run through the stock OpenROAD flow doc/flow.rst.
 
 ### Mismatch
 
@@ -91,11 +105,26 @@ bias search to 256 cycles of bitstream, and prints cal_cycles, density_err and p
 
     make top
 
+The model bench (`signoff sim signoff/dsm.toml model --corner typical`) runs the block
+simulations of one corner, writes the real-number model's parameters from them, runs the model in
+Icarus Verilog on a -6 dBFS sine (65536 points) and on the +0.25 FS DC record, and then reruns the
+transistor modulator of top for the density that the model is compared with; about 12 minutes a
+corner. Without the transistor run, and held to 60 dB, it is
+
+    make model-check
+
+and the SNDR against input level at the three corners and the fourteen crossings (outside CI,
+about 40 CPU-minutes, recorded in doc/model_sweep.rst) is
+
+    make model-sweep PARALLEL=4
+
 The logic bench runs cal_sar around a real-number model of the trim path, and its reset test, in
 Icarus Verilog in under a second, and prints failures and reset_unknowns. Both are described in
-"cal_sar, the bias trim search".
+doc/cal_sar.rst. cal_sar's run through the stock OpenROAD flow (doc/flow.rst) takes about a minute
+and prints route_violations, setup_slack_ns and hold_slack_ns:
 
     make logic
+    make flow
 
 The full check builds the logic and the layout, runs the measurement tests, runs `signoff run`
 whole on every configuration in signoff/ (dsm.toml and int1.toml; the limits files are included
@@ -106,8 +135,8 @@ by them), and prints what is still pending and the run time of every simulation:
 Both targets make a Python virtual environment in build/venv from requirements.txt (numpy, scipy,
 pytest and matplotlib from PyPI) the first time, and reuse it after that. They put build/venv/bin
 first on the path, so that the post steps of the benches, which call python3, find those packages.
-They need ngspice, Icarus Verilog, KLayout, Magic, netgen, `signoff` and a python3 with the venv
-module on the path. CI runs `.ci/run`, which installs make and python3-venv from Debian where
+They need ngspice, Icarus Verilog, KLayout, Magic, netgen, yosys, OpenROAD with its flow scripts
+in $FLOW_HOME, `signoff` and a python3 with the venv module on the path. CI runs `.ci/run`, which installs make and python3-venv from Debian where
 they are missing, checks for the other tools and calls `make check`. `make layout` writes the
 drawn int1 and bootsw into build/gds/ (never committed), and `make picture` renders doc/int1.png.
 
@@ -120,40 +149,48 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the same `.ci/run` (commit 9dd05c6, on a clean
+Each figure is the wall time of one tool run in the same `.ci/run` (commit f7defe7, on a clean
 clone with an empty HOME), read by measure/runtimes.py from the times at which signoff wrote each
 run's command and its log; `make check` prints this table. Eight runs shared the machine's eight
-cores, one thread each. The whole `.ci/run` took 1185 s (20 minutes) of wall time.
+cores, one thread each. The whole `.ci/run` took 1765 s (29 minutes) of wall time.
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
-| dsm: top | 3 | 683 s | 700 s | 697 s | 34.7 min |
-| dsm: trim (12 mismatch samples a corner) | 36 | 150 to 185 s | 156 to 194 s | 141 to 153 s | 96.6 min |
-| dsm: bootsw_sfdr | 3 | 114 s | 109 s | 108 s | 5.5 min |
-| dsm: ota1_settle | 3 | 43 s | 45 s | 39 s | 2.1 min |
-| dsm: headroom | 3 | 30 s | 27 s | 33 s | 1.5 min |
-| dsm: cmp (with 6 mismatch samples and the hot, low-supply row) | 11 | 15 to 22 s | 21 s | 15 to 18 s | 3.2 min |
-| dsm: int1_offset (with 6 mismatch samples) | 9 | 9 to 12 s | 10 s | 10 s | 1.5 min |
-| dsm: int1_loop | 6 | 12 s | 10 to 11 s | 13 to 16 s | 1.2 min |
-| dsm: int2_loop | 6 | 6 to 9 s | 6 to 8 s | 7 to 9 s | 0.8 min |
-| dsm: noise | 3 | 9 s | 9 s | 9 s | 0.5 min |
+| dsm: top | 3 | 649 s | 640 s | 652 s | 32.4 min |
+| dsm: trim (12 mismatch samples a corner) | 36 | 151 to 166 s | 149 to 169 s | 140 to 148 s | 91.4 min |
+| dsm: model (block simulations, model and transistor run) | 3 | 661 s | 654 s | 666 s | 33.0 min |
+| dsm: bootsw_sfdr | 3 | 97 s | 95 s | 96 s | 4.8 min |
+| dsm: cmp (with 6 mismatch samples and the hot, low-supply row) | 11 | 14 to 16 s | 14 s | 14 s | 2.7 min |
+| dsm: int1_offset (with 6 mismatch samples) | 9 | 9 to 10 s | 9 s | 10 s | 1.4 min |
+| dsm: int1_loop | 6 | 9 to 15 s | 14 to 17 s | 10 to 15 s | 1.3 min |
+| dsm: headroom | 3 | 20 s | 20 s | 21 s | 1.0 min |
+| dsm: flow (cal_sar through OpenROAD, once) | 1 | 56 s | | | 0.9 min |
+| dsm: int2_loop | 6 | 5 to 10 s | 8 to 11 s | 6 to 7 s | 0.8 min |
 | dsm: startup | 12 | 2 to 5 s | 2 to 5 s | 2 to 5 s | 0.7 min |
-| dsm: clkgen | 3 | 3 s | 4 s | 4 s | 0.2 min |
+| dsm: ota1_settle | 3 | 14 s | 14 s | 14 s | 0.7 min |
+| dsm: noise | 3 | 8 s | 8 s | 8 s | 0.4 min |
+| dsm: clkgen | 3 | 2 s | 2 s | 2 s | 0.1 min |
+| dsm: logic (Icarus, once) | 1 | 0 s | | | 0.0 min |
 | dsm: extraction of int1 and bootsw | 2 | | | | 0.0 min |
 | int1: DRC | 1 | | | | 0.2 min |
-| int1: int1_loop | 6 | 10 to 12 s | 11 s | 9 to 15 s | 1.1 min |
-| dsm: fault triode_gates_at_vdd (startup rerun) | 13 | 2 to 6 s | 3 to 6 s | 2 to 9 s | 0.9 min |
-| int1: fault ci1_spine_on_wrong_summing_node | 2 | | | | 0.1 min |
-| All runs | 123 | | | | 150.7 min (2.51 h) |
+| int1: int1_loop | 6 | 10 to 12 s | 9 s | 12 to 13 s | 1.1 min |
+| dsm: fault ota1_tail_one_unit (make model-check on the copy with the slip, and on a clean copy) | 2 | | | | 1.4 min |
+| dsm: fault triode_gates_at_vdd (startup rerun) | 13 | 2 to 5 s | 3 to 5 s | 2 to 5 s | 0.8 min |
+| dsm: fault sar_bit_cleared_on_low_q (logic rerun) | 2 | 0 s | | | 0.0 min |
+| int1: fault ci1_spine_on_wrong_summing_node | 2 | | | | 0.0 min |
+| All runs | 132 | | | | 175.2 min (2.92 h) |
 
-The sum of every run is 2.51 CPU-hours, within the plan's 3.2, so on a 2-core machine the
-simulations take about 75 minutes. The LVS, extraction and layout-script runs took seconds and
-the pytest tests 6 s. Top takes 683 to 700 s on one thread, within the plan's 12 minutes. Each
-trim sample takes 141 to 194 s, over the plan's 2 minutes; that is listed as trim-run-time in
-signoff/pending with what was tried, and doc/failures.rst tells why the trim deck runs gear
-integration with 1 fF from every node to ground, which is slower than the sets that stopped some
-samples. The crossings are outside CI: the 140 runs in doc/crossings.rst add up to 3.5 CPU-hours, and
-doc/crossings.rst gives each run's time.
+The sum of every run is 2.92 CPU-hours, within the plan's 3.2, so on a 2-core machine the
+simulations take about 90 minutes. The LVS, extraction and layout-script runs took seconds and
+the pytest tests 13 s. Top takes 640 to 652 s on one thread, and the model bench 654 to 666 s a
+corner with its transistor run, both within the plan's 12 minutes. The model's planted fault runs
+its own check (`make model-check`, the block simulations and the model at typical, without the
+transistors) in 42 s a copy. Each trim sample takes 140 to 169 s, over the plan's 2 minutes; that
+is listed as trim-run-time in signoff/pending with what was tried, and doc/failures.rst tells why
+the trim deck runs gear integration with 1 fF from every node to ground, which is slower than the
+sets that stopped some samples. The crossings are outside CI: the 140 runs in doc/crossings.rst
+add up to 3.5 CPU-hours, and `make model-sweep` (doc/model_sweep.rst) took 40 CPU-minutes for its
+block runs and 26 for its levels.
 
 The bias is read before trim 3.1 us after reset release (8.6 us from the start of the ramp). In a
 copy of the trim deck that held reset for 40 us (typical, no mismatch, gear with reltol = 1e-4,
@@ -171,10 +208,11 @@ point.
 |---|---|
 | circuits/ | One SPICE subcircuit a block; int1, int2 and dsm are the levels above the leaves |
 | layout/ | The script that draws int1 and bootsw on the kit's KLayout device cells, and its picture |
-| rtl/ | cal_sar, its d_cosim wrapper, and the trim path model with its generated code table |
-| benches/ | ngspice decks, one a bench, and the logic bench's testbenches and script |
-| measure/ | Python measurements that the benches' post steps call, and the run-time table |
-| crossings/ | The crossings' corners, their runner and the generator of doc/crossings.rst |
+| rtl/ | cal_sar, its d_cosim wrapper, the real-number modulator model, and the trim path model with its generated code table |
+| benches/ | ngspice decks, one a bench, the model's testbench, and the logic bench's testbenches and script |
+| measure/ | Python measurements that the benches' post steps call, the model bench, the flow's report reader and the run-time table |
+| crossings/ | The crossings' corners, their runner, the generator of doc/crossings.rst and the model's sweep |
+| flow/ | cal_sar's configuration, constraints and hooks for the stock OpenROAD flow, and its script |
 | signoff/ | The sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | Design review, design failures, layout, crossings, datasheet and its plots (doc/plots.py) |
+| doc/ | Design review, design failures, layout, crossings, the model's sweep, cal_sar and its flow, datasheet and its plots (doc/plots.py) |
