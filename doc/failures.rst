@@ -262,3 +262,18 @@ normal end and at its lengthened end, 14 s a corner. The errors read lower by 5 
 instead of 103 uV at typical for the 0.75 V step, 260 uV instead of 286 uV at slow), because the
 two runs of the old deck started their integrations from slightly different reset states.
 
+Bias settling after a code change
+---------------------------------
+
+The plan gives the bias 0.6 us to settle after each trial code, so that eight cycles (2.5 us) leave
+a settled current for every decision. The trim bench shows otherwise: at typical and slow (mismatch
+sample 1) the cycle means of Ibias Rsense / vref still move by 0.2 to 0.35 % a cycle when each bit
+is decided. On the bias alone at typical, with no loads and a code sequence of 16, 8, 12, 14, 13
+and 12 held 20 us each (a scratch deck built on measure/bias_table.py), the large steps leave 1 to
+3 % of themselves 2.34 us after the change, and the two one-LSB steps 17 and 56 %. Three changes
+were tried on that deck, none kept. Tying an off leg's foot to deg made the last step worse (83 %
+left). Switching each leg at its top, with its foot on vss, settled the large steps to 0.2 to 1 %
+but left 31 and 25 % of the small ones. Foot switches of minimum width changed nothing, so charge
+injection from the code edges is not the cause. The trim rows are still met over mismatch at
+every corner (3.82 % worst). The case is listed as bias-code-settling in signoff/pending.
+
