@@ -48,6 +48,9 @@ and A2 come from that arithmetic, not from a simulation.
      - The comparator reads a centring tap at (1 - step / 2) of Rsense; step at most 2.5 %;
        comparator offset sigma at most 1.5 mV; bias tau at most 0.6 us; up to 12 cycles a bit.
      - trim bench, 12 mismatch samples at every corner, printing the untrimmed and final errors.
+       The bias tau of 0.6 us is not met (bias-code-settling in signoff/pending), while the
+       trim rows are (3.82 % worst); the logic bench checks the search with a first-order bias of
+       0.6 and 1.2 us.
    * - R5
      - A bootstrapped gate at vin + vdd reaches 1.82 V against the substrate at 1.32 V and full
        scale, above the kit's 1.6 V.
@@ -76,10 +79,11 @@ and A2 come from that arithmetic, not from a simulation.
        a 6 uA tail takes about 60 ns to slew. The settling error then depends on the step, so it is
        a distortion that a model with one time constant would not show.
      - may lose sndr_peak
-     - The first OTA's tail is sized from its settling error against step size. The model (not
-       built yet) is to take that curve, and its SNDR tone is to lie below 8 kHz so that the third
-       harmonic falls in band.
-     - ota1_settle bench; the model bench is pending.
+     - The first OTA's tail is sized from its settling error against step size. The model takes
+       that curve, linear between its 0.25, 0.5 and 0.75 V steps, and its SNDR tone (6.2 kHz) lies
+       below 8 kHz so that the third harmonic falls in band.
+     - ota1_settle bench; the model bench's sndr_peak row (68.1 dB worst); the planted fault
+       ota1_tail_one_unit (one tail unit instead of five gives 16.5 dB in the model).
 
 Changes found in simulation
 ---------------------------
