@@ -217,7 +217,7 @@ def write_parameters(path, params, e1, e2, settle):
         handle.write(f"# model parameters at {os.environ.get('SIGNOFF_CORNER', 'one corner')}, "
                      "written by measure/model.py from this run's block simulations\n")
         for name in ("ota1_offset", "ota2_offset", "cmp_offset", "noise_sigma", "seed"):
-            handle.write(f"{name} {params[name]:.9g}\n")
+            handle.write(f"{name} {params[name] + 0.0:.9g}\n")
         for name, (y, e) in (("e1", e1), ("e2", e2)):
             for yk, ek in zip(y, e):
                 handle.write(f"{name} {yk:.9g} {ek:.9g}\n")

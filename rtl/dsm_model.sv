@@ -25,10 +25,12 @@ module dsm_model #(
 
     // parameters of the corner
     real ota1_offset, ota2_offset, cmp_offset, noise_sigma;
-    real e1_low, e1_step, e2_low, e2_step;
-    real e1_table [0:TABLE_SIZE-1];
-    real e2_table [0:TABLE_SIZE-1];
-    int  e1_count, e2_count;
+    // summing-node tables of ota1 (1) and ota2 (2), on even steps of y
+    real e_low [1:2];
+    real e_step [1:2];
+    real e_high [1:2];
+    real e_table [1:2][0:TABLE_SIZE-1];
+    int  e_count [1:2];
     real settle_step [0:15];
     real settle_error [0:15];
     int  settle_count;
@@ -37,44 +39,38 @@ module dsm_model #(
     // state
     real y1, y2, v;
     real noisy_input, bottom_step, y1_next, y2_next;
-    real e1_high, e2_high;
     real slope;
-    int  given;
+    int  given, which;
 
-    // Summing-node voltage of OTA which (1 or 2) for output y, linear between table points,
+    // Summing-node voltage of OTA ota (1 or 2) for output y, linear between table points,
     // with its slope left in slope. Outside the table the output is clipped to the swing
     // limit, so the lookup clamps too.
-    function automatic real lookup(input int which, input real y);
-        real low, step, position, left, right;
-        int count, index;
-        low = which == 1 ? e1_low : e2_low;
-        step = which == 1 ? e1_step : e2_step;
-        count = which == 1 ? e1_count : e2_count;
-        position = (y - low) / step;
+    function automatic real lookup(input int ota, input real y);
+        real position, left, right;
+        int index;
+        position = (y - e_low[ota]) / e_step[ota];
         if (position < 0.0) position = 0.0;
-        if (position > count - 1.001) position = count - 1.001;
+        if (position > e_count[ota] - 1.001) position = e_count[ota] - 1.001;
         index = $rtoi(position);
-        left = which == 1 ? e1_table[index] : e2_table[index];
-        right = which == 1 ? e1_table[index + 1] : e2_table[index + 1];
-        slope = (right - left) / step;
+        left = e_table[ota][index];
+        right = e_table[ota][index + 1];
+        slope = (right - left) / e_step[ota];
         return left + (right - left) * (position - index);
     endfunction
 
     // Output after one charge transfer: y' + (1 + gain_sum) e(y') = y + e(y) + charge,
     // in units of Ci, solved by Newton's method from the ideal step.
-    function automatic real transfer(input int which, input real y, input real charge,
+    function automatic real transfer(input int ota, input real y, input real charge,
                                      input real gain_sum);
-        real target, next, residual, low, high;
-        target = y + lookup(which, y) + charge;
+        real target, next, residual;
+        target = y + lookup(ota, y) + charge;
         next = y + charge;
         repeat (6) begin
-            residual = next + (1.0 + gain_sum) * lookup(which, next) - target;
+            residual = next + (1.0 + gain_sum) * lookup(ota, next) - target;
             next = next - residual / (1.0 + (1.0 + gain_sum) * slope);
         end
-        low = which == 1 ? e1_low : e2_low;
-        high = low + (which == 1 ? e1_step * (e1_count - 1) : e2_step * (e2_count - 1));
-        if (next < low) next = low;
-        if (next > high) next = high;
+        if (next < e_low[ota]) next = e_low[ota];
+        if (next > e_high[ota]) next = e_high[ota];
         return next;
     endfunction
 
@@ -136,8 +132,8 @@ module dsm_model #(
         real first, second;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "dsm_model: cannot open %s", path);
-        e1_count = 0;
-        e2_count = 0;
+        e_count[1] = 0;
+        e_count[2] = 0;
         settle_count = 0;
         given = 0;
         while (!$feof(file)) begin
@@ -148,20 +144,14 @@ module dsm_model #(
             end else if (name == "e1" || name == "e2" || name == "settle") begin
                 status = $fscanf(file, "%f %f", first, second);
                 if (status != 2) $fatal(1, "dsm_model: %s needs two values in %s", name, path);
-                if (name == "e1") begin
-                    if (e1_count == TABLE_SIZE) $fatal(1, "dsm_model: e1 table too long");
-                    if (e1_count == 0) e1_low = first;
-                    if (e1_count == 1) e1_step = first - e1_low;
-                    e1_high = first;
-                    e1_table[e1_count] = second;
-                    e1_count++;
-                end else if (name == "e2") begin
-                    if (e2_count == TABLE_SIZE) $fatal(1, "dsm_model: e2 table too long");
-                    if (e2_count == 0) e2_low = first;
-                    if (e2_count == 1) e2_step = first - e2_low;
-                    e2_high = first;
-                    e2_table[e2_count] = second;
-                    e2_count++;
+                if (name != "settle") begin
+                    which = name == "e1" ? 1 : 2;
+                    if (e_count[which] == TABLE_SIZE) $fatal(1, "dsm_model: %s table too long", name);
+                    if (e_count[which] == 0) e_low[which] = first;
+                    if (e_count[which] == 1) e_step[which] = first - e_low[which];
+                    e_high[which] = first;
+                    e_table[which][e_count[which]] = second;
+                    e_count[which]++;
                 end else begin
                     if (settle_count == 16) $fatal(1, "dsm_model: settling curve too long");
                     settle_step[settle_count] = first;
@@ -181,15 +171,17 @@ module dsm_model #(
         end
         $fclose(file);
 
-        if (e1_count < 3 || e2_count < 3 || settle_count < 2)
+        if (e_count[1] < 3 || e_count[2] < 3 || settle_count < 2)
             $fatal(1, "dsm_model: %s lacks a gain table or the settling curve", path);
         if (given != 31)
             $fatal(1, "dsm_model: %s lacks an offset, the noise or the seed", path);
-        if (e1_step <= 0.0 || e2_step <= 0.0)
-            $fatal(1, "dsm_model: gain tables must rise in y");
-        if (abs_difference(e1_high, e1_low + e1_step * (e1_count - 1)) > 1e-3 * e1_step
-            || abs_difference(e2_high, e2_low + e2_step * (e2_count - 1)) > 1e-3 * e2_step)
-            $fatal(1, "dsm_model: gain tables must have equal steps in y");
+        for (which = 1; which <= 2; which++) begin
+            if (e_step[which] <= 0.0)
+                $fatal(1, "dsm_model: gain tables must rise in y");
+            if (abs_difference(e_high[which], e_low[which] + e_step[which] * (e_count[which] - 1))
+                > 1e-3 * e_step[which])
+                $fatal(1, "dsm_model: gain tables must have equal steps in y");
+        end
     endtask
 
 endmodule
