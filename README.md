@@ -97,6 +97,9 @@ result, failures too, each with the commit it ran. The comparator missed its dec
 1.08 V and 85 C before its loads were mended; that case is now a row of signoff/dsm.toml. Every
 block row is met at every crossing and trim runs through everywhere, but the top deck stops with a
 timestep too small at 7 of the 14 crossings (it meets every row at the other 7), which is listed (top-crossings in signoff/pending).
+`make model-sweep` runs the model's block simulations at the same crossings and the three corners,
+and the model at fifteen input levels from each: the peak SNDR lies between 68.0 and 69.7 dB
+everywhere, and -6 dBFS gives at least 67.3 dB (doc/model_sweep.rst).
 
 ## Running it
 
