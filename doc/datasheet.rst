@@ -321,11 +321,13 @@ The model
 
 rtl/dsm_model.sv is the modulator as a real-number model, one update a clock, written as the
 loop's equations in volts. Each integrator balances charge at its summing node, so an OTA's gain
-enters as the summing-node voltage e(y) that its output y needs, and the model solves
+enters as the summing-node voltage e(y) that its output y needs. For the first integrator the
+model solves::
 
-    y' + (1 + a) e(y') = y + e(y) + a (u - v vref)
+    y' + (1 + a1) e1(y') = y + e1(y) + a1 (u - v vref)
 
-for the new output y', with a the sum of the input capacitors over Ci. The parameters come from
+for the new output y', and the second integrator has the same form with both of its input
+capacitors. The parameters come from
 block simulations of the same corner, run by the model bench through the corner's netlists:
 
 .. list-table::
@@ -349,9 +351,10 @@ block simulations of the same corner, run by the model bench through the corner'
 
 The capacitor ratios are the design's (Cs1/Ci1 = 0.25, Cs2/Ci2 = 0.5, Cd2/Ci2 = 0.25). Driving
 5 mV of differential input through the noise deck's clocked run raised the offset that it reads by
-4.89 mV at typical, 2.2 % less than the 5 mV that a ratio of exactly 0.25 gives, so the drawn
-int1's ratio is about 0.2445. The loop does not depend on it for its DC transfer, because Cs1 takes
-both the input and the reference.
+4.89 mV at typical, 2.2 % less than the 5 mV that a ratio of 0.25 and an ideal OTA give. The
+OTA's 46 dB account for about 0.6 % of that, and the rest lies in the drawn int1's capacitor ratio
+and parasitics, which the model leaves out. The DC transfer does not depend on the ratio, because
+Cs1 takes both the input and the reference.
 
 The model agrees with the transistors on the density of the +0.25 FS DC record: the sinc-squared
 weighted densities over the 256 cycles after calibration differ by 0.07 % of full scale at most
