@@ -107,8 +107,8 @@ and the clock through a kit buffer.
 Specification
 -------------
 
-Every figure below is from one run of ``.ci/run`` on a clean clone (commit f7defe7), in ngspice and,
-for the model, Icarus Verilog. The view says what was simulated: the schematic of the leaf blocks
+Every figure below is from one run of ``.ci/run`` on a clean clone (commit 09c4cf2, and the same
+in an earlier run at f7defe7), in ngspice and, for the model, Icarus Verilog. The view says what was simulated: the schematic of the leaf blocks
 with estimated wire loads, the extracted netlist of the drawn first integrator (capacitance only)
 with the other blocks as schematics, or the real-number model fed by block simulations of the same
 corner. A figure is the worst over the temperatures, ramps and mismatch samples that its row runs

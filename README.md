@@ -21,7 +21,8 @@ rppd sense resistor with the reference.
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone with an empty HOME (commit
-f7defe7), in ngspice and, for the model, Icarus Verilog. The first integrator (int1, with its two
+09c4cf2), in ngspice and, for the model, Icarus Verilog. An earlier run at f7defe7 gave the same
+figures. The first integrator (int1, with its two
 bootstrapped switches) is drawn, and every bench that holds it simulates its extracted netlist
 (capacitance only): int1_loop, noise, headroom, ota1_settle, int1_offset, trim, top and the model's
 block simulations and transistor run; bootsw_sfdr simulates the extracted bootsw. The other blocks
@@ -152,46 +153,48 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the same `.ci/run` (commit f7defe7, on a clean
+Each figure is the wall time of one tool run in the same `.ci/run` (commit 09c4cf2, on a clean
 clone with an empty HOME), read by measure/runtimes.py from the times at which signoff wrote each
 run's command and its log; `make check` prints this table. Eight runs shared the machine's eight
-cores, one thread each. The whole `.ci/run` took 1765 s (29 minutes) of wall time.
+cores, one thread each. The whole `.ci/run` took 1863 s (31 minutes) of wall time.
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
-| dsm: top | 3 | 649 s | 640 s | 652 s | 32.4 min |
-| dsm: trim (12 mismatch samples a corner) | 36 | 151 to 166 s | 149 to 169 s | 140 to 148 s | 91.4 min |
-| dsm: model (block simulations, model and transistor run) | 3 | 661 s | 654 s | 666 s | 33.0 min |
-| dsm: bootsw_sfdr | 3 | 97 s | 95 s | 96 s | 4.8 min |
-| dsm: cmp (with 6 mismatch samples and the hot, low-supply row) | 11 | 14 to 16 s | 14 s | 14 s | 2.7 min |
+| dsm: top | 3 | 660 s | 674 s | 671 s | 33.4 min |
+| dsm: trim (12 mismatch samples a corner) | 36 | 156 to 178 s | 153 to 177 s | 160 to 187 s | 100.5 min |
+| dsm: model (block simulations, model and transistor run) | 3 | 691 s | 697 s | 715 s | 35.0 min |
+| dsm: bootsw_sfdr | 3 | 112 s | 109 s | 110 s | 5.5 min |
+| dsm: cmp (with 6 mismatch samples and the hot, low-supply row) | 11 | 14 to 17 s | 15 s | 14 to 15 s | 2.8 min |
 | dsm: int1_offset (with 6 mismatch samples) | 9 | 9 to 10 s | 9 s | 10 s | 1.4 min |
-| dsm: int1_loop | 6 | 9 to 15 s | 14 to 17 s | 10 to 15 s | 1.3 min |
-| dsm: headroom | 3 | 20 s | 20 s | 21 s | 1.0 min |
-| dsm: flow (cal_sar through OpenROAD, once) | 1 | 56 s | | | 0.9 min |
-| dsm: int2_loop | 6 | 5 to 10 s | 8 to 11 s | 6 to 7 s | 0.8 min |
-| dsm: startup | 12 | 2 to 5 s | 2 to 5 s | 2 to 5 s | 0.7 min |
-| dsm: ota1_settle | 3 | 14 s | 14 s | 14 s | 0.7 min |
-| dsm: noise | 3 | 8 s | 8 s | 8 s | 0.4 min |
-| dsm: clkgen | 3 | 2 s | 2 s | 2 s | 0.1 min |
+| dsm: headroom | 3 | 28 s | 24 s | 25 s | 1.3 min |
+| dsm: flow (cal_sar through OpenROAD, once) | 1 | 61 s | | | 1.0 min |
+| dsm: startup | 12 | 2 to 7 s | 3 to 6 s | 3 to 7 s | 0.9 min |
+| dsm: int1_loop | 6 | 8 s | 8 s | 8 to 9 s | 0.8 min |
+| dsm: ota1_settle | 3 | 14 s | 15 s | 17 s | 0.8 min |
+| dsm: noise | 3 | 13 s | 11 s | 10 s | 0.6 min |
+| dsm: int2_loop | 6 | 5 s | 5 to 6 s | 5 to 6 s | 0.5 min |
+| dsm: clkgen | 3 | 2 s | 3 s | 3 s | 0.1 min |
 | dsm: logic (Icarus, once) | 1 | 0 s | | | 0.0 min |
 | dsm: extraction of int1 and bootsw | 2 | | | | 0.0 min |
 | int1: DRC | 1 | | | | 0.2 min |
-| int1: int1_loop | 6 | 10 to 12 s | 9 s | 12 to 13 s | 1.1 min |
-| dsm: fault ota1_tail_one_unit (make model-check on the copy with the slip, and on a clean copy) | 2 | | | | 1.4 min |
-| dsm: fault triode_gates_at_vdd (startup rerun) | 13 | 2 to 5 s | 3 to 5 s | 2 to 5 s | 0.8 min |
+| int1: int1_loop | 6 | 9 to 10 s | 8 to 9 s | 8 to 9 s | 0.9 min |
+| dsm: fault ota1_tail_one_unit (make model-check on the copy with the slip, and on a clean copy) | 2 | | | | 1.2 min |
+| dsm: fault triode_gates_at_vdd (startup rerun) | 13 | 2 to 5 s | 2 to 5 s | 2 to 5 s | 0.7 min |
 | dsm: fault sar_bit_cleared_on_low_q (logic rerun) | 2 | 0 s | | | 0.0 min |
 | int1: fault ci1_spine_on_wrong_summing_node | 2 | | | | 0.0 min |
-| All runs | 132 | | | | 175.2 min (2.92 h) |
+| All runs | 132 | | | | 187.8 min (3.13 h) |
 
-The sum of every run is 2.92 CPU-hours, within the plan's 3.2, so on a 2-core machine the
-simulations take about 90 minutes. The LVS, extraction and layout-script runs took seconds and
-the pytest tests 13 s. Top takes 640 to 652 s on one thread, and the model bench 654 to 666 s a
-corner with its transistor run, both within the plan's 12 minutes. The model's planted fault runs
-its own check (`make model-check`, the block simulations and the model at typical, without the
-transistors) in 42 s a copy. Each trim sample takes 140 to 169 s, over the plan's 2 minutes; that
-is listed as trim-run-time in signoff/pending with what was tried, and doc/failures.rst tells why
-the trim deck runs gear integration with 1 fF from every node to ground, which is slower than the
-sets that stopped some samples. The crossings are outside CI: the 140 runs in doc/crossings.rst
+The sum of every run is 3.13 CPU-hours, within the plan's 3.2 but with little to spare, so on a
+2-core machine the simulations take about 95 minutes. An earlier run at f7defe7, before the
+model's code was tidied, gave the same figures and summed to 2.92 CPU-hours with the same runs,
+so run times on this machine vary by about 7 % from one CI run to the next. The LVS, extraction and layout-script
+runs took seconds and the pytest tests 13 s. Top takes 660 to 674 s on one thread, and the model
+bench 691 to 715 s a corner with its transistor run, both within the plan's 12 minutes. The
+model's planted fault runs its own check (`make model-check`, the block simulations and the model
+at typical, without the transistors) in about 36 s a copy. Each trim sample takes 153 to 187 s,
+over the plan's 2 minutes; that is listed as trim-run-time in signoff/pending with what was tried,
+and doc/failures.rst tells why the trim deck runs gear integration with 1 fF from every node to
+ground, which is slower than the sets that stopped some samples. The crossings are outside CI: the 140 runs in doc/crossings.rst
 add up to 3.5 CPU-hours, and `make model-sweep` (doc/model_sweep.rst) took 40 CPU-minutes for its
 block runs and 26 for its levels.
 
