@@ -185,19 +185,15 @@ def run_script(tmp_path, home):
 
 
 @pytest.mark.skipif(shutil.which("make") is None, reason="needs make")
-def test_script_fails_when_a_flow_step_fails(tmp_path):
-    result = run_script(tmp_path, fake_flow(tmp_path, "@echo step failed; exit 3"))
+@pytest.mark.parametrize("recipe, message", [
+    ("@echo step failed; exit 3", "step failed"),
+    ("@true", "measure error"),
+], ids=["a flow step fails", "the flow leaves no report"])
+def test_script_fails_without_figures(tmp_path, recipe, message):
+    result = run_script(tmp_path, fake_flow(tmp_path, recipe))
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "step failed" in result.stderr
-
-
-@pytest.mark.skipif(shutil.which("make") is None, reason="needs make")
-def test_script_fails_when_the_flow_leaves_no_report(tmp_path):
-    result = run_script(tmp_path, fake_flow(tmp_path, "@true"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "measure error" in result.stderr
+    assert message in result.stderr
 
 
 @pytest.mark.skipif(shutil.which("make") is None, reason="needs make")
