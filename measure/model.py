@@ -19,7 +19,6 @@ ROOT = os.getcwd()
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 OSR = 64
-FULL_SCALE = 0.5            # V differential, u = 1
 TONE_BIN = 127              # 6.2 kHz, so the third harmonic (18.6 kHz) lies in band
 AMPLITUDE = 0.25            # -6 dBFS
 WARMUP = 1024
@@ -30,7 +29,6 @@ NOISE_SEED = 1
 GRID = 401
 SWING_DBFS6 = (0.34, 0.26)  # y1 and y2 peaks at -6 dBFS, V differential
 SETTLE_STEPS = (0.25, 0.5, 0.75)
-SINC2_LIMIT = 2.0
 
 # Added to the noise deck. ota1's offset comes from its clocked run, as in int1_offset: v
 # alternates, so y1 gains a1 times the input offset a cycle, and the six cycles from cycles 2
