@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from crossings.run import commit, crossings  # noqa: E402
-from measure.model import AMPLITUDE, TONE_BIN, WARMUP, read_bits  # noqa: E402
+from measure.model import AMPLITUDE, TONE_BIN, run_model, sine_options  # noqa: E402
 from measure.spectrum import LENGTH, bits_to_levels, sndr_db  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
@@ -57,16 +57,11 @@ def printed(run):
 
 
 def level_sndr(run, level):
-    bits = run / f"level_{level}.bits"
     amplitude = FULL_SCALE * 10 ** (level / 20)
-    result = subprocess.run(["vvp", "-n", str(run / "model.vvp"), f"+params={run / 'model.par'}",
-                             f"+bits={bits}", f"+cycles={LENGTH}", f"+warmup={WARMUP}",
-                             f"+bin={TONE_BIN}", f"+amplitude={amplitude}"],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        return None, "model run failed"
     try:
-        return sndr_db(bits_to_levels(read_bits(bits, LENGTH)), TONE_BIN), ""
+        bits = run_model(run / "model.vvp", run / "model.par", run / f"level_{level}.bits", LENGTH,
+                         *sine_options(amplitude))
+        return sndr_db(bits_to_levels(bits), TONE_BIN), ""
     except MeasureError as error:
         return None, str(error)
 

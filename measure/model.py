@@ -273,24 +273,34 @@ def blocks(header, netlist, kit_path, folder, temp):
     return figures
 
 
-def model(folder):
-    binary = os.path.join(folder, "model.vvp")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, "rtl/dsm_model.sv",
-                               "benches/dsm_model_tb.sv"], capture_output=True, text=True)
+def compile_model(binary, root=None):
+    sources = [os.path.join(root or ROOT, path) for path in ("rtl/dsm_model.sv", "benches/dsm_model_tb.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog: {compiled.stderr.strip()}")
 
-    def record(name, cycles, *options):
-        path = os.path.join(folder, f"{name}.bits")
-        result = subprocess.run(["vvp", "-n", binary, f"+params={os.path.join(folder, 'model.par')}",
-                                 f"+bits={path}", f"+cycles={cycles}", *options],
-                                capture_output=True, text=True)
-        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-            raise MeasureError(f"model {name}: {(result.stdout + result.stderr).strip()}")
-        return read_bits(path, cycles)
 
-    sine = record("sine", LENGTH, f"+warmup={WARMUP}", f"+bin={TONE_BIN}", f"+amplitude={AMPLITUDE}")
-    level = record("dc", DENSITY_CYCLES, f"+level={DC_LEVEL}")
+def run_model(binary, params, bits, cycles, *options):
+    """Decisions of the compiled model over cycles, written to bits and read back."""
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+bits={bits}",
+                             f"+cycles={cycles}", *options], capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasureError(f"model run {bits}: {(result.stdout + result.stderr).strip()}")
+    return read_bits(bits, cycles)
+
+
+def sine_options(amplitude=AMPLITUDE):
+    """Testbench options of the coherent sine that the SNDR is measured on."""
+    return [f"+warmup={WARMUP}", f"+bin={TONE_BIN}", f"+amplitude={amplitude}"]
+
+
+def model(folder):
+    binary, params = os.path.join(folder, "model.vvp"), os.path.join(folder, "model.par")
+    compile_model(binary)
+    sine = run_model(binary, params, os.path.join(folder, "sine.bits"), LENGTH, *sine_options())
+    level = run_model(binary, params, os.path.join(folder, "dc.bits"), DENSITY_CYCLES,
+                      f"+level={DC_LEVEL}")
     return {
         "sndr_db": sndr_db(bits_to_levels(sine), TONE_BIN),
         "model_density_sinc2": sinc2_density(level),
