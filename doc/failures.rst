@@ -233,8 +233,8 @@ p2 edge put about 4 fC onto one plate of Cs1 alone, some 7 mV at the input. Cloc
 Model's gain table read with the wrong scale
 --------------------------------------------
 
-The first run of the real-number model (rtl/dsm_model.sv) with a linear 40 dB OTA in both
-integrators gave 37.5 dB of SNDR at -6 dBFS, where the loop's equations run in numpy give 69.7 dB.
+The first run of the real-number model (rtl/dsm_model.sv, Icarus, a parameter file written by
+hand) with a linear 40 dB OTA in both integrators gave 37.5 dB of SNDR at -6 dBFS, where the loop's equations run in numpy give 69.7 dB.
 The table lookup multiplied the slope in V/V by the distance in table steps, so every summing-node
 voltage came out 1/step times too large. It now interpolates between the two table points, and the
 model then gave the numpy run's bitstream bit for bit. tests/test_model.py keeps that comparison
@@ -258,18 +258,20 @@ Settling reference of the ota1_settle bench
 The ota1_settle bench took its settled reference from a second run with every p2 lengthened by
 1.2 us, 38 s a corner, too long for the model bench, which runs the same deck. The reference now
 comes from the same run with p2 0.3 us longer (ten more time constants at slow), read at p2's
-normal end and at its lengthened end, 14 s a corner. The errors read lower by 5 to 20 uV (84 uV
-instead of 103 uV at typical for the 0.75 V step, 260 uV instead of 286 uV at slow), because the
-two runs of the old deck started their integrations from slightly different reset states.
+normal end and at its lengthened end, 14 s a corner. On the extracted int1 the errors read lower
+by 5 to 20 uV (84 uV instead of 103 uV at typical for the 0.75 V step, 260 uV instead of 286 uV at
+slow, in the CI runs at f7defe7 and 9dd05c6), because the two runs of the old deck started their
+integrations from slightly different reset states.
 
 Bias settling after a code change
 ---------------------------------
 
 The plan gives the bias 0.6 us to settle after each trial code, so that eight cycles (2.5 us) leave
 a settled current for every decision. The trim bench shows otherwise: at typical and slow (mismatch
-sample 1) the cycle means of Ibias Rsense / vref still move by 0.2 to 0.35 % a cycle when each bit
+sample 1, extracted int1, CI run at f7defe7) the cycle means of Ibias Rsense / vref still move by 0.2 to 0.35 % a cycle when each bit
 is decided. On the bias alone at typical, with no loads and a code sequence of 16, 8, 12, 14, 13
-and 12 held 20 us each (a scratch deck built on measure/bias_table.py), the large steps leave 1 to
+and 12 held 20 us each (a scratch deck built on measure/bias_table.py, schematic, not committed),
+the large steps leave 1 to
 3 % of themselves 2.34 us after the change, and the two one-LSB steps 17 and 56 %. Three changes
 were tried on that deck, none kept. Tying an off leg's foot to deg made the last step worse (83 %
 left). Switching each leg at its top, with its foot on vss, settled the large steps to 0.2 to 1 %
