@@ -189,7 +189,9 @@ The sum of every run is 3.13 CPU-hours, within the plan's 3.2 but with little to
 model's code was tidied, gave the same figures and summed to 2.92 CPU-hours with the same runs,
 so run times on this machine vary by about 7 % from one CI run to the next. The LVS, extraction and layout-script
 runs took seconds and the pytest tests 13 s. Top takes 660 to 674 s on one thread, and the model
-bench 691 to 715 s a corner with its transistor run, both within the plan's 12 minutes. The
+bench 691 to 715 s a corner with its transistor run, both within the plan's 12 minutes in this run.
+A third run at bebb193 gave the same figures but took 726 to 747 s a corner for the model bench
+(3.11 CPU-hours in all), over its 12 minutes, which is listed as model-run-time in signoff/pending. The
 model's planted fault runs its own check (`make model-check`, the block simulations and the model
 at typical, without the transistors) in about 36 s a copy. Each trim sample takes 153 to 187 s,
 over the plan's 2 minutes; that is listed as trim-run-time in signoff/pending with what was tried,
