@@ -6,57 +6,28 @@ xp3 vbn vbp vdd vdd sg13_lv_pmos w=8u l=4u $ W/L of the 4u/2u unit, twice the ar
 xm1 vbn vbn vss vss sg13_lv_nmos w=2u l=2u $ the 2u/2u unit that every NMOS load copies
 
 * degenerated branch
-xp4 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=2u $ a fifth of the unit, about Iu/4
-xm2 vbp vbn deg vss sg13_lv_nmos w=32u l=2u $ 16x xm1 at Iu/4, about 0.22 V across the triodes
+* Scaled by whole fingers, because the kit's current density changes with finger width.
+xp4 vbp vbp vdd vdd sg13_lv_pmos w=2.4u l=2u ng=3 $ three 0.8u fingers, about 1.4 uA
+xm2 vbp vbn deg vss sg13_lv_nmos w=96u l=2u ng=3 $ three 32u fingers, 16x xm1 each, about 0.22 V across the triodes
 
 * on-level for the triode gates
 * The diode is built from the triode unit and stands on deg, so its overdrive follows
 * the triodes over process and temperature, and vdd drops out of the triode drive.
-xp5 von vbp vdd vdd sg13_lv_pmos w=0.75u l=2u $ about Iu/4, sets the diode overdrive
-xdiode von von deg vss sg13_lv_nmos w=7.2u l=15u ng=48 $ 48 triode units as fingers, overdrive near 0.15 V
+xp5 von vbp vdd vdd sg13_lv_pmos w=2.25u l=2u ng=3 $ three 0.75u fingers, about 1.4 uA
+xdiode von von deg vss sg13_lv_nmos w=7.2u l=5u ng=48 $ 48 triode units as fingers, overdrive near 0.15 V
 
 * fixed degeneration
-xfixed deg von vss vss sg13_lv_nmos w=0.9u l=15u ng=6 $ 6 triode units as fingers, code range about -27 % to +33 %
+* Twelve strings of two units, code range about -27 % to +33 %. Their tap sits near the mean
+* of a switched leg's channel voltage, and the legs that are off are parked on it.
+xfixa deg von park vss sg13_lv_nmos w=1.8u l=4.5u ng=12 $ shorter upper half puts park at 0.36 to 0.37 of deg
+xfixb park von vss vss sg13_lv_nmos w=1.8u l=5.5u ng=12
 
 * switched legs
-* Leg k is 2^(4-k) units in series. The triode gates stay at von and the leg is
-* switched at its foot, so a code change moves no charge on von.
-xt4_00 deg von s4 vss sg13_lv_nmos w=0.15u l=15u
-xs4 s4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ under 1 kOhm, far below a leg
-xt3_00 deg von l3_1 vss sg13_lv_nmos w=0.15u l=15u
-xt3_01 l3_1 von s3 vss sg13_lv_nmos w=0.15u l=15u
-xs3 s3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt2_00 deg von l2_1 vss sg13_lv_nmos w=0.15u l=15u
-xt2_01 l2_1 von l2_2 vss sg13_lv_nmos w=0.15u l=15u
-xt2_02 l2_2 von l2_3 vss sg13_lv_nmos w=0.15u l=15u
-xt2_03 l2_3 von s2 vss sg13_lv_nmos w=0.15u l=15u
-xs2 s2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt1_00 deg von l1_1 vss sg13_lv_nmos w=0.15u l=15u
-xt1_01 l1_1 von l1_2 vss sg13_lv_nmos w=0.15u l=15u
-xt1_02 l1_2 von l1_3 vss sg13_lv_nmos w=0.15u l=15u
-xt1_03 l1_3 von l1_4 vss sg13_lv_nmos w=0.15u l=15u
-xt1_04 l1_4 von l1_5 vss sg13_lv_nmos w=0.15u l=15u
-xt1_05 l1_5 von l1_6 vss sg13_lv_nmos w=0.15u l=15u
-xt1_06 l1_6 von l1_7 vss sg13_lv_nmos w=0.15u l=15u
-xt1_07 l1_7 von s1 vss sg13_lv_nmos w=0.15u l=15u
-xs1 s1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xt0_00 deg von l0_1 vss sg13_lv_nmos w=0.15u l=15u
-xt0_01 l0_1 von l0_2 vss sg13_lv_nmos w=0.15u l=15u
-xt0_02 l0_2 von l0_3 vss sg13_lv_nmos w=0.15u l=15u
-xt0_03 l0_3 von l0_4 vss sg13_lv_nmos w=0.15u l=15u
-xt0_04 l0_4 von l0_5 vss sg13_lv_nmos w=0.15u l=15u
-xt0_05 l0_5 von l0_6 vss sg13_lv_nmos w=0.15u l=15u
-xt0_06 l0_6 von l0_7 vss sg13_lv_nmos w=0.15u l=15u
-xt0_07 l0_7 von l0_8 vss sg13_lv_nmos w=0.15u l=15u
-xt0_08 l0_8 von l0_9 vss sg13_lv_nmos w=0.15u l=15u
-xt0_09 l0_9 von l0_10 vss sg13_lv_nmos w=0.15u l=15u
-xt0_10 l0_10 von l0_11 vss sg13_lv_nmos w=0.15u l=15u
-xt0_11 l0_11 von l0_12 vss sg13_lv_nmos w=0.15u l=15u
-xt0_12 l0_12 von l0_13 vss sg13_lv_nmos w=0.15u l=15u
-xt0_13 l0_13 von l0_14 vss sg13_lv_nmos w=0.15u l=15u
-xt0_14 l0_14 von l0_15 vss sg13_lv_nmos w=0.15u l=15u
-xt0_15 l0_15 von s0 vss sg13_lv_nmos w=0.15u l=15u
-xs0 s0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xleg4 deg von park code4 vdd vss bias_leg4
+xleg3 deg von park code3 vdd vss bias_leg3
+xleg2 deg von park code2 vdd vss bias_leg2
+xleg1 deg von park code1 vdd vss bias_leg1
+xleg0 deg von park code0 vdd vss bias_leg0
 
 * start-up
 * kick is high while the string is dark and falls once vocm passes about 0.35 V,
@@ -87,15 +58,125 @@ xcv vocm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 350k x 1p = 0.35 us
 * wire loads
 xw_deg deg vss cparasitic c=2f
 xw_von von vss cparasitic c=2f
+xw_park park vss cparasitic c=2f
 xw_kick kick vss cparasitic c=2f
 xw_top top vss cparasitic c=2f
 xw_vsense vsense vss cparasitic c=2f
 xw_vocm vocm vss cparasitic c=2f
 xw_vbn vbn vss cparasitic c=2f
 xw_vbp vbp vss cparasitic c=2f
-xw_s0 s0 vss cparasitic c=2f
-xw_s1 s1 vss cparasitic c=2f
-xw_s2 s2 vss cparasitic c=2f
-xw_s3 s3 vss cparasitic c=2f
-xw_s4 s4 vss cparasitic c=2f
 .ends bias
+
+* Switched legs
+* Every unit is 0.15u by 5u, so leg 0, the longest string, reaches 99 % of its current in well
+* under 0.5 us. A leg that is on runs from deg to vss. A leg that is off has both ends on park,
+* its channel stays on and holds every inner node, and it starts its next turn-on close to the
+* channel voltage that it will settle to. The park switches are weak, so the overlap through the
+* inverter's delay moves almost no charge between deg and park.
+
+* leg 4: four strings of four units, one unit's conductance, averaged over 16 units for matching
+.subckt bias_leg4 deg von park code vdd vss
+xinv parked code vdd vss sg13g2_inv_1
+xtop deg code top vss sg13_lv_nmos w=1u l=0.13u $ a few kOhm, under 0.5 % of this leg
+xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
+xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xt0_0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
+xt0_1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
+xt0_2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
+xt0_3 a3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt1_0 top von b1 vss sg13_lv_nmos w=0.15u l=5u
+xt1_1 b1 von b2 vss sg13_lv_nmos w=0.15u l=5u
+xt1_2 b2 von b3 vss sg13_lv_nmos w=0.15u l=5u
+xt1_3 b3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt2_0 top von c1 vss sg13_lv_nmos w=0.15u l=5u
+xt2_1 c1 von c2 vss sg13_lv_nmos w=0.15u l=5u
+xt2_2 c2 von c3 vss sg13_lv_nmos w=0.15u l=5u
+xt2_3 c3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt3_0 top von d1 vss sg13_lv_nmos w=0.15u l=5u
+xt3_1 d1 von d2 vss sg13_lv_nmos w=0.15u l=5u
+xt3_2 d2 von d3 vss sg13_lv_nmos w=0.15u l=5u
+xt3_3 d3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xw_top top vss cparasitic c=2f
+xw_foot foot vss cparasitic c=2f
+.ends bias_leg4
+
+* leg 3: two strings of four units
+.subckt bias_leg3 deg von park code vdd vss
+xinv parked code vdd vss sg13g2_inv_1
+xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
+xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
+xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xt0_0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
+xt0_1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
+xt0_2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
+xt0_3 a3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt1_0 top von b1 vss sg13_lv_nmos w=0.15u l=5u
+xt1_1 b1 von b2 vss sg13_lv_nmos w=0.15u l=5u
+xt1_2 b2 von b3 vss sg13_lv_nmos w=0.15u l=5u
+xt1_3 b3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xw_top top vss cparasitic c=2f
+xw_foot foot vss cparasitic c=2f
+.ends bias_leg3
+
+* leg 2: four units in series
+.subckt bias_leg2 deg von park code vdd vss
+xinv parked code vdd vss sg13g2_inv_1
+xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
+xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
+xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xt0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
+xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
+xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
+xt3 a3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xw_top top vss cparasitic c=2f
+xw_foot foot vss cparasitic c=2f
+.ends bias_leg2
+
+* leg 1: eight units in series
+.subckt bias_leg1 deg von park code vdd vss
+xinv parked code vdd vss sg13g2_inv_1
+xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
+xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
+xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xt0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
+xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
+xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
+xt3 a3 von a4 vss sg13_lv_nmos w=0.15u l=5u
+xt4 a4 von a5 vss sg13_lv_nmos w=0.15u l=5u
+xt5 a5 von a6 vss sg13_lv_nmos w=0.15u l=5u
+xt6 a6 von a7 vss sg13_lv_nmos w=0.15u l=5u
+xt7 a7 von foot vss sg13_lv_nmos w=0.15u l=5u
+xw_top top vss cparasitic c=2f
+xw_foot foot vss cparasitic c=2f
+.ends bias_leg1
+
+* leg 0: sixteen units in series, the slowest leg
+.subckt bias_leg0 deg von park code vdd vss
+xinv parked code vdd vss sg13g2_inv_1
+xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
+xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
+xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
+xt0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
+xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
+xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
+xt3 a3 von a4 vss sg13_lv_nmos w=0.15u l=5u
+xt4 a4 von a5 vss sg13_lv_nmos w=0.15u l=5u
+xt5 a5 von a6 vss sg13_lv_nmos w=0.15u l=5u
+xt6 a6 von a7 vss sg13_lv_nmos w=0.15u l=5u
+xt7 a7 von a8 vss sg13_lv_nmos w=0.15u l=5u
+xt8 a8 von a9 vss sg13_lv_nmos w=0.15u l=5u
+xt9 a9 von a10 vss sg13_lv_nmos w=0.15u l=5u
+xt10 a10 von a11 vss sg13_lv_nmos w=0.15u l=5u
+xt11 a11 von a12 vss sg13_lv_nmos w=0.15u l=5u
+xt12 a12 von a13 vss sg13_lv_nmos w=0.15u l=5u
+xt13 a13 von a14 vss sg13_lv_nmos w=0.15u l=5u
+xt14 a14 von a15 vss sg13_lv_nmos w=0.15u l=5u
+xt15 a15 von foot vss sg13_lv_nmos w=0.15u l=5u
+xw_top top vss cparasitic c=2f
+xw_foot foot vss cparasitic c=2f
+.ends bias_leg0
