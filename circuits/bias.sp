@@ -7,20 +7,20 @@ xm1 vbn vbn vss vss sg13_lv_nmos w=2u l=2u $ the 2u/2u unit that every NMOS load
 
 * degenerated branch
 * Scaled by whole fingers, because the kit's current density changes with finger width.
-xp4 vbp vbp vdd vdd sg13_lv_pmos w=2.4u l=2u ng=3 $ three 0.8u fingers, about 1.4 uA
-xm2 vbp vbn deg vss sg13_lv_nmos w=96u l=2u ng=3 $ three 32u fingers, 16x xm1 each, about 0.22 V across the triodes
+xp4 vbp vbp vdd vdd sg13_lv_pmos w=1.6u l=2u ng=2 $ two 0.8u fingers, about 1 uA
+xm2 vbp vbn deg vss sg13_lv_nmos w=64u l=2u ng=2 $ two 32u fingers, 16x xm1 each, about 0.22 V across the triodes
 
 * on-level for the triode gates
 * The diode is built from the triode unit and stands on deg, so its overdrive follows
 * the triodes over process and temperature, and vdd drops out of the triode drive.
-xp5 von vbp vdd vdd sg13_lv_pmos w=2.25u l=2u ng=3 $ three 0.75u fingers, about 1.4 uA
-xdiode von von deg vss sg13_lv_nmos w=7.2u l=5u ng=48 $ 48 triode units as fingers, overdrive near 0.15 V
+xp5 von vbp vdd vdd sg13_lv_pmos w=1.5u l=2u ng=2 $ two 0.75u fingers, about 0.9 uA
+xdiode von von deg vss sg13_lv_nmos w=7.2u l=7.5u ng=48 $ 48 triode units as fingers, overdrive near 0.15 V
 
 * fixed degeneration
 * Twelve strings of two units, code range about -27 % to +33 %. Their tap sits near the mean
 * of a switched leg's channel voltage, and the legs that are off are parked on it.
-xfixa deg von park vss sg13_lv_nmos w=1.8u l=4.5u ng=12 $ shorter upper half puts park at 0.36 to 0.37 of deg
-xfixb park von vss vss sg13_lv_nmos w=1.8u l=5.5u ng=12
+xfixa deg von park vss sg13_lv_nmos w=1.8u l=6.75u ng=12 $ shorter upper half puts park at 0.36 to 0.37 of deg
+xfixb park von vss vss sg13_lv_nmos w=1.8u l=8.25u ng=12
 
 * switched legs
 xleg4 deg von park code4 vdd vss bias_leg4
@@ -37,7 +37,10 @@ xdn kick vocm vss vss sg13_lv_nmos w=1u l=1u $ wins against xpu above 0.35 V
 xinj vbp kick vbn vss sg13_lv_nmos w=1u l=0.5u $ pulls vbp down and feeds xm1
 
 * sense string
-xp6 vocm vbp vdd vdd sg13_lv_pmos w=8u l=4u $ same device as xp3
+* Rsense carries the sense current alone. vocm comes from a branch of its own, because the
+* CMFB refresh capacitors draw on vocm for several cycles after every trial code, and on the
+* sense string that charge was missing from Rsense when the bit was decided.
+xp6 top vbp vdd vdd sg13_lv_pmos w=8u l=4u $ same device as xp3
 xr0 r1 vss vss rppd w=0.5u l=48.96u $ 25k segments, 250k for Rsense
 xr1 r2 r1 vss rppd w=0.5u l=48.96u
 xr2 r3 r2 vss rppd w=0.5u l=48.96u
@@ -49,11 +52,25 @@ xr7 r8 r7 vss rppd w=0.5u l=48.96u
 xr8 r9 r8 vss rppd w=0.5u l=48.96u
 xr9 vsense r9 vss rppd w=0.5u l=44.03u
 xr10 top vsense vss rppd w=0.5u l=4.65u $ puts vsense half a code step below top
-xr11 r11 top vss rppd w=0.5u l=48.96u $ 100k above Rsense, vocm at 0.70 V
-xr12 r12 r11 vss rppd w=0.5u l=48.96u
-xr13 r13 r12 vss rppd w=0.5u l=48.96u
-xr14 vocm r13 vss rppd w=0.5u l=48.96u
-xcv vocm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 350k x 1p = 0.35 us
+
+* vocm
+* A quarter of the sense current through four times 1.4 Rsense, so vocm = 1.4 vref after trim.
+xp7 vocm vbp vdd vdd sg13_lv_pmos w=8u l=16u $ a quarter of xp6, by length, because a narrower finger carries more
+xv0 v1 vss vss rppd w=0.5u l=196.65u $ 100k segments, 1.4M in all
+xv1 v2 v1 vss rppd w=0.5u l=196.65u
+xv2 v3 v2 vss rppd w=0.5u l=196.65u
+xv3 v4 v3 vss rppd w=0.5u l=196.65u
+xv4 v5 v4 vss rppd w=0.5u l=196.65u
+xv5 v6 v5 vss rppd w=0.5u l=196.65u
+xv6 v7 v6 vss rppd w=0.5u l=196.65u
+xv7 v8 v7 vss rppd w=0.5u l=196.65u
+xv8 v9 v8 vss rppd w=0.5u l=196.65u
+xv9 v10 v9 vss rppd w=0.5u l=196.65u
+xv10 v11 v10 vss rppd w=0.5u l=196.65u
+xv11 v12 v11 vss rppd w=0.5u l=196.65u
+xv12 v13 v12 vss rppd w=0.5u l=196.65u
+xv13 vocm v13 vss rppd w=0.5u l=196.65u
+xcv vocm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 1.4M x 1p = 1.4 us
 
 * wire loads
 xw_deg deg vss cparasitic c=2f
@@ -68,7 +85,7 @@ xw_vbp vbp vss cparasitic c=2f
 .ends bias
 
 * Switched legs
-* Every unit is 0.15u by 5u, so leg 0, the longest string, reaches 99 % of its current in well
+* Every unit is 0.15u by 7.5u, so leg 0, the longest string, reaches 99 % of its current in well
 * under 0.5 us. A leg that is on runs from deg to vss. A leg that is off has both ends on park,
 * its channel stays on and holds every inner node, and it starts its next turn-on close to the
 * channel voltage that it will settle to. The park switches are weak, so the overlap through the
@@ -81,22 +98,22 @@ xtop deg code top vss sg13_lv_nmos w=1u l=0.13u $ a few kOhm, under 0.5 % of thi
 xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
 xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
 xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
-xt0_0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
-xt0_1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
-xt0_2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
-xt0_3 a3 von foot vss sg13_lv_nmos w=0.15u l=5u
-xt1_0 top von b1 vss sg13_lv_nmos w=0.15u l=5u
-xt1_1 b1 von b2 vss sg13_lv_nmos w=0.15u l=5u
-xt1_2 b2 von b3 vss sg13_lv_nmos w=0.15u l=5u
-xt1_3 b3 von foot vss sg13_lv_nmos w=0.15u l=5u
-xt2_0 top von c1 vss sg13_lv_nmos w=0.15u l=5u
-xt2_1 c1 von c2 vss sg13_lv_nmos w=0.15u l=5u
-xt2_2 c2 von c3 vss sg13_lv_nmos w=0.15u l=5u
-xt2_3 c3 von foot vss sg13_lv_nmos w=0.15u l=5u
-xt3_0 top von d1 vss sg13_lv_nmos w=0.15u l=5u
-xt3_1 d1 von d2 vss sg13_lv_nmos w=0.15u l=5u
-xt3_2 d2 von d3 vss sg13_lv_nmos w=0.15u l=5u
-xt3_3 d3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt0_0 top von a1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt0_1 a1 von a2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt0_2 a2 von a3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt0_3 a3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_0 top von b1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_1 b1 von b2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_2 b2 von b3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_3 b3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
+xt2_0 top von c1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt2_1 c1 von c2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt2_2 c2 von c3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt2_3 c3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
+xt3_0 top von d1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt3_1 d1 von d2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt3_2 d2 von d3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt3_3 d3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
 xw_top top vss cparasitic c=2f
 xw_foot foot vss cparasitic c=2f
 .ends bias_leg4
@@ -108,14 +125,14 @@ xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
 xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
 xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
 xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
-xt0_0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
-xt0_1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
-xt0_2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
-xt0_3 a3 von foot vss sg13_lv_nmos w=0.15u l=5u
-xt1_0 top von b1 vss sg13_lv_nmos w=0.15u l=5u
-xt1_1 b1 von b2 vss sg13_lv_nmos w=0.15u l=5u
-xt1_2 b2 von b3 vss sg13_lv_nmos w=0.15u l=5u
-xt1_3 b3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt0_0 top von a1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt0_1 a1 von a2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt0_2 a2 von a3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt0_3 a3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_0 top von b1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_1 b1 von b2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_2 b2 von b3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1_3 b3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
 xw_top top vss cparasitic c=2f
 xw_foot foot vss cparasitic c=2f
 .ends bias_leg3
@@ -127,10 +144,10 @@ xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
 xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
 xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
 xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
-xt0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
-xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
-xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
-xt3 a3 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt0 top von a1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt3 a3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
 xw_top top vss cparasitic c=2f
 xw_foot foot vss cparasitic c=2f
 .ends bias_leg2
@@ -142,14 +159,14 @@ xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
 xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
 xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
 xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
-xt0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
-xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
-xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
-xt3 a3 von a4 vss sg13_lv_nmos w=0.15u l=5u
-xt4 a4 von a5 vss sg13_lv_nmos w=0.15u l=5u
-xt5 a5 von a6 vss sg13_lv_nmos w=0.15u l=5u
-xt6 a6 von a7 vss sg13_lv_nmos w=0.15u l=5u
-xt7 a7 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt0 top von a1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt3 a3 von a4 vss sg13_lv_nmos w=0.15u l=7.5u
+xt4 a4 von a5 vss sg13_lv_nmos w=0.15u l=7.5u
+xt5 a5 von a6 vss sg13_lv_nmos w=0.15u l=7.5u
+xt6 a6 von a7 vss sg13_lv_nmos w=0.15u l=7.5u
+xt7 a7 von foot vss sg13_lv_nmos w=0.15u l=7.5u
 xw_top top vss cparasitic c=2f
 xw_foot foot vss cparasitic c=2f
 .ends bias_leg1
@@ -161,22 +178,22 @@ xtop deg code top vss sg13_lv_nmos w=1u l=0.13u
 xfoot foot code vss vss sg13_lv_nmos w=1u l=0.13u
 xpt top parked park vss sg13_lv_nmos w=0.15u l=0.13u
 xpf foot parked park vss sg13_lv_nmos w=0.15u l=0.13u
-xt0 top von a1 vss sg13_lv_nmos w=0.15u l=5u
-xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=5u
-xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=5u
-xt3 a3 von a4 vss sg13_lv_nmos w=0.15u l=5u
-xt4 a4 von a5 vss sg13_lv_nmos w=0.15u l=5u
-xt5 a5 von a6 vss sg13_lv_nmos w=0.15u l=5u
-xt6 a6 von a7 vss sg13_lv_nmos w=0.15u l=5u
-xt7 a7 von a8 vss sg13_lv_nmos w=0.15u l=5u
-xt8 a8 von a9 vss sg13_lv_nmos w=0.15u l=5u
-xt9 a9 von a10 vss sg13_lv_nmos w=0.15u l=5u
-xt10 a10 von a11 vss sg13_lv_nmos w=0.15u l=5u
-xt11 a11 von a12 vss sg13_lv_nmos w=0.15u l=5u
-xt12 a12 von a13 vss sg13_lv_nmos w=0.15u l=5u
-xt13 a13 von a14 vss sg13_lv_nmos w=0.15u l=5u
-xt14 a14 von a15 vss sg13_lv_nmos w=0.15u l=5u
-xt15 a15 von foot vss sg13_lv_nmos w=0.15u l=5u
+xt0 top von a1 vss sg13_lv_nmos w=0.15u l=7.5u
+xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=7.5u
+xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=7.5u
+xt3 a3 von a4 vss sg13_lv_nmos w=0.15u l=7.5u
+xt4 a4 von a5 vss sg13_lv_nmos w=0.15u l=7.5u
+xt5 a5 von a6 vss sg13_lv_nmos w=0.15u l=7.5u
+xt6 a6 von a7 vss sg13_lv_nmos w=0.15u l=7.5u
+xt7 a7 von a8 vss sg13_lv_nmos w=0.15u l=7.5u
+xt8 a8 von a9 vss sg13_lv_nmos w=0.15u l=7.5u
+xt9 a9 von a10 vss sg13_lv_nmos w=0.15u l=7.5u
+xt10 a10 von a11 vss sg13_lv_nmos w=0.15u l=7.5u
+xt11 a11 von a12 vss sg13_lv_nmos w=0.15u l=7.5u
+xt12 a12 von a13 vss sg13_lv_nmos w=0.15u l=7.5u
+xt13 a13 von a14 vss sg13_lv_nmos w=0.15u l=7.5u
+xt14 a14 von a15 vss sg13_lv_nmos w=0.15u l=7.5u
+xt15 a15 von foot vss sg13_lv_nmos w=0.15u l=7.5u
 xw_top top vss cparasitic c=2f
 xw_foot foot vss cparasitic c=2f
 .ends bias_leg0
