@@ -53,9 +53,14 @@ model-check: rtl layout venv
 logic:
 	sh benches/logic.sh
 
-# rtl/bias_code_table.svh from one typical transient of the bias, about a minute on one thread
+# rtl/bias_code_table.svh from the bias_table bench at the typical corner, then the same table at
+# every corner and over twelve mismatch samples at each (doc/cal_sar.rst); about five minutes of
+# CPU, PARALLEL runs at a time
 bias-table: venv
-	$(VENV)/bin/python -m measure.bias_table
+	$(WITH_VENV) signoff sim signoff/dsm.toml bias_table --corner typical -j 1 --out $(BUILD)/bias_table/nominal
+	$(VENV)/bin/python -m measure.bias_table $(BUILD)/bias_table/nominal/spec/bias_table/typical/bias_table.txt --write rtl/bias_code_table.svh
+	$(WITH_VENV) signoff sim signoff/dsm.toml bias_table --corner typical,slow,fast -j $(PARALLEL) --out $(BUILD)/bias_table/corners
+	$(WITH_VENV) signoff sim signoff/dsm.toml bias_table --corner typical,slow,fast --samples 12 -j $(PARALLEL) --out $(BUILD)/bias_table/samples
 
 # cal_sar through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.rst), into build/flow, and its
 # figures from the flow's reports; about a minute. signoff runs the same script as the bench flow.

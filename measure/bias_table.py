@@ -1,126 +1,100 @@
-"""Trim code table of the bias, from one typical transient of circuits/bias.sp, for rtl/bias_code_table.svh."""
+"""Trim code table of the bias from the bias_table deck: its steps and range, and
+rtl/bias_code_table.svh from the typical run."""
 
 import argparse
-import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from .table import MeasureError, read_columns, run
 
-ROOT = Path(__file__).resolve().parents[1]
-OUTPUT = ROOT / "rtl" / "bias_code_table.svh"
-FOLDER = ROOT / "build" / "bias_table"
-
 CODES = 32
 RESET_CODE = 16
-VDD = 1.2
-TEMP = 27
-# A leg switched off at its foot leaves a tail of some 10 us while its inner nodes float up, so
-# each code is held 64 us and read only when it moved less than 1e-4 in the last 16 us.
-START = 128e-6
-HOLD = 64e-6
-READ_BEFORE_END = 0.05e-6
-DRIFT_SPAN = 16e-6
+BITS = (4, 3, 2, 1, 0)
+COLUMNS = tuple(f"v(code{bit})" for bit in BITS) + ("v(xbias.top)", "v(vsense)", "supply")
+# Each code is read just before the next one, once it has moved less than DRIFT_LIMIT in DRIFT_SPAN.
+READ_BEFORE_END = 20e-9
+DRIFT_SPAN = 1e-6
 DRIFT_LIMIT = 1e-4
+TAP_SPREAD = 1e-3
 HISTORY_LIMIT = 1e-3
-COLUMNS = ("v(xbias.top)", "v(vsense)")
-
-MODELS = [
-    ("cornerMOSlv.lib", "mos_tt"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-]
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+SAME_CHANGE = 5e-9
+# The code lines come up with the supply, so a short stretch of another code may precede the reset code.
+RAMP_STRETCH = 1e-6
 
 
-def slot_end(code):
-    """End of the hold of code in the sweep, which starts after the start-up at the reset code."""
-    return START + (code + 1) * HOLD
+def segments(time, bits):
+    """[(code, start, end)] of every stretch of constant code, the bits being the buffered code lines."""
+    half = max(np.max(bit) for bit in bits) / 2
+    if half <= 0:
+        raise MeasureError("the code lines never rise")
+    value = np.zeros(len(time), dtype=int)
+    for bit in bits:
+        value = 2 * value + (bit > half)
+    changes = np.nonzero(np.diff(value))[0] + 1
+    starts = [0]
+    for index in changes:
+        if time[index] - time[starts[-1]] > SAME_CHANGE:
+            starts.append(index)
+        else:
+            starts[-1] = index
+    bounds = [time[index] for index in starts] + [time[-1]]
+    return [(int(value[min(index + 1, len(time) - 1)]), float(bounds[number]), float(bounds[number + 1]))
+            for number, index in enumerate(starts)]
 
 
-def bit_source(bit, vdd=VDD, edge=1e-9):
-    """PWL of one code bit: the reset code during start-up, then codes 0 to 31 in turn."""
-    points = [(0.0, vdd * ((RESET_CODE >> bit) & 1))]
-    for code in range(CODES):
-        level = vdd * ((code >> bit) & 1)
-        if level != points[-1][1]:
-            start = START + code * HOLD
-            points += [(start, points[-1][1]), (start + edge, level)]
-    return " ".join(f"{time:.9g} {level:g}" for time, level in points)
-
-
-def deck(pdk_root, root=ROOT, vdd=VDD, temp=TEMP):
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = ["* bias trim code table: sense string at every code, typical corner"]
-    lines += [f".lib {models / name} {section}" for name, section in MODELS]
-    lines += [
-        f".temp {temp}",
-        f".include {Path(root) / 'circuits' / 'bias.sp'}",
-        "",
-        f"vsup vdd 0 pwl(0 0 1u {vdd})",
-    ]
-    lines += [f"vcode{bit} code{bit} 0 pwl({bit_source(bit, vdd)})" for bit in range(5)]
-    lines += [
-        "xbias code4 code3 code2 code1 code0 vbn vbp vocm vsense vdd 0 bias",
-        "",
-        "* the switched-off legs float in subthreshold on femtofarads, so the trim deck's options serve",
-        ".option method=gear reltol=1e-4 abstol=1e-10 itl4=100 cshunt=1e-15",
-        f".tran 1n {slot_end(CODES - 1):.9g} 0 20n uic",
-        ".control",
-        "save v(xbias.top) v(vsense)",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata bias_table.txt v(xbias.top) v(vsense)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
-
-def settled(time, signal, moment, span=DRIFT_SPAN, limit=DRIFT_LIMIT):
-    """signal at moment, after checking that it moved less than limit (relative) over the span before."""
-    if moment > time[-1] or moment - span < time[0]:
+def settled(time, signal, moment):
+    """signal at moment, after checking that it moved less than DRIFT_LIMIT (relative) in the span before."""
+    if moment > time[-1] or moment - DRIFT_SPAN < time[0]:
         raise MeasureError(f"the record does not cover {moment * 1e6:.3f} us")
-    value, earlier = np.interp([moment, moment - span], time, signal)
+    value, earlier = np.interp([moment, moment - DRIFT_SPAN], time, signal)
     if value <= 0:
         raise MeasureError(f"the sense string is dark at {moment * 1e6:.3f} us")
-    if abs(value / earlier - 1) > limit:
-        raise MeasureError(f"the sense string still moves {abs(value / earlier - 1):.2e} in {span * 1e6:g} us "
+    if abs(value / earlier - 1) > DRIFT_LIMIT:
+        raise MeasureError(f"the sense string still moves {abs(value / earlier - 1):.2e} in {DRIFT_SPAN * 1e6:g} us "
                            f"before {moment * 1e6:.3f} us")
     return float(value)
 
 
-def code_table(time, top, sense):
-    """(ratios, tap, start_ratio): top-tap voltage at each code over its value at the reset code, the
-    mean vsense / top, and the reading at the reset code before the sweep over the one in it."""
-    moments = [slot_end(code) - READ_BEFORE_END for code in range(CODES)]
+def code_table(time, bits, top, sense, supply):
+    """(ratios, tap, start, current): top at each code over top at the reset code, the mean of
+    vsense / top, the reading of the reset code after start-up over its reading in the sweep, and
+    the bias's supply current at the reset code in the sweep."""
+    stretches = segments(time, bits)
+    while stretches and stretches[0][0] != RESET_CODE and stretches[0][2] - stretches[0][1] < RAMP_STRETCH:
+        stretches.pop(0)
+    if not stretches or stretches[0][0] != RESET_CODE:
+        raise MeasureError(f"the record does not start at code {RESET_CODE}")
+    sweep = [code for code, _, _ in stretches[1:]]
+    if sweep != list(range(CODES)):
+        raise MeasureError(f"the sweep runs through codes {sweep}, not 0 to {CODES - 1} in turn")
+
+    moments = [end - READ_BEFORE_END for _, _, end in stretches]
     levels = np.array([settled(time, top, moment) for moment in moments])
     taps = np.array([settled(time, sense, moment) for moment in moments]) / levels
-    if np.ptp(taps) > 1e-3:
+    if np.ptp(taps) > TAP_SPREAD:
         raise MeasureError(f"vsense / top varies by {np.ptp(taps):.2e} over the codes")
 
     # The reset code is read after start-up and again in the sweep, coming from code 15.
-    start = settled(time, top, START - READ_BEFORE_END) / levels[RESET_CODE]
+    ratios = levels[1:] / levels[1 + RESET_CODE]
+    start = levels[0] / levels[1 + RESET_CODE]
     if abs(start - 1) > HISTORY_LIMIT:
         raise MeasureError(f"the reset code reads {100 * (start - 1):+.3f} % apart after start-up and in the sweep")
-    return levels / levels[RESET_CODE], float(np.mean(taps)), start
+    current = float(np.interp(moments[1 + RESET_CODE], time, supply))
+    return ratios, float(np.mean(taps)), float(start), current
+
+
+def figures(ratios):
+    """(steps in %, nonmonotonic steps, range low and high in %) of a table of ratios."""
+    steps = 100 * (ratios[1:] / ratios[:-1] - 1)
+    return steps, int(np.count_nonzero(steps <= 0)), 100 * (ratios[0] - 1), 100 * (ratios[-1] - 1)
 
 
 def render(ratios, tap, source="circuits/bias.sp"):
     if len(ratios) != CODES:
         raise MeasureError(f"{len(ratios)} ratios, {CODES} needed")
     lines = [
-        f"// Generated by measure/bias_table.py (make bias-table) from {source}, tt, {VDD:g} V, {TEMP} C. Do not edit.",
+        f"// Generated by measure/bias_table.py (make bias-table) from {source}, typical corner, bias_table bench. Do not edit.",
         "// Settled top-tap voltage (Ibias Rsense) at each code over its value at the reset code, and vsense over top.",
         "",
         f"localparam real BIAS_TAP_RATIO = {tap:.6f};",
@@ -138,42 +112,29 @@ def render(ratios, tap, source="circuits/bias.sp"):
 
 
 def read_record(path):
-    """(time, top, vsense) of the transient's wrdata file."""
+    """(time, bits, top, vsense, supply) of the deck's wrdata file."""
     data = read_columns(str(path), COLUMNS)
-    return data[:, 0], data[:, 1], data[:, 2]
-
-
-def simulate(folder, pdk_root):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(pdk_root))
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    record = folder / "bias_table.txt"
-    record.unlink(missing_ok=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        with open(folder / "run.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    stdout=log, stderr=subprocess.STDOUT).returncode
-    except OSError as error:
-        raise MeasureError(f"ngspice could not be started: {error}") from error
-    if status != 0:
-        raise MeasureError(f"ngspice exited with {status}, see {folder / 'run.log'}")
-    return read_record(record)
+    return data[:, 0], data[:, 1:6].T, data[:, 6], data[:, 7], data[:, 8]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    parser.add_argument("--folder", type=Path, default=FOLDER)
-    parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("path")
+    parser.add_argument("--write", type=Path, help="write the table as SystemVerilog to this file")
     args = parser.parse_args()
 
-    ratios, tap, start = code_table(*simulate(args.folder, args.pdk_root))
-    args.output.write_text(render(ratios, tap))
-
-    print(f"code 0 at {ratios[0]:.4f} and code 31 at {ratios[-1]:.4f} of code {RESET_CODE}")
-    print(f"tap at {tap:.5f} of the top, reset code before the sweep at {start:.5f} of its reading in it")
-    print(f"wrote {args.output}")
+    ratios, tap, start, current = code_table(*read_record(args.path))
+    steps, backwards, low, high = figures(ratios)
+    print(f"step_max_pct = {np.max(steps):.4g}")
+    print(f"step_min_pct = {np.min(steps):.4g}")
+    print(f"nonmonotonic = {backwards}")
+    print(f"range_low_pct = {low:.4g}")
+    print(f"range_high_pct = {high:.4g}")
+    print(f"tap_ratio = {tap:.6g}")
+    print(f"supply_ua = {current * 1e6:.4g}")
+    if args.write:
+        args.write.write_text(render(ratios, tap))
+        print(f"wrote {args.write}, reset code after start-up at {start:.5f} of its reading in the sweep")
 
 
 if __name__ == "__main__":

@@ -1,25 +1,29 @@
 import numpy as np
 import pytest
 
-from measure import bias_table
-from measure.bias_table import CODES, HOLD, RESET_CODE, START, code_table, read_record, render, slot_end
+from measure.bias_table import CODES, RESET_CODE, code_table, figures, read_record, render
 from measure.table import MeasureError
 
-STEP = 0.1e-6
+STEP = 20e-9
+START = 10e-6
+HOLD = 5e-6
 TAP = 0.99
 RATIOS = np.linspace(0.72, 1.32, CODES) / np.linspace(0.72, 1.32, CODES)[RESET_CODE]
 
 
-def pwl_value(text, moment):
-    values = [float(word) for word in text.split()]
-    return np.interp(moment, values[0::2], values[1::2])
+def sweep(ratios=RATIOS, tau=0.2e-6, level=0.5, tap=TAP, start_level=None, order=None):
+    """A record of the table's transient: code lines as the deck drives them, and each code's level
+    approached exponentially from the last."""
+    order = list(range(CODES)) if order is None else order
+    time = np.arange(0, START + CODES * HOLD + STEP / 2, STEP)
+    code = np.full(len(time), RESET_CODE)
+    for index, value in enumerate(order):
+        code[time >= START + index * HOLD] = value
+    bits = np.array([1.2 * ((code >> bit) & 1) for bit in (4, 3, 2, 1, 0)])
+    bits[:, time < 0.3e-6] = 0.0
 
-
-def sweep(ratios=RATIOS, tau=1e-6, level=0.5, tap=TAP, start_level=None):
-    """A record of the table's transient: each code's level approached exponentially from the last."""
-    time = np.arange(0, slot_end(CODES - 1) + STEP / 2, STEP)
-    targets = np.concatenate(([start_level or level], level * np.asarray(ratios)))
-    starts = np.concatenate(([0.0], START + HOLD * np.arange(CODES)))
+    targets = [start_level or level] + [level * ratios[value] for value in order]
+    starts = [0.0] + [START + index * HOLD for index in range(CODES)]
     top = np.empty_like(time)
     value = 0.0
     for index, (begin, target) in enumerate(zip(starts, targets)):
@@ -27,40 +31,58 @@ def sweep(ratios=RATIOS, tau=1e-6, level=0.5, tap=TAP, start_level=None):
         inside = (time >= begin) & (time < end)
         top[inside] = target + (value - target) * np.exp(-(time[inside] - begin) / tau)
         value = target + (value - target) * np.exp(-(end - begin) / tau)
-    return time, top, tap * top
-
-
-def test_code_bits_follow_the_sweep():
-    sources = [bias_table.bit_source(bit) for bit in range(5)]
-    for code in range(CODES):
-        middle = START + (code + 0.5) * HOLD
-        assert sum(int(pwl_value(sources[bit], middle) > 0.6) << bit for bit in range(5)) == code
-    assert sum(int(pwl_value(sources[bit], START / 2) > 0.6) << bit for bit in range(5)) == RESET_CODE
+    supply = 6.5e-6 * top / level
+    return time, bits, top, tap * top, supply
 
 
 def test_known_table_and_tap_are_recovered():
-    ratios, tap, start = code_table(*sweep())
+    ratios, tap, start, current = code_table(*sweep())
     assert ratios == pytest.approx(RATIOS, abs=1e-6)
     assert ratios[RESET_CODE] == 1.0
     assert tap == pytest.approx(TAP, abs=1e-6)
     assert start == pytest.approx(1.0, abs=1e-6)
+    assert current == pytest.approx(6.5e-6, rel=1e-6)
+
+
+def test_figures_of_a_known_table():
+    steps, backwards, low, high = figures(np.array([0.8, 0.9, 1.0, 1.08]))
+    assert steps == pytest.approx([12.5, 100 / 9, 8.0])
+    assert backwards == 0
+    assert low == pytest.approx(-20.0)
+    assert high == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("swapped", [(15, 16), (7, 8)])
+def test_a_step_backwards_is_counted_whichever_pair(swapped):
+    ratios = RATIOS.copy()
+    low, high = swapped
+    ratios[low], ratios[high] = ratios[high], ratios[low]
+    steps, backwards, _, _ = figures(ratios)
+    assert backwards == 1
+    assert np.min(steps) < 0
+
+
+def test_a_flat_step_is_not_monotonic():
+    ratios = RATIOS.copy()
+    ratios[9] = ratios[8]
+    assert figures(ratios)[1] == 1
 
 
 def test_slow_settling_fails():
     with pytest.raises(MeasureError, match="still moves"):
-        code_table(*sweep(tau=12e-6))
+        code_table(*sweep(tau=1.5e-6))
 
 
 def test_dark_string_fails():
-    time, top, sense = sweep()
+    time, bits, top, sense, supply = sweep()
     with pytest.raises(MeasureError, match="dark"):
-        code_table(time, np.zeros_like(top), sense)
+        code_table(time, bits, np.zeros_like(top), sense, supply)
 
 
 def test_tap_that_moves_with_code_fails():
-    time, top, _ = sweep()
+    time, bits, top, _, supply = sweep()
     with pytest.raises(MeasureError, match="varies"):
-        code_table(time, top, top * np.where(time > START + 10.25 * HOLD, 0.98, 0.99))
+        code_table(time, bits, top, top * np.where(time > START + 10.25 * HOLD, 0.98, 0.99), supply)
 
 
 def test_reset_code_that_depends_on_history_fails():
@@ -68,11 +90,18 @@ def test_reset_code_that_depends_on_history_fails():
         code_table(*sweep(start_level=0.5 * 1.004))
 
 
+def test_a_sweep_out_of_order_fails():
+    order = list(range(CODES))
+    order[3], order[4] = order[4], order[3]
+    with pytest.raises(MeasureError, match="in turn"):
+        code_table(*sweep(order=order))
+
+
 def test_short_record_fails():
-    time, top, sense = sweep()
-    keep = time < slot_end(CODES - 2)
-    with pytest.raises(MeasureError, match="does not cover"):
-        code_table(time[keep], top[keep], sense[keep])
+    time, bits, top, sense, supply = sweep()
+    keep = time < START + (CODES - 1.5) * HOLD
+    with pytest.raises(MeasureError):
+        code_table(time[keep], bits[:, keep], top[keep], sense[keep], supply[keep])
 
 
 def test_render_lists_every_code_once():
@@ -88,17 +117,20 @@ def test_render_refuses_a_short_table():
         render(RATIOS[:-1], TAP)
 
 
+HEADER = "time v(code4) v(code3) v(code2) v(code1) v(code0) v(xbias.top) v(vsense) supply\n"
+
+
 def test_record_is_read_by_its_columns(tmp_path):
     path = tmp_path / "bias_table.txt"
-    path.write_text("time v(xbias.top) v(vsense)\n0 0.5 0.495\n1e-6 0.5 0.495\n")
-    time, top, sense = read_record(path)
-    assert list(top) == [0.5, 0.5] and list(sense) == [0.495, 0.495]
+    path.write_text(HEADER + "0 1.2 0 0 0 0 0.5 0.495 6e-6\n1e-6 1.2 0 0 0 0 0.5 0.495 6e-6\n")
+    time, bits, top, sense, supply = read_record(path)
+    assert list(top) == [0.5, 0.5] and list(sense) == [0.495, 0.495] and bits.shape == (5, 2)
 
 
 @pytest.mark.parametrize("text", [
-    "time v(vsense) v(xbias.top)\n0 0.5 0.495\n1e-6 0.5 0.495\n",
-    "time v(xbias.top) v(vsense)\n0 0.5 0.495\n1e-6 0.5 nan\n",
-    "time v(xbias.top) v(vsense)\n0 0.5 0.495\n1e-6 0.5 garbled\n",
+    HEADER.replace("v(vsense) supply", "supply v(vsense)") + "0 1.2 0 0 0 0 0.5 6e-6 0.495\n1e-6 1.2 0 0 0 0 0.5 6e-6 0.495\n",
+    HEADER + "0 1.2 0 0 0 0 0.5 0.495 6e-6\n1e-6 1.2 0 0 0 0 0.5 nan 6e-6\n",
+    HEADER + "0 1.2 0 0 0 0 0.5 0.495 6e-6\n1e-6 1.2 0 0 0 0 0.5 garbled 6e-6\n",
     "",
 ])
 def test_garbled_record_fails(tmp_path, text):
