@@ -169,6 +169,79 @@ Clocking cal_sar's bridge from the ideal clock source in place of the buffered c
 ff, 1.32 V, 85 C copy at the same point, so the stop comes from the analog circuit switching at
 the edge, not from the bridge. It is open and listed (top-crossings in signoff/pending).
 
+Timestep too small at seven crossings of the whole modulator
+------------------------------------------------------------
+
+The seven top runs that stopped in the crossings run (Crossings, top) stopped again when rerun at
+77ed224, with top's options of that commit and the extracted int1 and bootsw. In six of
+them ngspice named no node. One came 0.3 ns into a fall of the bench clock (ff, 1.32 V, 85 C at
+9.53 us) and five came 6 to 8 ns after a rise, where late, p1 and strobe rise (ff, 1.32 V, -20 C
+at 90.3 us, ff with the wcs passives at 1.08 V and 85 C at 90.6 us, ss, 1.08 V, -20 C at 87.2 us,
+ss, 1.32 V, 85 C at 59.7 us and tt, 1.32 V, -20 C at 44.1 us). In each, a step of 0.4 to 1 ns
+crossed an edge that switches a chain of gates. The kit's transistor model is an OSDI device with
+no limiting of the Newton steps, so the iterates overshot by volts (the comparator's latch tail lt
+fell to -3 to -5 V and strobe rose to 1.9 to 2.2 V). When such a try failed, or converged and was
+then cut for its truncation error, ngspice restarted the devices from the last iterate of that try
+and not from the last accepted point. From there a node ran off to 1e3 V or more within a few
+iterations (q and q_b first at ff, 1.32 V, 85 C) and the model returned NaN. The convergence test
+rejects a NaN without naming a node, every later try starts from it, and the step falls to its
+minimum. The NaN came up in the comparator four times (a device of the SR latch, of its input
+inverter and of each latch reset), once in the clock generator and once in the cal buffer. We found
+this on copies of the stopped decks with `set ngdebug`, which reports the NaN on vref, and with a
+preload library that unmasks the invalid-operation exception while the model is evaluated near the
+stop and prints the device and its terminal voltages. With up to 1000 Newton iterations a time
+point (itl4 = 1000) ff, 1.32 V, 85 C stopped at the same 9.53155 us.
+
+The seventh stop, ss, 1.08 V, 85 C at 16.10 us as a bias code bit switched, named xdut.xbias.s4.
+The inner nodes of legs 0 and 1, which float while a leg is off, swung by tens of volts between
+iterations without a NaN. It is the failure of the trim samples above.
+
+No single node carries the six stops, and no change of a block was kept. Wire loads on the clock
+lines as the clkgen and cmp benches apply them (25 fF on strobe, 10 fF on clk, on each phase and on
+each DAC gate) carried ff, 1.32 V, 85 C through in 598 s but moved the stop at tt, 1.32 V, -20 C to
+5.63 us. Bench clock edges of 0.1 ns in place of 1 ns stopped ff, 1.32 V, 85 C at 2.82 us (with the
+bias below). Counting every try of the run with the clock wire loads at ff, 1.32 V, 85 C gave 113
+tries whose iterates passed 10 V, and each of the 111 that were logged lay 5 to 7 ns after a clock
+edge, at the clock generator's delayed edges. None of them stopped that run, but each could have.
+The options of top must keep a try like these from seeding the next one, and they are chosen on all
+crossings at once.
+
+With the bias whose off legs are parked on a tap of the fixed degeneration (b631bf9) as the only
+change, the seven crossings gave these results (top, top's options at 77ed224, extracted int1 and
+bootsw).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Result
+     - Time
+   * - ss, 1.08 V, 85 C
+     - four rows met (power 26.93 uW, 42 cycles)
+     - 639 s
+   * - ss, 1.08 V, -20 C
+     - four rows met (power 26.09 uW, 42 cycles)
+     - 719 s
+   * - ss, 1.32 V, 85 C
+     - four rows met (power 33.70 uW, 42 cycles)
+     - 706 s
+   * - tt, 1.32 V, -20 C
+     - four rows met (power 34.67 uW, 42 cycles)
+     - 730 s
+   * - ff, 1.32 V, -20 C
+     - four rows met (power 36.40 uW, 42 cycles)
+     - 747 s
+   * - ff, 1.32 V, 85 C
+     - stopped at 12.66 us, 0.35 ns into a fall, NaN in the clock generator's q_b inverter
+     - 91 s
+   * - ff, wcs passives, 1.08 V, 85 C
+     - stopped at 75.32 us, 7.4 ns after a rise, NaN on int2's DAC plate dp
+     - 530 s
+
+The bias removed its own stop. The other five moved because any change of the circuit moves these
+stops, so the runs that went through do not show that the mechanism is gone. Top stays open and
+listed (top-crossings in signoff/pending).
+
 Comparator preamplifier load when hot at 1.08 V
 -----------------------------------------------
 
