@@ -83,8 +83,8 @@ def top(runs):
         path = runs / "top" / corner / "top.txt"
         if not path.exists():
             continue
-        _, data = read_table(str(path), 5)
-        time, clk, _, cal, q = data.T
+        names, data = read_table(str(path), 12)
+        time, clk, cal, q = (data[:, names.index(name)] for name in ("time", "v(clk)", "v(cal)", "v(q)"))
         end = crossings(time, cal, vdd / 2, -1)[0]
         falls = crossings(time, clk, vdd / 2, -1)
         falls = falls[falls > end][:256]

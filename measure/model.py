@@ -24,7 +24,6 @@ AMPLITUDE = 0.25            # -6 dBFS
 WARMUP = 1024
 DC_LEVEL = 0.125            # +0.25 FS
 DENSITY_CYCLES = 256
-TRANSISTOR_CYCLES = 300
 NOISE_SEED = 1
 GRID = 401
 SWING_DBFS6 = (0.34, 0.26)  # y1 and y2 peaks at -6 dBFS, V differential
@@ -308,11 +307,9 @@ def model(folder):
 
 
 def transistors(header, netlist, kit_path, folder, vdd):
-    # the top deck, ending two cycles after the 42 of the search and the 256 measured
-    work, _ = simulate("top", compose("benches/top.sp", header, netlist, kit_path,
-                                      params={"cycles": TRANSISTOR_CYCLES}), folder)
+    work, _ = simulate("top", compose("benches/top.sp", header, netlist, kit_path), folder)
     data = read_columns(os.path.join(work, "top.txt"), top.COLUMNS)
-    figures = top.analyse(data[:, 0], *data[:, 1:].T, vdd=vdd)
+    figures = top.analyse_table(data, vdd)
     return {"transistor_density_sinc2": figures["density_sinc2"],
             "transistor_cal_cycles": figures["cal_cycles"]}
 

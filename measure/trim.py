@@ -57,6 +57,15 @@ def settled(time, sense, vref, spans):
     return 100 * (last - 1), 100 * (last - before) / 2
 
 
+def held_after(time, clk, bits, half, done):
+    """The code that cal_sar holds from the fall of cal to the end of the record, and the whole
+    clock periods in that time."""
+    after = grouped(time, bits, half, periods(time, clk, half, done, time[-1]))
+    if len(after) != 1:
+        raise MeasureError("the code moves after cal falls" if after else "the record ends with cal")
+    return after[0]
+
+
 def analyse(time, clk, rst_n, cal, bits, sense, vref, isense, vdd):
     """The search decides and changes the code on falling clk edges, so every period from one
     falling edge to the next holds one code. The bias before trim is read in the last periods
@@ -72,10 +81,7 @@ def analyse(time, clk, rst_n, cal, bits, sense, vref, isense, vdd):
         raise MeasureError(f"the search starts from code {search[0][0]}, not from the reset code {RESET_CODE}")
     untrimmed, untrimmed_drift = settled(time, sense, vref, search[0][1])
 
-    after = grouped(time, bits, half, periods(time, clk, half, done, time[-1]))
-    if len(after) != 1:
-        raise MeasureError("the code moves after cal falls" if after else "the record ends with cal")
-    final, spans = after[0]
+    final, spans = held_after(time, clk, bits, half, done)
     error, error_drift = settled(time, sense, vref, spans)
     current = abs(period_mean(time, isense, spans[-2][0], spans[-1][1]))
     if current <= 0:

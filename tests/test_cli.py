@@ -27,22 +27,40 @@ def write_columns(path, names, columns):
     return path
 
 
+TOP_NAMES = ["time", "v(clk)", "v(rst_n)", "v(cal)", "v(q)", "v(code4)", "v(code3)", "v(code2)", "v(code1)",
+             "v(code0)", "sense", "v(vref)"]
+
+
+def top_columns():
+    time, clk, rst_n, cal, q, bits, sense, vref = waveform(PATTERN)
+    return [time, clk, rst_n, cal, q, *bits, sense, vref]
+
+
 def test_top_prints_its_figures(tmp_path):
-    path = write_columns(tmp_path / "top.txt", ["time", "v(clk)", "v(rst_n)", "v(cal)", "v(q)"], waveform(PATTERN))
+    path = write_columns(tmp_path / "top.txt", TOP_NAMES, top_columns())
     result = measure("top", path, "--vdd", VDD)
     assert result.returncode == 0, result.stderr
     assert "cal_cycles = 42" in result.stdout
     assert "density_err = 0\n" in result.stdout
+    assert "trim_err_pct = 3\n" in result.stdout
 
 
 def test_top_with_swapped_columns_fails(tmp_path):
-    time, clk, rst_n, cal, q = waveform(PATTERN)
-    path = write_columns(tmp_path / "top.txt", ["time", "v(rst_n)", "v(clk)", "v(cal)", "v(q)"], (time, rst_n, clk, cal, q))
+    names = TOP_NAMES[:1] + [TOP_NAMES[2], TOP_NAMES[1]] + TOP_NAMES[3:]
+    columns = top_columns()
+    path = write_columns(tmp_path / "top.txt", names, [columns[0], columns[2], columns[1], *columns[3:]])
     assert measure("top", path, "--vdd", VDD).returncode != 0
 
 
+def test_top_without_the_sense_tap_fails(tmp_path):
+    path = write_columns(tmp_path / "top.txt", TOP_NAMES[:10] + TOP_NAMES[11:], top_columns()[:10] + top_columns()[11:])
+    result = measure("top", path, "--vdd", VDD)
+    assert result.returncode != 0
+    assert "measure error" in result.stderr
+
+
 def test_top_without_a_supply_fails(tmp_path):
-    path = write_columns(tmp_path / "top.txt", ["time", "v(clk)", "v(rst_n)", "v(cal)", "v(q)"], waveform(PATTERN))
+    path = write_columns(tmp_path / "top.txt", TOP_NAMES, top_columns())
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
     result = subprocess.run([sys.executable, "-m", "measure.top", str(path)], cwd=ROOT,
                             capture_output=True, text=True, env=environment)

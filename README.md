@@ -105,7 +105,10 @@ everywhere, and -6 dBFS gives at least 67.3 dB (doc/model_sweep.rst).
 ## Running it
 
 The main job runs the whole modulator at the typical corner, from a cold supply ramp through the
-bias search to 256 cycles of bitstream, and prints cal_cycles, density_err and power_uw:
+bias search to 256 cycles of bitstream, and prints cal_cycles, density_err and power_uw. It also
+prints trim_err_pct, the bias error Ibias Rsense / Vref - 1 at the code that cal_sar holds, read
+over the last two clock periods of the run as the trim bench reads it, so that every run of top
+checks the trim against the 6 % of the trim row:
 
     make top
 
