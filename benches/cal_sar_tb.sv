@@ -40,6 +40,7 @@ module cal_sar_tb;
     );
 
     int      failures = 0;
+    int      stress_misses = 0;
     int      cases = 0;
     int      outside = 0;
     realtime last_change = 0.0;
@@ -62,9 +63,16 @@ module cal_sar_tb;
         return best;
     endfunction
 
+    // A bias slower than its settling budget is a stress case: its misses are printed and counted
+    // apart, because such a bias leaves more than the budget's 0.25 LSB at a decision.
     task automatic miss(input real error, input real offset_mv, input real tau_ns, input string what);
-        failures++;
-        $display("miss: error %+0.0f %%, offset %+0.1f mV, tau %0.0f ns: %s", 100.0 * error, offset_mv, tau_ns, what);
+        if (tau_ns > TAU_BUDGET_NS) begin
+            stress_misses++;
+            $display("stress miss: error %+0.0f %%, offset %+0.1f mV, tau %0.0f ns: %s", 100.0 * error, offset_mv, tau_ns, what);
+        end else begin
+            failures++;
+            $display("miss: error %+0.0f %%, offset %+0.1f mV, tau %0.0f ns: %s", 100.0 * error, offset_mv, tau_ns, what);
+        end
     endtask
 
     task automatic run_case(input real error, input real offset_mv, input real tau_ns);
@@ -149,6 +157,7 @@ module cal_sar_tb;
 
         $display("cases = %0d", cases);
         $display("cases_outside_range = %0d", outside);
+        $display("stress_misses = %0d", stress_misses);
         $display("failures = %0d", failures);
         $finish;
     end

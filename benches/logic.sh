@@ -15,7 +15,7 @@ vvp -n "$out/cal_sar_reset_tb.vvp" > "$out/cal_sar_reset_tb.log"
 cat "$out/cal_sar_tb.log" "$out/cal_sar_reset_tb.log"
 
 # A testbench that stops early prints no figure, which must not pass as a clean run.
-for figure in failures:cal_sar_tb reset_unknowns:cal_sar_reset_tb; do
+for figure in failures:cal_sar_tb stress_misses:cal_sar_tb reset_unknowns:cal_sar_reset_tb; do
     name=${figure%%:*}
     log="$out/${figure#*:}.log"
     if [ "$(grep -c "^$name = [0-9][0-9]*\$" "$log")" -ne 1 ]; then
