@@ -30,7 +30,7 @@ xleg1 deg von park code1 vdd vss bias_leg1
 xleg0 deg von park code0 vdd vss bias_leg0
 
 * start-up
-* kick is high while the string is dark and falls once vocm passes about 0.35 V,
+* kick is high while vocm is dark and falls once vocm passes about 0.35 V,
 * below the lowest running level, so the injector is off at every code.
 xpu kick vocm vdd vdd sg13_lv_pmos w=0.15u l=60u $ long and narrow, a few nA when running
 xdn kick vocm vss vss sg13_lv_nmos w=1u l=1u $ wins against xpu above 0.35 V

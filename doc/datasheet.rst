@@ -306,10 +306,10 @@ registers, a worked example and its testbenches.
 .. image:: trim.png
 
 The plot shows the current, as Ibias Rsense / vref averaged over each cycle, through the search at
-each corner (trim bench, mismatch sample 1). The bias settles more slowly after a code change
-than the plan's 0.6 us: the cycle means still move by 0.2 to 0.35 % a cycle at the decisions. The
-trim rows are met over mismatch at every corner, and signoff/pending lists the settling
-(bias-code-settling).
+each corner (trim bench, mismatch sample 1, CI run at f7defe7), with the first bias, whose cycle
+means still moved by 0.2 to 0.35 % a cycle at the decisions. The redesigned bias leaves at most
+0.02 LSB of any search step at its decision (bias_step bench, schematic, commit afd0b1d,
+doc/bias.rst); the plot has not been made again with it.
 
 After calibration the bitstream follows the input. With +0.25 FS of DC input, the running density
 of the 256 cycles after calibration settles at 0.625 (top bench):

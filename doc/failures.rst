@@ -277,5 +277,71 @@ were tried on that deck, none kept. Tying an off leg's foot to deg made the last
 left). Switching each leg at its top, with its foot on vss, settled the large steps to 0.2 to 1 %
 but left 31 and 25 % of the small ones. Foot switches of minimum width changed nothing, so charge
 injection from the code edges is not the cause. The trim rows are still met over mismatch at
-every corner (3.82 % worst). The case is listed as bias-code-settling in signoff/pending.
+every corner (3.82 % worst). The next note tells how the bias was redesigned.
+
+Triode legs that settle slowly and float when off
+-------------------------------------------------
+
+Each switched leg of the first bias was a distributed RC line of 0.15 um by 15 um units, sixteen
+in series for leg 0, and an off leg floated on femtofarads with its units in subthreshold. In the
+bias_step bench at typical (a scratch copy with the first bias of 77ed224, schematic), the run
+stopped with a timestep too small on deg at 67.7 us, as a code bit switched. With cshunt = 1e-15
+and 64 cycles a code it ran through and left 0.13 to 0.41 LSB of the search steps at their
+decision, 0.24 and 0.36 LSB of the two 1 LSB steps, against 0.25 LSB.
+
+The slowest time constant of a string goes with the square of its length, so the units are now
+7.5 um long and the core runs at twice its current for the same 0.22 V drop. A leg that is off has
+both ends parked on a tap of the fixed degeneration with its channel on, so no node floats. Legs 4
+and 3 are arrays of 16 and 8 units for matching. Three attempts on the way, all in scratch decks at
+typical unless said:
+
+- Units of 5 um with the core's devices three times as wide ran 49 % high (11.0 uA, top at 0.765
+  V against 0.514 V). The kit's current density grows with finger width (2.6 uA/um in a 32 um
+  finger, 3.3 in a 96 um one at the same bias), and the self-referenced loop multiplies any such
+  shift. Scaling by whole fingers put the core back on the first bias's levels within 0.7 %. That
+  version drew 6.9 uA at code 16, too close to 7 uA, hence twice the current and 7.5 um units.
+- In the 5 um version, park switches of 0.15 um by 0.5 um leaked 3.4 nA from park at fast, which made the code table
+  step alternately by 2.45 and 2.20 % at the low codes (1.45 % at code 15 to 16). Minimum-length
+  switches leak far less there (0.47 nA for one 1 um wide), because the kit's short devices have
+  the higher threshold, and the table now steps by 1.89 to 2.20 % at fast.
+- With park at the midpoint of two equal units (0.33 of deg) leg 0 of 5 um units reached 1 % of
+  its step 0.34 to 0.40 us after its edge at the three corners. The upper half of the fixed
+  strings is now shorter, which puts park at 0.36 to 0.37 of deg, near the mean channel voltage of
+  an on leg, and the same leg took 0.14 to 0.16 us (leg deck, ideal levels).
+
+The leg deck now gives 0.31, 0.31 and 0.36 us for leg 0 at typical, slow and fast, and bias_step
+leaves at most 0.009 to 0.018 LSB of any step (commit afd0b1d, schematic).
+
+CMFB charge on the sense string
+-------------------------------
+
+vocm was a tap of the sense string, so the charge that both OTAs' CMFB refresh capacitors draw
+from vocm after a code change came out of Rsense. The output common mode follows vocm by a third
+of the difference each cycle, so that draw lasts about 0.8 us. In a two-code copy of the bias_step
+bench (typical, schematic, the bias with 5 um units) the +8 step left 0.23 LSB at its decision with
+the CMFB loads and 0.038 LSB without them, and code 24 still drifted 0.055 LSB at the end of its
+hold. vocm now has a branch of its own, a quarter of the sense current into 1.4 MOhm, and the same
+step leaves 0.011 LSB (bias_step, commit afd0b1d). xp6 now works into 0.5 V, not 0.7 V, which also removes a
+compression at slow: from code 16 to 31 the reference branch rose 33 % and the sense current only
+22 %, because xp6 had 0.13 V left at 1.08 V (scratch deck). The slow table now spans -27.6 to
++31.9 %.
+
+bias_step deck run time
+-----------------------
+
+The first bias_step deck used the clock generator and the whole comparator and took 317 s at
+typical for 232 cycles. At reltol = 5e-4 it stopped with a timestep too small in the clock's kit
+buffer. p1, p2 and the strobe now come from bench pulses through kit inverters, the comparator's
+sense input is its mux, preamplifier pair, tail and loads, and each code is held 17 cycles, so a
+run takes about 60 s with gear, reltol = 5e-4 and itl4 = 100. On a two-code copy at typical these
+changes moved the figure from 0.0108 to 0.0111 LSB.
+
+Logic bench with the regenerated code table
+-------------------------------------------
+
+With the table of the redesigned bias, ``make logic`` (commit afd0b1d) gives failures = 3. All three
+misses are cases of the 1.2 us lag, in which the current still carries 14 % of the step from code
+16 at code 8, bit 3 is cleared, and the search ends two LSB below its reference (doc/cal_sar.rst).
+With the earlier table the same cases ended one LSB below and passed. The testbench was not
+changed. It is open and listed (logic-lag-cases in signoff/pending).
 

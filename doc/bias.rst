@@ -1,0 +1,219 @@
+Bias
+====
+
+The bias (circuits/bias.sp) is a self-referenced beta multiplier. xp3 and xm1 carry the unit
+current and set vbn, which every 2u/2u NMOS load of the modulator copies. xm2, sixteen times
+xm1's W/L in each finger, runs at a much lower current density, so its source (deg) sits about
+0.22 V below vbn's level, and that voltage drives the current through a triode-MOS degeneration.
+The triode gates sit at von, which a diode built from the triode unit sets on top of deg, so the
+triodes' overdrive (near 0.15 V) follows their own threshold over process and temperature and the
+supply drops out. The 5-bit code switches binary legs of the degeneration in and out, which moves
+the current by about -28 % to +33 % around code 16. cal_sar trims the code after reset
+(doc/cal_sar.rst).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - code4 .. code0
+     - in
+     - Trim code from cal_sar through kit buffers, 10000 during reset
+   * - vbn
+     - out
+     - Gate level of the 2u/2u NMOS unit, 2 uA a unit
+   * - vbp
+     - out
+     - Gate level of the PMOS mirrors, used inside the bias only
+   * - vocm
+     - out
+     - OTA output common mode, 1.4 vref after trim (0.70 V), 1 pF decoupling
+   * - vsense
+     - out
+     - Sense tap, half a code step below Ibias Rsense, compared with vref during calibration
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Degeneration
+------------
+
+Every triode unit is 0.15 um wide and 7.5 um long. A leg that is on runs from deg to vss through
+a top and a foot switch. A leg that is off opens both switches and has both ends held on park, a
+tap of the fixed degeneration, through two weak switches. Its channel stays on, so none of its
+inner nodes floats, and it draws no current. The fixed degeneration is twelve strings of two units
+whose upper half is the shorter (6.75 um against 8.25 um), so park sits at 0.36 to 0.37 of deg.
+That is close to the mean channel voltage of a leg that is on, so a leg that turns on starts near
+the charge it will settle to, and its slowest mode is hardly excited. With park at the plain
+midpoint of two equal units (0.33 of deg) leg 0 took twice as long to settle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - Units
+     - Conductance (units)
+     - Longest string
+   * - fixed
+     - 12 strings of 2
+     - 6
+     - 2 units
+   * - 4
+     - 4 strings of 4
+     - 1
+     - 4 units
+   * - 3
+     - 2 strings of 4
+     - 1/2
+     - 4 units
+   * - 2
+     - 1 string of 4
+     - 1/4
+     - 4 units
+   * - 1
+     - 1 string of 8
+     - 1/8
+     - 8 units
+   * - 0
+     - 1 string of 16
+     - 1/16
+     - 16 units
+
+Legs 4 and 3 are arrays rather than single units, so that each unit's own width error (4 nm on a
+0.15 um finger, about 2.7 % of its conductance) averages out over 16 and 8 units at the major
+code transitions. Each leg is a subcircuit of its own (bias_leg0 to bias_leg4), which the bias and
+the leg deck both instantiate. Each leg inverts its code bit with a kit inverter for the park
+switches.
+
+A string's slowest time constant grows with the square of its length, so the units are half as
+long as in the first bias (15 um), and the degenerated branch, the on-level diode and the
+degeneration carry twice the current at the same 0.22 V drop. xp4, xm2 and xp5 are scaled by whole
+fingers (two of the old 0.8 um, 32 um and 0.75 um fingers), because the kit's current density
+changes with finger width. A first try at a third of the length with three times the current met
+the settling by a wide margin but drew 6.9 uA at code 16. Scaled by width in place of fingers,
+the same core ran 49 % high and drew 11.0 uA (doc/failures.rst).
+
+Sense string and vocm
+---------------------
+
+xp6 feeds Rsense (250 kOhm of 25 kOhm rppd segments) alone, and Ibias Rsense is the voltage at its
+top (top, which the trim bench reads). vocm has a branch of its own: xp7 gives a quarter of the
+sense current into 1.4 MOhm, so vocm is 1.4 times Ibias Rsense (1.39 to 1.40 at the three corners),
+decoupled by 1 pF (1.4 us). The CMFB of both OTAs draws on vocm for several cycles after every code
+change, and on a shared string that charge was missing from Rsense when the bit was decided.
+
+The start-up injector pulls vbp down while vocm is under about 0.35 V, which is below its lowest
+running level at every code.
+
+Settling
+--------
+
+Two benches hold the settling, each with a row of our own in signoff/dsm.toml.
+
+bias_leg runs each leg alone, with deg, von and park held by ideal sources at the levels of a
+reference bias at code 16 in the same deck, and its code driven through a kit buffer. It prints
+the time from each code edge to the last exit of the leg's current from 1 % of its step, on and
+off, and the worst of them as leg_us (row bias_leg_settling, at most 0.5 us). A leg turns off in
+about a nanosecond, because its top switch opens.
+
+bias_step runs the bias alone with the code buffers of the modulator (kit sg13g2_buf_1) and its
+loads: ota1's five tail units and CMFB reference, ota2's tail and half-unit reference and the
+comparator's tail on vbn; each OTA's two CMFB refresh capacitors on vocm, switched by p1 and p2
+onto an output capacitor the size of the sense capacitors, so that the output follows vocm by a
+third of the difference each cycle as the CMFB moves it; and the comparator's mux and preamplifier
+pair on vsense, with the estimated wire loads of the modulator. p1, p2 and the strobe come from
+3.2 MHz bench pulses through kit inverters. From code 16 after a cold start the code steps through
+24, 20, 22 and 21 (+8, -4, +2, -1), back to 16, then 8, 12, 10 and 11 (-8, +4, -2, +1), 1 ns after
+a fall of clk as cal_sar changes it. Each code is held 17 cycles. measure/bias_step.py reads vsense
+1 ns before each strobe. The step's LSB is its settled change over its size, both settled values
+must have moved less than 0.02 LSB over the last eight cycles of their hold, and what is left at
+the eighth strobe after the change (7.5 cycles) is printed in LSB, positive while the step is
+still incomplete. left_lsb is the largest (row bias_step_settling, at most 0.25 LSB). The return
+to code 16 is the bench's own and is not judged.
+
+Known answer
+~~~~~~~~~~~~
+
+With ``--at check=1 --at hold=48`` the code stays at 16 and an ideal current of first order
+(tau_check = 1.5 us) steps into vsense by 40 nA for each LSB of the same sequence. By hand, the
+deciding reading comes 7.5 cycles plus 3.0 ns after the code edge (the strobe 5.5 ns after the clk
+rise, the edge 1.5 ns after the fall, the reading 1 ns early), t = 2.3468 us, so a step of n LSB
+leaves n exp(-t / 1.5 us) = 0.2092 n. vsense has a pole of its own, 247.5 kOhm of Rsense below it
+with the comparator's input. With that pole at tau_v the share is
+(1.5 exp(-t / 1.5) - tau_v exp(-t / tau_v)) / (1.5 - tau_v), with times in us, which is 0.2092 for
+tau_v = 0, 0.2164 for 50 ns and 0.2241 for 100 ns.
+
+The run (typical, schematic, commit 84a2884, run once outside CI) printed 1.732 and 1.735 for the
+8 LSB steps, 0.8677 and 0.8677 for 4 LSB, 0.4333 and 0.4338 for 2 LSB and 0.2168 and 0.2169 for
+1 LSB, so 0.2166 to 0.2169 n, with the right sign on steps up and down. That matches tau_v = 52 ns
+(0.21 pF of comparator input and wiring on 247.5 kOhm). Reading one cycle early would give
+0.258 n, and a wrong LSB a factor of 2.
+
+Results
+-------
+
+Schematic, commit afd0b1d, one run each (bias_leg, bias_step, bias_table, startup through
+``signoff sim``; the code table's figures are in doc/cal_sar.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Bench
+   * - Slowest leg alone to 1 % (leg 0, on)
+     - 0.5 us
+     - 0.315 us
+     - 0.306 us
+     - 0.356 us
+     - bias_leg
+   * - Leg 1 on, legs 2 to 4 on
+     -
+     - 0.074, 0.026 us
+     - 0.072, 0.017 us
+     - 0.084, 0.036 us
+     - bias_leg
+   * - Largest part of a search step left at its decision
+     - 0.25 LSB
+     - 0.012 LSB
+     - 0.009 LSB
+     - 0.018 LSB
+     - bias_step
+   * - Supply current of the bias at code 16
+     - 7 uA (typical)
+     - 6.55 uA
+     - 6.54 uA
+     - 6.14 uA
+     - bias_table
+   * - Start-up, 1 us ramp, -20 / 85 C
+     - 5 us
+     - 1.25 / 1.47 us
+     - 1.52 / 1.64 us
+     - 1.15 / 1.37 us
+     - startup
+   * - Start-up, 100 us ramp, -20 / 85 C
+     - 5 us
+     - 0 / 0 us
+     - 0.39 / 0.08 us
+     - 0 / 0 us
+     - startup
+
+In bias_step the steps of 8 leave the most (0.011 and 0.012 LSB at typical, 0.015 and 0.018 at
+fast) and the 1 LSB steps under 0.004 LSB. Over the twelve mismatch samples at typical the bias's
+supply current at code 16 lies between 6.26 and 6.70 uA (bias_table). Start-up got slower than in
+the first bias (0.35 to 0.69 us), because the injector now waits for vocm on its 1.4 us branch.
+
+In the whole modulator at typical (commit afd0b1d, schematic except the drawn int1), the trim
+bench ended 0.62 % from vref / Rsense at code 13 in mismatch sample 1 (7.15 % before trim) and
+0.61 % at code 16 in sample 2 (0.32 % before trim), with the bias read settled (0.011 % a cycle), and the top bench calibrated in 42 cycles, gave a density error
+of 0 and 30.8 uW (29.2 uW with the first bias in the README's run). The trim and top benches were
+not run at slow and fast, nor over the other samples.
+
+Each bias_step run takes about 60 s on one thread, bias_leg about 12 s and bias_table about 13 s.

@@ -76,8 +76,9 @@ its integral above the band), plus kT/C of the sampling phase and the summing-no
 charge per cycle, because ngspice has no periodic noise analysis; doc/failures.rst tells how the
 earlier estimate went wrong. Every figure that misses, and every part not built yet, is listed in
 signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the layout doc/layout.rst,
-the model's sweep over input level, corners and crossings doc/model_sweep.rst, cal_sar and its
-logic bench doc/cal_sar.rst, and cal_sar's run through the stock OpenROAD flow doc/flow.rst.
+the model's sweep over input level, corners and crossings doc/model_sweep.rst, the bias and its
+settling doc/bias.rst, cal_sar and its logic bench doc/cal_sar.rst, and cal_sar's run through the
+stock OpenROAD flow doc/flow.rst.
 
 ### Mismatch
 
