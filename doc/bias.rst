@@ -217,3 +217,12 @@ of 0 and 30.8 uW (29.2 uW with the first bias in the README's run). The trim and
 not run at slow and fast, nor over the other samples.
 
 Each bias_step run takes about 60 s on one thread, bias_leg about 12 s and bias_table about 13 s.
+
+Planted fault
+-------------
+
+tests/faults/triode_gates_at_vdd.patch ties the gates of the fixed degeneration and of every leg
+to vdd in place of von, so the current follows the supply. On a patched copy of commit 45fa150 the
+startup bench missed bias_startup on the 100 us ramp at every corner: 6.66 and 6.77 us at typical,
+7.95 and 7.79 us at slow and 5.49 and 5.61 us at fast (-20 and 85 C), against 5 us. On the 1 us ramp
+it started within 0.41 to 0.64 us.
