@@ -16,7 +16,7 @@
 .options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
 .tran 1n {tend} 0 3n
 .control
-save v(clk) v(rst_n) v(cal) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(clk) v(rst_n) v(cal) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.xbias.top) v(vref) @n.xdut.xbias.xr0.nr1[ibody]
 run
 
@@ -26,6 +26,6 @@ let sense = v(xdut.xbias.top)
 let isense = @n.xdut.xbias.xr0.nr1[ibody]
 set wr_singlescale
 set wr_vecnames
-wrdata trim.txt v(clk) v(rst_n) v(cal) v(code4) v(code3) v(code2) v(code1) v(code0) sense v(vref) isense
+wrdata trim.txt v(clk) v(rst_n) v(cal) v(code4) v(code3) v(code2) v(code1) v(code0) sense v(vref) isense v(vdd)
 .endc
 .end

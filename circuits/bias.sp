@@ -30,10 +30,14 @@ xleg1 deg von park code1 vdd vss bias_leg1
 xleg0 deg von park code0 vdd vss bias_leg0
 
 * start-up
-* kick is high while vocm is dark and falls once vocm passes about 0.35 V,
-* below the lowest running level, so the injector is off at every code.
-xpu kick vocm vdd vdd sg13_lv_pmos w=0.15u l=60u $ long and narrow, a few nA when running
-xdn kick vocm vss vss sg13_lv_nmos w=1u l=1u $ wins against xpu above 0.35 V
+* lit rises once the mirror carries about a fifth of its running current, and kick, its
+* inverse, drives the injector until then. The detector reads a copy of the mirror and not
+* vocm, because the CMFB refresh capacitors pump vocm up from the cold OTA outputs and held
+* the injector off for 4 us in the whole modulator.
+xdp lit vbp vdd vdd sg13_lv_pmos w=1u l=4u $ an eighth of xp6, about 0.25 uA against xpd
+xpd lit vdd vss vss sg13_lv_nmos w=0.15u l=100u $ some 50 nA, the threshold of the detector
+xpu kick lit vdd vdd sg13_lv_pmos w=0.5u l=1u
+xdn kick lit vss vss sg13_lv_nmos w=1u l=1u
 xinj vbp kick vbn vss sg13_lv_nmos w=1u l=0.5u $ pulls vbp down and feeds xm1
 
 * sense string
@@ -77,6 +81,7 @@ xw_deg deg vss cparasitic c=2f
 xw_von von vss cparasitic c=2f
 xw_park park vss cparasitic c=2f
 xw_kick kick vss cparasitic c=2f
+xw_lit lit vss cparasitic c=2f
 xw_top top vss cparasitic c=2f
 xw_vsense vsense vss cparasitic c=2f
 xw_vocm vocm vss cparasitic c=2f

@@ -4,10 +4,11 @@ import argparse
 
 import numpy as np
 
+from .startup import start_time
 from .table import MeasureError, calibration_window, crossings, read_columns, run, supply_from_env
 
 COLUMNS = ("v(clk)", "v(rst_n)", "v(cal)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
-           "sense", "v(vref)", "isense")
+           "sense", "v(vref)", "isense", "v(vdd)")
 RESET_CODE = 16
 
 
@@ -57,6 +58,18 @@ def settled(time, sense, vref, spans):
     return 100 * (last - 1), 100 * (last - before) / 2
 
 
+def lit_after(time, supply, sense, end, period, step=1e-9):
+    """Start-up time of the sense tap up to end, on its mean over one clock period, so that clock
+    feedthrough does not count as leaving the band."""
+    grid = np.arange(time[0], end, step)
+    width = max(1, int(round(period / step)))
+    if len(grid) <= width:
+        raise MeasureError("the record before the first decision is shorter than a clock period")
+    mean = np.convolve(np.interp(grid, time, sense), np.ones(width) / width, mode="valid")
+    centre = grid[(width - 1) // 2:][:len(mean)]
+    return start_time(centre, np.interp(centre, time, supply), mean)
+
+
 def held_after(time, clk, bits, half, done):
     """The code that cal_sar holds from the fall of cal to the end of the record, and the whole
     clock periods in that time."""
@@ -66,11 +79,12 @@ def held_after(time, clk, bits, half, done):
     return after[0]
 
 
-def analyse(time, clk, rst_n, cal, bits, sense, vref, isense, vdd):
+def analyse(time, clk, rst_n, cal, bits, sense, vref, isense, supply, vdd):
     """The search decides and changes the code on falling clk edges, so every period from one
     falling edge to the next holds one code. The bias before trim is read in the last periods
     of the reset code, just before the first decision, and after trim in the last periods of
-    the record, which runs on past the fall of cal."""
+    the record, which runs on past the fall of cal. The start-up time is that of the sense tap
+    from the cold supply ramp to its band about the reading before trim."""
     half = vdd / 2
     release, done = calibration_window(time, rst_n, cal, half)
 
@@ -80,6 +94,7 @@ def analyse(time, clk, rst_n, cal, bits, sense, vref, isense, vdd):
     if search[0][0] != RESET_CODE:
         raise MeasureError(f"the search starts from code {search[0][0]}, not from the reset code {RESET_CODE}")
     untrimmed, untrimmed_drift = settled(time, sense, vref, search[0][1])
+    start = lit_after(time, supply, sense, search[0][1][-1][1], search[0][1][-1][1] - search[0][1][-1][0])
 
     final, spans = held_after(time, clk, bits, half, done)
     error, error_drift = settled(time, sense, vref, spans)
@@ -90,6 +105,7 @@ def analyse(time, clk, rst_n, cal, bits, sense, vref, isense, vdd):
     return {
         "untrimmed_pct": untrimmed,
         "untrimmed_drift_pct": abs(untrimmed_drift),
+        "start_us": start * 1e6,
         "err_pct": abs(error),
         "err_drift_pct": abs(error_drift),
         "i_ua": current * 1e6,
@@ -108,8 +124,8 @@ def main():
     data = read_columns(args.path, COLUMNS)
     time, clk, rst_n, cal = data[:, :4].T
     bits = data[:, 4:9].T
-    sense, vref, isense = data[:, 9:].T
-    figures = analyse(time, clk, rst_n, cal, bits, sense, vref, isense, vdd)
+    sense, vref, isense, supply = data[:, 9:].T
+    figures = analyse(time, clk, rst_n, cal, bits, sense, vref, isense, supply, vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -17,14 +17,15 @@ RATIO = {code: 0.996 + 0.025 * (code - 12) for code in range(32)}
 SEARCH = [16, 8, 12, 14, 13]
 
 
-def search(codes, final, ratio=RATIO, ramp=0.0, ripple=0.05, tail=0.0, after=6):
+def search(codes, final, ratio=RATIO, ramp=0.0, ripple=0.05, tail=0.0, after=6, lit=0.0):
     """Waveforms of a search that holds each code for 8 periods, the reset code for 10, and the
     final code for after periods once cal has fallen.
 
     Decisions fall on clk's falling edges. ramp adds a rise of that much of the ratio a period
     during the reset code, reaching ratio[16] at the first decision. tail starts the final code
     that far from its level as cal falls, decaying with 0.5 us. ripple is a clock-rate sine that
-    averages out over whole periods.
+    averages out over whole periods. lit makes the sense tap rise linearly from zero over that
+    time from the start of the record, after a supply ramp of 1 us.
     """
     first_fall = (np.floor(RELEASE / PERIOD) + 0.5) * PERIOD
     if first_fall < RELEASE:
@@ -47,10 +48,13 @@ def search(codes, final, ratio=RATIO, ramp=0.0, ripple=0.05, tail=0.0, after=6):
     later = time > done
     level[later] += tail * np.exp(-(time[later] - done) / 0.5e-6)
     level += ripple * np.sin(2 * np.pi * time / PERIOD)
+    if lit:
+        level *= np.minimum(time / lit, 1.0)
     vref = np.full(time.shape, VREF)
     sense = level * VREF
     isense = -sense / RSENSE
-    return time, clk, rst_n, cal, bits, sense, vref, isense
+    supply = VDD * np.minimum(time / 1e-6, 1.0)
+    return time, clk, rst_n, cal, bits, sense, vref, isense, supply
 
 
 def test_known_search_with_bit0_cleared():
@@ -63,6 +67,18 @@ def test_known_search_with_bit0_cleared():
     assert figures["untrimmed_drift_pct"] < 1e-3
     assert figures["err_drift_pct"] < 1e-3
     assert figures["search_cycles"] == pytest.approx(42, abs=1)
+
+
+def test_start_up_of_the_sense_tap():
+    # in its 5 % band at 0.95 of 2.5 us, 1.475 us after the supply's 90 % point at 0.9 us
+    figures = analyse(*search(SEARCH, final=12, ripple=0.0, lit=2.5e-6), vdd=VDD)
+    assert figures["start_us"] == pytest.approx(1.475, abs=0.01)
+    assert analyse(*search(SEARCH, final=12, ripple=0.0), vdd=VDD)["start_us"] == 0
+
+
+def test_sense_tap_still_rising_at_the_first_decision_fails():
+    with pytest.raises(MeasureError):
+        analyse(*search(SEARCH, final=12, ripple=0.0, lit=6.5e-6), vdd=VDD)
 
 
 def test_known_search_with_bit0_kept():
