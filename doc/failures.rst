@@ -103,6 +103,44 @@ per nanosecond and five Newton iterations a step. Merging the bias's 48 and 6 pa
 units into multi-finger devices (the same per-finger geometry, the same DC results to 1e-5) cut
 the device count by 52. This is open and listed.
 
+A later profile at 77ed224 (typical, extracted int1, one thread, copies of the decks that
+`signoff sim` wrote, with `rusage all` and perf) shows where the time goes. The kit's transistor
+model takes about 80 % of the CPU (its OSDI evaluation 63 %, the pow, log and exp calls inside it
+17 %), the rppd model under 1 %, and the matrix factor and solve about 7 %. The cost is therefore
+the number of transistors times the number of Newton iterations. The deck holds 264 transistors
+(int1 61, bias 47, clkgen 44, int2 44, cmp 34, the logic's buffers 30, the bench's clock buffer
+4), and the parked-leg bias (b631bf9) raises that to 311, which made trim 16 % and top 10 to
+17 % slower at typical on the same options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time
+     - Accepted steps
+     - Rejected
+     - Newton iterations
+     - Steps a microsecond
+   * - trim (gear, cshunt)
+     - 151 s
+     - 27179
+     - 8757
+     - 120531
+     - 1346
+   * - top (trapezoidal)
+     - 633 s
+     - 107277
+     - 31823
+     - 507965
+     - 1067
+
+The cold start up to the reset release (5.5 us, with the failed operating point that becomes a
+transient one, 3 s) takes 40 s of the trim sample and about 5 % of top. About three quarters of
+the steps lie in the first 10 ns after each clock edge, at 10 to 50 ps, and a quarter are held at
+the 3 ns cap between the edges. The steps at the edges are that short because ngspice sets
+trtol to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices");
+`set xtrtol = N` gives it back, and the next note tells what that did.
+
 Timestep too small in the whole modulator
 -----------------------------------------
 
@@ -168,6 +206,86 @@ them (doc/crossings.rst), each within a few nanoseconds of a clock edge, 9.5 us 
 Clocking cal_sar's bridge from the ideal clock source in place of the buffered clock stopped the
 ff, 1.32 V, 85 C copy at the same point, so the stop comes from the analog circuit switching at
 the edge, not from the bridge. It is open and listed (top-crossings in signoff/pending).
+
+Faster simulator sets on the whole modulator
+--------------------------------------------
+
+To bring a trim sample under 100 s and top under about 620 s, looser sets were tried on copies of
+the typical decks at 77ed224 (extracted int1), and on the same decks with the parked-leg bias
+(b631bf9) or the bias with its own vocm branch (afd0b1d) in place of circuits/bias.sp. Only two
+ran faster and went through every run they were given. Each time is the wall time of one run
+on one thread, with four to six other simulations on the machine's eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Deck, bias, corner
+     - Time
+     - Result
+   * - trim's own (gear, cshunt, trtol 1)
+     - trim, 77ed224, typical
+     - 151 s
+     - through
+   * - trim's own and xtrtol = 7
+     - trim, 77ed224, typical
+     - 114 s
+     - through, every figure within 0.01 %
+   * - the same
+     - trim, 77ed224, slow samples 1 to 4
+     - 103 to 216 s
+     - sample 1 stopped at 15.32 us, 8.7 ns after a rising clock edge
+   * - trapezoidal, no cshunt, xtrtol = 7
+     - trim, 77ed224, typical
+     - 55 s
+     - stopped at 13.44 us, 5.9 ns after a rising edge
+   * - gear, cshunt, xtrtol = 7, reltol = 1e-3
+     - trim, 77ed224, typical
+     - 52 s
+     - stopped at 11.41 us, 0.35 ns after a falling edge
+   * - top's own and xtrtol = 7
+     - top, 77ed224, typical
+     - 66 s
+     - stopped at 16.10 us on the bias's deg as a code bit switched
+   * - top's own with a 5 ns cap
+     - top, 77ed224, typical
+     - 63 s
+     - stopped at 10.01 us, 6.4 ns after a rising edge
+   * - trapezoidal, no cshunt, xtrtol = 7
+     - trim, b631bf9, typical
+     - 92 s
+     - through, figures within 0.06 % of trim's own set (176 s)
+   * - top's own and xtrtol = 7
+     - top, b631bf9, typical
+     - 212 s
+     - stopped at 49.38 us, 6.7 ns after a rising edge
+   * - top's own and xtrtol = 3
+     - top, b631bf9, typical
+     - 47 s
+     - stopped at 7.51 us, 7.3 ns after a rising edge
+   * - top's own and xtrtol = 2
+     - top, b631bf9, typical
+     - 634 s
+     - through, every figure as with top's own set (697 s)
+   * - trapezoidal, no cshunt, xtrtol = 7
+     - trim, afd0b1d, typical
+     - 22 s
+     - stopped at 3.13 us, 6.7 ns after a rising edge
+
+Every stop after a clock edge came where the clock generator's delayed edges switch a chain of
+gates: a step that has grown while such an edge approaches crosses it, the kit's model returns
+NaN from the overshooting iterates of a failed try, and the next try starts from them. In a dump of the xtrtol = 3 run, the steps had grown to 0.8 ns before clkgen's late node went
+from 0 to 0.7 V in one 0.2 ns step, and every later try failed. trtol = 1 keeps the steps at the
+edges short enough, and that is what costs the time, so the decks keep their sets, and a set is
+chosen on all the crossings, the corners and a few samples of the circuit that has the new bias
+and the mended edges. xtrtol = 2 on top is the only faster set that has not stopped so far, and
+it saves about 9 %.
+
+The cold start could not be shortened either. With b631bf9 at typical (trim deck, trim's own
+set), Ibias Rsense / Vref still rose by 0.12 % a cycle at 7.0 us and 0.037 % at 8.3 us, just
+before the first decision, so an earlier release would read the bias before trim while it moves.
+With afd0b1d the sense tap stayed near 0 V until 4.8 us after the supply ramp, overshot to +98 %
+at 5.2 us and settled by about 8 us, only just after the reset release at 5.5 us.
 
 Comparator preamplifier load when hot at 1.08 V
 -----------------------------------------------
