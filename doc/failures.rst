@@ -212,8 +212,8 @@ Faster simulator sets on the whole modulator
 
 To bring a trim sample under 100 s and top under about 620 s, looser sets were tried on copies of
 the typical decks at 77ed224 (extracted int1), and on the same decks with the parked-leg bias
-(b631bf9) or the bias with its own vocm branch (afd0b1d) in place of circuits/bias.sp. Only two
-ran faster and went through every run they were given. Each time is the wall time of one run
+(b631bf9) or the bias with its own vocm branch (afd0b1d) in place of circuits/bias.sp. None of
+the faster sets went through every run that it was given, except two that were run once each. Each time is the wall time of one run
 on one thread, with four to six other simulations on the machine's eight cores.
 
 .. list-table::
@@ -280,6 +280,15 @@ edges short enough, and that is what costs the time, so the decks keep their set
 chosen on all the crossings, the corners and a few samples of the circuit that has the new bias
 and the mended edges. xtrtol = 2 on top is the only faster set that has not stopped so far, and
 it saves about 9 %.
+
+Short steps were also forced only where the stops come, by two pulse sources on a node of their
+own (each into 1 kOhm, nothing of the modulator on it) whose corners put breakpoints 2 to 9 ns
+after every clock edge, with trapezoidal integration and xtrtol = 7. On afd0b1d at typical, top
+went through in 475 s with 79156 accepted and 9342 rejected steps and 317961 Newton iterations,
+against 105924, 31544 and 504874 for top's own set (869 s on a busier machine), with the same
+figures (30.8 uW, 42 cycles, density error 0, trim error 0.21 %), and trim went through as well.
+At ff, 1.32 V, 85 C it stopped at 64.38 us, 6.7 ns after a rising edge, between two of its
+breakpoints, so it was not kept.
 
 The cold start could not be shortened either. With b631bf9 at typical (trim deck, trim's own
 set), Ibias Rsense / Vref still rose by 0.12 % a cycle at 7.0 us and 0.037 % at 8.3 us, just
