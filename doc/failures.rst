@@ -212,8 +212,8 @@ Faster simulator sets on the whole modulator
 
 To bring a trim sample under 100 s and top under about 620 s, looser sets were tried on copies of
 the typical decks at 77ed224 (extracted int1), and on the same decks with the parked-leg bias
-(b631bf9) or the bias with its own vocm branch (afd0b1d) in place of circuits/bias.sp. None of
-the faster sets went through every run that it was given, except two that were run once each. Each time is the wall time of one run
+(b631bf9) or the bias with its own vocm branch (afd0b1d) in place of circuits/bias.sp. Two of the
+faster sets went through every run that they were given, and each was run once. Each time is the wall time of one run
 on one thread, with four to six other simulations on the machine's eight cores.
 
 .. list-table::
