@@ -4,10 +4,15 @@
 .include $ROOT/circuits/dsm.sp
 
 .param tclk = 312.5n
-.param trelease = 5.5u
+.param trelease = 3.5u
 
-* The including deck sets the simulator's options, which differ between top and trim
-* (doc/failures.rst).
+* simulator options, one set for top and trim
+* ngspice starts the kit's OSDI transistor models on a retried time step from the last iterate
+* of the failed try, so a try that overshoots at a clock edge can end the run with a timestep
+* too small (doc/failures.rst). Gear integration, 1 fF from every node to ground and the trtol of 1
+* that ngspice sets for XSPICE devices keep the tries at the edges short. The decks cap the
+* step at 3 ns.
+.options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -27,8 +32,7 @@ xclkbuf clk clk_src vbench 0 sg13g2_buf_2
 
 * reset released once the bias is up
 * The first decision comes 10 cycles after release, and the bias before trim is read just
-* before it. The sense tap settles last, at about 8 us at slow, because the CMFB of both OTAs
-* draws on vocm until their outputs have come up from the cold start.
+* before it. The bias is within 1.5 % of its level 3 us after the supply starts (trim_start).
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
 
 * cal_sar through d_cosim: in = [rst_n clk q], out = [cal code4..code0]

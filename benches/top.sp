@@ -9,12 +9,6 @@
 .param run_cycles = {cycles}
 .param tend = {trelease + run_cycles*tclk}
 
-* reltol = 1e-3, and 5e-4 with abstol under 1e-10, stopped with a timestep too small. With gear
-* integration a 5 ns step cap stopped at a clock edge 7.3 us in at tt, 1.08 V and 85 C (a
-* crossing). Trapezoidal integration with itl4 = 100 and a 3 ns cap ran through at every corner
-* and at that crossing; the trim deck's cshunt stopped top at typical, with trap at 25 us and
-* with gear at 98 us (doc/failures.rst).
-.options method = trap reltol = 5e-4 abstol = 1e-10 itl4 = 100
 .tran 1n {tend} 0 3n
 .control
 save v(vdd) v(clk) v(rst_n) v(cal) v(q) i(vdd) i(vrefs)

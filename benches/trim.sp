@@ -8,12 +8,6 @@
 * final code can change as cal falls and the sense tap is still moving then.
 .param tend = {trelease + 47*tclk}
 
-* reltol = 1e-3, and 5e-4 with abstol under 1e-10, stopped with a timestep too small. With the
-* extracted int1, trim samples stopped the same way as bias code bits switched on: the legs that
-* are off float in subthreshold on femtofarads. Gear integration, up to 100 Newton iterations a
-* time point (itl4), 1 fF from every node to ground (cshunt) and a 3 ns step cap carried all 36
-* samples through; every other set tried stopped some (doc/failures.rst).
-.options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
 .tran 1n {tend} 0 3n
 .control
 save v(vdd) v(clk) v(rst_n) v(cal) v(code4) v(code3) v(code2) v(code1) v(code0)
