@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 CONFIGS = ["signoff/dsm.limits.toml", "signoff/dsm.toml", "crossings/crossings.toml"]
-ORDER = ["startup", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom", "trim", "top"]
-BLOCK = {"startup": "bias", "int1_loop": "int1 (drawn)", "int2_loop": "ota2, sc2", "cmp": "cmp", "clkgen": "clkgen",
+ORDER = ["startup", "bias_leg", "bias_step", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom", "trim", "top"]
+BLOCK = {"startup": "bias", "bias_leg": "bias", "bias_step": "bias", "int1_loop": "int1 (drawn)", "int2_loop": "ota2, sc2", "cmp": "cmp", "clkgen": "clkgen",
          "bootsw_sfdr": "bootsw (drawn)", "noise": "int1", "headroom": "int1, int2", "trim": "dsm", "top": "dsm"}
 
 INTRODUCTION = """\

@@ -19,7 +19,7 @@ CONFIG = "crossings/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 
 # the shortest bench of each block, then the whole modulator
-BLOCKS = ["startup", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom"]
+BLOCKS = ["startup", "bias_leg", "bias_step", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom"]
 WHOLE = ["trim", "top"]
 
 
