@@ -3,9 +3,9 @@
 .param tclk = 312.5n
 
 * Each code is held this many cycles, long enough to read it settled. The first hold covers the
-* cold start.
+* cold start, whose last tail lasts some 7 us at 1.08 V and 85 C.
 .param hold = 17
-.param first = 24
+.param first = 40
 .param span = {hold}
 
 * check = 1 holds the code at 10000 and steps an ideal current of time constant tau_check into

@@ -106,8 +106,17 @@ sense current into 1.4 MOhm, so vocm is 1.4 times Ibias Rsense (1.39 to 1.40 at 
 decoupled by 1 pF (1.4 us). The CMFB of both OTAs draws on vocm for several cycles after every code
 change, and on a shared string that charge was missing from Rsense when the bit was decided.
 
-The start-up injector pulls vbp down while vocm is under about 0.35 V, which is below its lowest
-running level at every code.
+Start-up
+--------
+
+A beta multiplier also rests with no current at all, so a start-up circuit pulls vbp down and
+feeds xm1 (xinj) while kick is high. kick is the inverse of lit, the drain of xdp, a PMOS an eighth
+of xp6 on vbp, against xpd, a long NMOS that sinks some 50 nA. lit rises once the mirror carries
+about a fifth of its running current, and then kick falls and xinj is off at every code. The
+detector reads a copy of the mirror current rather than vocm, because in the whole modulator the
+CMFB refresh capacitors pump vocm up from the cold OTA outputs, and a detector on vocm held the
+injector off for 4 us (doc/failures.rst). The trim bench prints the start-up time of the sense tap
+in the whole modulator as well (start_us, row trim_start).
 
 Settling
 --------
