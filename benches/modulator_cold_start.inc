@@ -4,7 +4,7 @@
 .include $ROOT/circuits/dsm.sp
 
 .param tclk = 312.5n
-.param trelease = 3.5u
+.param trelease = 3.625u
 
 * simulator options, one set for top and trim
 * ngspice starts the kit's OSDI transistor models on a retried time step from the last iterate
@@ -31,8 +31,8 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 xclkbuf clk clk_src vbench 0 sg13g2_buf_2
 
 * reset released once the bias is up
-* The first decision comes 10 cycles after release, and the bias before trim is read just
-* before it. The bias is within 1.5 % of its level 3 us after the supply starts (trim_start).
+* The release falls in the low phase of clk, 31 ns after its fall. The first decision comes 10
+* cycles after release, and the bias before trim is read just before it. The bias is within 1.5 % of its level 3 us after the supply starts (trim_start).
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
 
 * cal_sar through d_cosim: in = [rst_n clk q], out = [cal code4..code0]
