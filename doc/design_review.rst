@@ -185,3 +185,84 @@ the failing cases are from those decks in ngspice at the commit that the review 
        dsm joins the outputs, and int1_loop breaks the loop between them with its probe.
      - int1_gain in signoff/int1.toml on the drawn int1; ota1_gain and int1_phase_margin in
        signoff/dsm.toml on the extracted netlist.
+
+After the signed-off circuit
+----------------------------
+
+The signed-off circuit (main at 90360e4) was measured again outside its three corners: a CI rerun
+in a fresh clone on a slower machine, the top deck at the crossings, and a deck of one bias leg.
+Its plan was then read once more with the bias netlist and cal_sar, by arithmetic and a numpy sweep
+of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Each switched leg of the bias was a distributed RC line of 0.15 by 15 um units. Leg 0 alone
+       reached 99 % of its current 2.0 to 2.5 us after its switch closed, a one-LSB trial still
+       had 17 to 56 % of its step to go when its bit was decided, and an off leg floated on a few
+       femtofarads, which is where trim samples stopped with a timestep too small.
+     - the search decided on a moving current (3.82 % after trim)
+     - Units of 7.5 um with twice the current in the degenerated branch for the same drop. An off
+       leg has both ends parked on a tap of the fixed degeneration with its channel on, so no
+       node floats. Legs 4 and 3 are arrays of 16 and 8 units for matching.
+     - bias_leg (row bias_leg_settling, 0.5 us) and bias_step (row bias_step_settling,
+       0.25 LSB) at every corner and crossing; the trim rows over mismatch.
+   * - R12
+     - The top deck stopped with a timestep too small at 7 of the 14 crossings, each within a few
+       nanoseconds of a clock edge. Six were numerical: ngspice restarts the kit's OSDI
+       transistor models on a retried step from the failed try's last iterate, which had run
+       off to NaN. The seventh was a floating bias leg.
+     - the range of the specification was not shown at transistor level
+     - The bias has no floating node. top and trim share one simulator set (gear integration,
+       1 fF on every node, trtol 1), chosen after candidates were run at typical and at the
+       crossings where the stops came.
+     - doc/crossings.rst, with all 14 top and trim runs; top at the three corners in CI.
+   * - R13
+     - CI summed 3.11 to 3.13 CPU-hours against 3.2, with trim 100 of the 188 minutes, so the
+       drawing of more blocks had no room.
+     - no landing from a 2-core machine with more blocks drawn
+     - Each trim sample and top were to come down once no leg floats. The sets that were faster
+       stopped at a clock edge (R12), so the budget is not met and is listed.
+     - the README's run-time table; trim-run-time and model-run-time in signoff/pending.
+   * - R14
+     - A settling rule relative to the step passes a bias that fails the trim: a bias leaving a
+       quarter of every step clears bit 3 on a target of 9.4 LSB and ends 2.4 LSB low.
+     - loses bias_trim
+     - At most 0.25 LSB of any step of the search left at the strobe that decides it, 7.5 cycles
+       after the code changes.
+     - bias_step, with its known-answer run (doc/bias.rst).
+   * - R15
+     - A range of -35 to +35 % and a step of 2.5 % cannot both hold, since the current goes about
+       as the 2.1st power of the conductance over the code.
+     - the trim budget's quantisation line
+     - Range -27 to +33 % and a step of at most 2.3 % at the worst code.
+     - the code table at every corner and over 12 mismatch samples at each (make bias-table,
+       doc/cal_sar.rst); the trim rows over mismatch.
+   * - R16
+     - The CPU budget used typical run times, so with every part at its longest run the first
+       table gave about 122 minutes on two cores.
+     - CI's 120 minutes
+     - The plan budgets each part at its longest measured run, and the search stays at 8 cycles
+       a bit.
+     - the README's run-time table.
+   * - R17
+     - vsense has about 72 kOhm of source impedance and is read 3 ns after the p2 edge, so drawn
+       wiring can move the trim by several per cent, and top printed no trim figure.
+     - bias_trim on the drawn modulator
+     - top prints the trimmed bias error as well; the drawing keeps vsense, the summing nodes and
+       Cs1's plates between vss shields.
+     - top_trim in signoff/dsm.toml at every corner (6 %); the drawing's own rows when it lands.
+   * - R18
+     - A CI rerun on a slower machine ran every thread about 2.2 times slower, and 11 of the 36
+       trim samples passed their 6-minute time-out, so CI failed.
+     - blocks a landing from a slower machine
+     - Every bench's time-out is at least three times the longest run that a CI run recorded for
+       it (top and the model bench 40 minutes, trim 10).
+     - signoff/dsm.toml's minutes; the README's run-time table.
