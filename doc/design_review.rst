@@ -264,5 +264,5 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
        trim samples passed their 6-minute time-out, so CI failed.
      - blocks a landing from a slower machine
      - Every bench's time-out is at least three times the longest run that a CI run recorded for
-       it (top and the model bench 40 minutes, trim 10).
+       it (top and the model bench 60 minutes, trim 15).
      - signoff/dsm.toml's minutes; the README's run-time table.
