@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # signoff's post steps call python3, so they must find the environment's first
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all rtl venv layout picture top model-check model-sweep logic bias-table flow test signoff runtimes check crossings clean
+.PHONY: all rtl venv layout picture top model-check model-sweep logic bias-table flow test signoff runtimes check crossings crossings-mismatch clean
 
 all: rtl layout
 
@@ -87,11 +87,16 @@ runtimes: venv
 
 check: rtl test signoff
 
-# Every block's shortest bench, then trim and top, at each crossing of crossings/crossings.toml,
-# PARALLEL runs at a time; about four CPU-hours, so it stays out of CI
+# top and trim, then every block's shortest bench, at each crossing of crossings/crossings.toml,
+# PARALLEL runs at a time; about seven CPU-hours, so it stays out of CI
 PARALLEL ?= 2
 crossings: rtl layout venv
 	$(WITH_VENV) python3 crossings/run.py --parallel $(PARALLEL)
+	$(WITH_VENV) python3 crossings/report.py
+
+# top at the three corners over two mismatch samples at each, outside CI, into the same report
+crossings-mismatch: rtl layout venv
+	$(WITH_VENV) python3 crossings/run.py --mismatch 2 --parallel $(PARALLEL)
 	$(WITH_VENV) python3 crossings/report.py
 
 # The model's SNDR against input level at the three corners and every crossing, PARALLEL runs

@@ -6,13 +6,15 @@
 .param tclk = 312.5n
 .param trelease = 3.625u
 
-* simulator options, one set for top and trim
+* simulator options, one set for top, trim and the model's transistor run
 * ngspice starts the kit's OSDI transistor models on a retried time step from the last iterate
 * of the failed try, so a try that overshoots at a clock edge can end the run with a timestep
 * too small (doc/failures.rst). Gear integration, 1 fF from every node to ground and the trtol of 1
-* that ngspice sets for XSPICE devices keep the tries at the edges short. The decks cap the
-* step at 3 ns.
-.options method = gear reltol = 5e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
+* that ngspice sets for XSPICE devices keep the tries at the edges short, and reltol = 1e-4
+* carried the run over mismatch that still stopped at 5e-4. The set was chosen on the fourteen
+* crossings, the three corners and runs over mismatch together (doc/crossings.rst). The decks
+* cap the step at 3 ns.
+.options method = gear reltol = 1e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -26,9 +26,8 @@ switch (int1_loop, bootsw_sfdr, noise, headroom, trim and top) simulate the extr
 int1 and bootsw, and signoff's 'on the schematic' there refers to the other blocks in the deck;
 the rest simulate schematics only. A run that failed, or a row that was missed, is listed as it came out. Where a
 run was repeated after a fix, the table holds the repeat with its commit, and doc/failures.rst
-the first run. The trim and top decks changed their simulator options (gear to trapezoidal
-integration, then 1 fF from every node to ground) after most of these runs, so that every trim
-sample runs through (doc/failures.rst); each run's commit tells which deck it ran.
+the first run. top and trim run the one simulator set of benches/modulator_cold_start.inc, which
+was chosen on these runs and on the runs over mismatch in the last section.
 
 The transistors are set against the passives twice. ff with the wcs resistors and capacitors runs
 hot at 1.08 V, where the input pair has the least Vgs and headroom and the bias the largest sense
@@ -107,6 +106,24 @@ def crossing_text(record):
     return record["process"], f"{record['vdd']:.2f} V", f"{record['temp']} C", passives
 
 
+def mismatch_section(folder, names):
+    """top at the three corners, nominal and over mismatch samples (crossings/run.py --mismatch)."""
+    record, rows = run_rows(folder, names)
+    values = read_values(folder / "spec" / "values.csv")
+    lines = []
+    for row, limit, _, status in rows:
+        for entry in values.get(row, []) or [{"where": "", "value": "nan", "unit": ""}]:
+            number = float(entry["value"])
+            lines.append([entry["where"], row, limit, f"{number:.4g} {entry['unit']}".strip(), status])
+    title = "top over mismatch"
+    intro = (f"top at the three corners, nominal and over {record['samples']} mismatch samples at each, in one"
+             f" signoff sim (commit {record['commit']}, {record['seconds']:.0f} s of wall time for all of its"
+             " runs). The rows named top_mismatch are judged on the samples alone, the others on the nominal"
+             " runs.")
+    return [title, "-" * len(title), "", intro, ""] + list_table(["Run", "Row", "Limit", "Value", "Status"],
+                                                                 [16, 20, 12, 12, 26], lines)
+
+
 def main():
     if not OUT.is_dir():
         sys.exit(f"{OUT} holds no runs: run crossings/run.py first")
@@ -131,6 +148,10 @@ def main():
         sections += [bench, "-" * len(bench), ""]
         sections += list_table(["Process", "Supply", "Temp", "Passives", "Row", "Limit", "Value", "Status"],
                                [6, 6, 6, 10, 16, 12, 18, 26], lines)
+
+    mismatch = OUT / "top_mismatch"
+    if (mismatch / "run.json").exists():
+        sections += mismatch_section(mismatch, names)
 
     text += ["Runs", "----", "",
              "Each line is one run of one bench at one crossing, on one thread, with the commit that it ran"

@@ -1,8 +1,9 @@
-"""Run each block's shortest bench, then trim and top, at every crossing of crossings.toml.
+"""Run top and trim, then each block's shortest bench, at every crossing of crossings.toml.
 
-Every run is one `signoff sim` of one bench at one crossing, on one thread, two at a time. Its
-folder under build/crossings/ keeps signoff's table, values and logs, and run.json names the
-commit and the crossing, so that crossings/report.py can write doc/crossings.rst from them.
+Every run is one `signoff sim` of one bench at one crossing, on one thread. Its folder under
+build/crossings/ keeps signoff's table, values and logs, and run.json names the commit and the
+crossing, so that crossings/report.py can write doc/crossings.rst from them. --mismatch runs top
+at the three corners over a few mismatch samples instead, into build/crossings/top_mismatch.
 """
 
 import argparse
@@ -18,9 +19,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 
-# the shortest bench of each block, then the whole modulator
+# the whole modulator, longest first, then the shortest bench of each block
+WHOLE = ["top", "trim"]
 BLOCKS = ["startup", "bias_leg", "bias_step", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom"]
-WHOLE = ["trim", "top"]
+CORNERS = "typical,slow,fast"
 
 
 def crossings():
@@ -55,12 +57,36 @@ def simulate(bench, corner, revision):
     return result.returncode
 
 
+def mismatch(samples, cores, revision):
+    """top at the three corners, nominal and over mismatch samples, in one signoff sim."""
+    folder = OUT / "top_mismatch"
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, "top", "--corner", CORNERS, "--samples", str(samples),
+               "-j", str(cores), "--out", str(folder)]
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    record = dict(bench="top", commit=revision, returncode=result.returncode, seconds=round(seconds, 1),
+                  command=" ".join(command), samples=samples)
+    (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"top over mismatch: exit {result.returncode}, {seconds:.0f} s", flush=True)
+    return result.returncode
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--benches", nargs="+", default=BLOCKS + WHOLE, help="benches to run, in order")
+    parser.add_argument("--benches", nargs="+", default=WHOLE + BLOCKS, help="benches to run, in order")
     parser.add_argument("--crossings", nargs="+", help="crossing names, all by default")
     parser.add_argument("--parallel", type=int, default=2, help="simulations at once")
+    parser.add_argument("--mismatch", type=int, metavar="SAMPLES",
+                        help="run top over this many mismatch samples at each corner instead")
     args = parser.parse_args()
+    revision = commit()
+    if args.mismatch is not None:
+        if args.mismatch < 2:
+            sys.exit("--mismatch takes 2 samples or more")
+        sys.exit(1 if mismatch(args.mismatch, args.parallel, revision) else 0)
 
     corners = crossings()
     if args.crossings:
@@ -68,14 +94,11 @@ def main():
         if unknown:
             sys.exit(f"unknown crossings: {', '.join(sorted(unknown))}")
         corners = [corner for corner in corners if corner["name"] in args.crossings]
-    revision = commit()
 
-    # Block benches at every crossing first, then the whole modulator, bench by bench.
-    failed = 0
-    for group in ([b for b in args.benches if b not in WHOLE], [b for b in args.benches if b in WHOLE]):
-        with ThreadPoolExecutor(args.parallel) as pool:
-            jobs = [pool.submit(simulate, bench, corner, revision) for bench in group for corner in corners]
-            failed += sum(1 for job in jobs if job.result() != 0)
+    # One queue, so that the long whole-modulator runs start first and the short ones fill in.
+    with ThreadPoolExecutor(args.parallel) as pool:
+        jobs = [pool.submit(simulate, bench, corner, revision) for bench in args.benches for corner in corners]
+        failed = sum(1 for job in jobs if job.result() != 0)
     print(f"{failed} runs exited non-zero; crossings/report.py lists every row that was missed")
 
 
