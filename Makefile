@@ -70,12 +70,28 @@ flow:
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# Every configuration whole; a failing one does not stop the others
+# Every configuration whole, all at once on the machine's cores. dsm.toml is the longest chain, so
+# it starts first and takes every core that the others leave (one each). A failing configuration
+# does not stop the others, and each one's output is printed once all have ended.
+CORES ?= $(shell nproc)
+LONGEST := signoff/dsm.toml
+OTHERS := $(filter-out $(LONGEST),$(CONFIGS))
 signoff: rtl layout venv
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  echo "--- signoff run $$config"; \
-	  $(WITH_VENV) signoff run $$config || status=1; \
+	@mkdir -p $(BUILD)/logs; \
+	n=$(words $(OTHERS)); \
+	for config in $(LONGEST) $(OTHERS); do \
+	  name=$$(basename $$config .toml); \
+	  if [ $$config = $(LONGEST) ]; then jobs=$$(( $(CORES) - n )); else jobs=1; fi; \
+	  [ $$jobs -ge 1 ] || jobs=1; \
+	  ( $(WITH_VENV) signoff run -j $$jobs $$config > $(BUILD)/logs/$$name.log 2>&1; \
+	    echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(LONGEST) $(OTHERS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "--- signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	  [ "$$(cat $(BUILD)/logs/$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "--- run times"; $(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff || status=1; \

@@ -577,3 +577,14 @@ two strings of two units and leg 3 as one string of two kept the table monotonic
 and the settling within its rows, but the largest step over mismatch grew to 3.15 % (slow) from
 2.56 %, which adds 0.3 % to the quantisation line of the trim budget (half a step), so the
 arrays of 16 and 8 units stay.
+
+Start-up detector on the triode gates
+-------------------------------------
+
+A start-up detector that read von, the triode gates' level, in place of the copy of the mirror
+current was tried and not kept. It held the injector on until von was up, through a weak pull-up
+against an NMOS on von and two inverters. In the startup bench at 1.08 V and 85 C (schematic,
+one run each on d477871's parent with the detector patched in) it reached the 5 % band 3.30 us
+after the supply's 90 % point at typical, against 1.60 us for the mirror copy, and was still
+54 % low 3 us into the run, where the mirror copy was 1.6 % low. At slow it was faster (0.60 us
+against 1.80 us) and at fast slower (1.86 us against 1.39 us). The mirror copy stays.

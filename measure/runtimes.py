@@ -51,6 +51,19 @@ def label_of(parts):
     return "/".join(parts[:2]) or "(top)", None
 
 
+def wall_time(root):
+    """Seconds from the first tool run's start to the last one's end, over every configuration."""
+    starts, ends = [], []
+    for configuration in Path(root).iterdir():
+        if (configuration / ".signoff").exists():
+            for log, seconds in tool_runs(configuration):
+                ends.append(log.stat().st_mtime)
+                starts.append(ends[-1] - seconds)
+    if not ends:
+        raise MeasureError(f"{root}: no tool run recorded")
+    return max(ends) - min(starts)
+
+
 def collect(root):
     """{(configuration, row): {corner: [seconds of each run folder]}} of every configuration under root."""
     root = Path(root)
@@ -107,6 +120,7 @@ def main():
     args = parser.parse_args()
     text, total = table(collect(args.root))
     print(text)
+    print(f"Wall time from the first run's start to the last run's end: {minutes(wall_time(args.root))}")
     if args.hours is not None and total > args.hours * 3600:
         print(f"the runs took {total / 3600:.2f} h, over {args.hours} h", file=sys.stderr)
         sys.exit(1)

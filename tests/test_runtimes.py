@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.runtimes import collect, table
+from measure.runtimes import collect, table, wall_time
 from measure.table import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -90,3 +90,18 @@ def test_command_line_limit(finished):
     over = runtimes("--hours", "0.05")
     assert over.returncode != 0
     assert "over 0.05 h" in over.stderr
+
+
+def test_wall_time_spans_the_runs(finished):
+    # every command starts at START; the nested signoff's own log is left out, so the second
+    # typical trim sample, 110 s, ends last
+    assert wall_time(finished) == pytest.approx(110)
+    later = finished / "dsm/spec/startup/fast_temp_85_tramp_1e-06/run.log"
+    os.utime(later.with_name(later.name + ".cmd"), (START + 1000, START + 1000))
+    os.utime(later, (START + 1004, START + 1004))
+    assert wall_time(finished) == pytest.approx(1004)
+
+
+def test_wall_time_of_an_empty_folder_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        wall_time(tmp_path)
