@@ -87,7 +87,7 @@ def run_rows(folder, names):
     rows = []
     for about, limit, status in read_table(table):
         name = names.get(about, about)
-        rows.append((name, limit, figure(values.get(name, []), record["name"]), status))
+        rows.append((name, limit, figure(values.get(name, []), record.get("name", "")), status))
     if not rows:
         rows.append(("", "", "", "no row was judged"))
     return record, rows

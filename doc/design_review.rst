@@ -266,3 +266,71 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
      - Every bench's time-out is at least three times the longest run that a CI run recorded for
        it (top and the model bench 60 minutes, trim 15).
      - signoff/dsm.toml's minutes; the README's run-time table.
+
+The trim deck and the run times
+-------------------------------
+
+A plan to cut the trim deck down to the trim path alone (the bias, the comparator, clkgen, the
+buffers and cal_sar, with the OTAs replaced by their loads) was read against the specification,
+the plan, the circuits and the decks, again by reading and arithmetic. The change was withdrawn,
+and the trim keeps the whole modulator. R29 came later, from runs of the whole modulator over
+mismatch after the bias redesign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - make check ran the configurations one after another, so a long configuration that comes
+       second (the drawn modulator's, later) would add its whole chain to CI's wall time.
+     - CI's 120 minutes on a slower machine
+     - make check starts every configuration at once. dsm.toml, the longest chain, starts first
+       and takes every core that the others leave, one each. The budget is held on wall time.
+     - the wall time that make check prints under the run-time table (measure/runtimes.py,
+       tests/test_runtimes.py), recorded in the README.
+   * - R25
+     - A trim deck that ends when cal falls has no held code to read: cal_sar sets bit 0 and
+       clears cal on the same edge, so a reading taken before the fall sees the trial code, one
+       LSB off in about half the samples.
+     - loses bias_trim
+     - The trim deck runs four cycles after cal falls and reads the bias over whole clock periods
+       there.
+     - trim bench (47 cycles after release) and its measurement's tests.
+   * - R26
+     - The DAC's charge on vref reaches the trim decision: Cs1's bottom plates step onto vref as
+       the strobe rises, some 20 mV on vref for a few ns through the bench's 1 kOhm, which a deck
+       without sc1, sc2 and the input switches would not see.
+     - bias_trim over mismatch
+     - The trim keeps every load of vref, vsense, vocm, vbn and the clock lines, that is the
+       whole modulator.
+     - trim bench, the whole modulator over 12 mismatch samples at every corner.
+   * - R27
+     - A model of the CMFB's load on vocm that charges a grounded capacitor pulls vocm from
+       below, while the cold OTA outputs pump it up, the case in which the start-up detector once
+       held the injector off for 4 us.
+     - trim_start, the cold start over mismatch
+     - The whole-modulator trim keeps the real CMFB loads and the trim_start row.
+     - trim_start in signoff/dsm.toml, 12 samples at every corner.
+   * - R28
+     - The kit draws mismatch in the netlist's order under one seed, so sample k of two decks
+       whose devices come in another order are different draws.
+     - any comparison of two decks over mismatch
+     - No figure here compares two decks sample by sample. The code table's samples (bias_table,
+       the bias alone) are read as a spread of steps and never matched to the trim's samples.
+     - doc/cal_sar.rst, which states how the table's samples are used.
+   * - R29
+     - A whole-modulator run over mismatch still stopped with a timestep too small about 9 ns
+       after a clock rise, with the earlier set (gear, reltol = 5e-4, 1 fF on every node), while
+       30 other runs of top's length went through. The kit model's NaN on a retried step can
+       come back on any run.
+     - CI lands or fails by chance
+     - top, trim and the model's transistor run take one set, gear with reltol = 1e-4, 1 fF on
+       every node, trtol 1 and a 3 ns cap, chosen on the 14 crossings, the three corners and six
+       runs of top over mismatch together. It costs about 1.6 times the earlier set's time.
+     - doc/crossings.rst (top and trim at every crossing, top over mismatch); top, trim and the
+       model bench in every CI run.
