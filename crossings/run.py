@@ -40,38 +40,33 @@ def commit():
     return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
 
 
-def simulate(bench, corner, revision):
-    folder = OUT / bench / corner["name"]
+def record_run(command, folder, label, **fields):
+    """Run one signoff sim into folder, and write its log and run.json there."""
     folder.parent.mkdir(parents=True, exist_ok=True)
-    # The loop and start-up rows sweep temperature at every corner; a crossing has its own.
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"], "--samples", "0",
-               "--at", f"temp={corner['temp']}", "-j", "1", "--out", str(folder)]
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
     (folder / "sim.log").write_text(result.stdout + result.stderr)
-    record = dict(bench=bench, commit=revision, returncode=result.returncode, seconds=round(seconds, 1),
-                  command=" ".join(command), **corner)
+    record = dict(returncode=result.returncode, seconds=round(seconds, 1), command=" ".join(command), **fields)
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"{bench} {corner['name']}: exit {result.returncode}, {seconds:.0f} s", flush=True)
+    print(f"{label}: exit {result.returncode}, {seconds:.0f} s", flush=True)
     return result.returncode
+
+
+def simulate(bench, corner, revision):
+    folder = OUT / bench / corner["name"]
+    # The loop and start-up rows sweep temperature at every corner; a crossing has its own.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner["name"], "--samples", "0",
+               "--at", f"temp={corner['temp']}", "-j", "1", "--out", str(folder)]
+    return record_run(command, folder, f"{bench} {corner['name']}", bench=bench, commit=revision, **corner)
 
 
 def mismatch(samples, cores, revision):
     """top at the three corners, nominal and over mismatch samples, in one signoff sim."""
     folder = OUT / "top_mismatch"
-    folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, "top", "--corner", CORNERS, "--samples", str(samples),
                "-j", str(cores), "--out", str(folder)]
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    (folder / "sim.log").write_text(result.stdout + result.stderr)
-    record = dict(bench="top", commit=revision, returncode=result.returncode, seconds=round(seconds, 1),
-                  command=" ".join(command), samples=samples)
-    (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"top over mismatch: exit {result.returncode}, {seconds:.0f} s", flush=True)
-    return result.returncode
+    return record_run(command, folder, "top over mismatch", bench="top", commit=revision, samples=samples)
 
 
 def main():

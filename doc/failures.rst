@@ -584,7 +584,23 @@ Start-up detector on the triode gates
 A start-up detector that read von, the triode gates' level, in place of the copy of the mirror
 current was tried and not kept. It held the injector on until von was up, through a weak pull-up
 against an NMOS on von and two inverters. In the startup bench at 1.08 V and 85 C (schematic,
-one run each on d477871's parent with the detector patched in) it reached the 5 % band 3.30 us
+one run each at 4eef2bd, with and without the detector patched in) it reached the 5 % band 3.30 us
 after the supply's 90 % point at typical, against 1.60 us for the mirror copy, and was still
 54 % low 3 us into the run, where the mirror copy was 1.6 % low. At slow it was faster (0.60 us
 against 1.80 us) and at fast slower (1.86 us against 1.39 us). The mirror copy stays.
+
+One simulator set for the whole modulator
+-----------------------------------------
+
+With the parked-leg bias, gear integration, reltol = 5e-4 and 1 fF on every node carried top
+through the fourteen crossings and the three corners, and trim through its samples, but one run of
+top over mismatch still stopped about 9 ns after a clock rise, 59 us in, with no node named. No
+node of the circuit was found to float or to switch without a load at any of the stops (the
+notes above). They come from the kit model's NaN on a retried Newton step, which any change of
+the time steps moves, so no circuit change can be shown to remove them. The set was therefore
+chosen on all the runs at once: with reltol = 1e-4 and everything else unchanged, top ran through
+and met every row at all 14 crossings, at the three corners and in two mismatch samples at each
+corner, and trim at all 14 crossings (doc/crossings.rst, commit d477871, 37 runs). The price is
+time: top took 1549 to 1864 s and trim 261 to 348 s on one thread, with eight simulations on the
+eight cores, where the longest runs with 5e-4 in the CI run at 4eef2bd were 18 minutes for top and
+231 s for a trim sample.
