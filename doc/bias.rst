@@ -165,8 +165,8 @@ The run (typical, schematic, commit 84a2884, run once outside CI) printed 1.732 
 Results
 -------
 
-Schematic, commit afd0b1d, one run each (bias_leg, bias_step, bias_table, startup through
-``signoff sim``; the code table's figures are in doc/cal_sar.rst):
+From the CI run at acdab8a (schematic, ``.ci/run`` on a clean clone), apart from the supply
+current, which is from the bias_table bench at afd0b1d (the bias has not changed since):
 
 .. list-table::
    :header-rows: 1
@@ -183,17 +183,11 @@ Schematic, commit afd0b1d, one run each (bias_leg, bias_step, bias_table, startu
      - 0.306 us
      - 0.356 us
      - bias_leg
-   * - Leg 1 on, legs 2 to 4 on
-     -
-     - 0.074, 0.026 us
-     - 0.072, 0.017 us
-     - 0.084, 0.036 us
-     - bias_leg
    * - Largest part of a search step left at its decision
      - 0.25 LSB
-     - 0.012 LSB
-     - 0.009 LSB
-     - 0.018 LSB
+     - 0.014 LSB
+     - 0.010 LSB
+     - 0.021 LSB
      - bias_step
    * - Supply current of the bias at code 16
      - 7 uA (typical)
@@ -201,31 +195,34 @@ Schematic, commit afd0b1d, one run each (bias_leg, bias_step, bias_table, startu
      - 6.54 uA
      - 6.14 uA
      - bias_table
-   * - Start-up, 1 us ramp, -20 / 85 C
+   * - Start-up, both ramps, -20 and 85 C
      - 5 us
-     - 1.25 / 1.47 us
-     - 1.52 / 1.64 us
-     - 1.15 / 1.37 us
+     - 1.39 us
+     - 1.80 us
+     - 1.07 us
      - startup
-   * - Start-up, 100 us ramp, -20 / 85 C
+   * - Start-up of the sense tap in the whole modulator, 12 mismatch samples
      - 5 us
-     - 0 / 0 us
-     - 0.39 / 0.08 us
-     - 0 / 0 us
-     - startup
+     - 1.36 us
+     - 1.42 us
+     - 1.17 us
+     - trim
+   * - Bias error after trim, 12 mismatch samples
+     - 6 %
+     - 1.78 %
+     - 1.35 %
+     - 2.29 %
+     - trim
 
-In bias_step the steps of 8 leave the most (0.011 and 0.012 LSB at typical, 0.015 and 0.018 at
-fast) and the 1 LSB steps under 0.004 LSB. Over the twelve mismatch samples at typical the bias's
-supply current at code 16 lies between 6.26 and 6.70 uA (bias_table). Start-up got slower than in
-the first bias (0.35 to 0.69 us), because the injector now waits for vocm on its 1.4 us branch.
+The start-up times are the worst over both ramps and temperatures, and all of them come on the
+1 us ramp. On the 100 us ramp the current is within its band at the supply's 90 % point at
+typical and fast, and 0.39 us (-20 C) and 0.08 us (85 C) after it at slow. Over the twelve mismatch samples at typical the bias's supply
+current at code 16 lies between 6.26 and 6.70 uA (bias_table, afd0b1d). The worst trimmed error,
+2.29 %, is within the 3.05 % of the trim budget. At the fourteen crossings (doc/crossings.rst,
+commit d477871) the leg settled within 0.38 us, the steps left at most 0.027 LSB and the start-up
+took 1.79 us at most.
 
-In the whole modulator at typical (commit afd0b1d, schematic except the drawn int1), the trim
-bench ended 0.62 % from vref / Rsense at code 13 in mismatch sample 1 (7.15 % before trim) and
-0.61 % at code 16 in sample 2 (0.32 % before trim), with the bias read settled (0.011 % a cycle), and the top bench calibrated in 42 cycles, gave a density error
-of 0 and 30.8 uW (29.2 uW with the first bias in the README's run). The trim and top benches were
-not run at slow and fast, nor over the other samples.
-
-Each bias_step run takes about 60 s on one thread, bias_leg about 12 s and bias_table about 13 s.
+Each bias_step run takes about 65 s on one thread, bias_leg about 16 s and bias_table about 13 s.
 
 Planted fault
 -------------

@@ -107,8 +107,8 @@ and the clock through a kit buffer.
 Specification
 -------------
 
-Every figure below is from one run of ``.ci/run`` on a clean clone (commit 09c4cf2, and the same
-in an earlier run at f7defe7), in ngspice and, for the model, Icarus Verilog. The view says what was simulated: the schematic of the leaf blocks
+Every figure below is from one run of ``.ci/run`` on a clean clone (commit acdab8a), in ngspice
+and, for the model, Icarus Verilog. The view says what was simulated: the schematic of the leaf blocks
 with estimated wire loads, the extracted netlist of the drawn first integrator (capacitance only)
 with the other blocks as schematics, or the real-number model fed by block simulations of the same
 corner. A figure is the worst over the temperatures, ramps and mismatch samples that its row runs
@@ -133,15 +133,15 @@ at that corner.
      - model
    * - Model against transistors, sinc-squared density over 256 cycles
      - at most 2 % FS
-     - 0.05 %
+     - 0.04 %
      - 0.06 %
      - 0.07 %
      - model, extracted int1
      - model
    * - Density error at +0.25 FS DC, 256 cycles after calibration
      - at most 0.02
-     - 0.0039
-     - 0.0039
+     - 0
+     - 0
      - 0
      - extracted int1
      - top
@@ -154,9 +154,9 @@ at that corner.
      - top
    * - Total power
      - at most 60 uW at typical
-     - 29.2 uW
-     - 22.4 uW
-     - 37.9 uW
+     - 31.2 uW
+     - 24.4 uW
+     - 40.6 uW
      - extracted int1
      - top
    * - First-OTA DC gain, -20 and 85 C
@@ -189,32 +189,46 @@ at that corner.
      - int1_loop, int2_loop
    * - Bias current after trim against vref / Rsense, 12 mismatch samples
      - within 6 %
-     - 3.82 %
-     - 2.61 %
-     - 3.60 %
+     - 1.78 %
+     - 1.35 %
+     - 2.29 %
      - extracted int1
      - trim
    * - Bias error before trim, 12 mismatch samples
      - reported
-     - -5.7 to +8.1 %
-     - +2.5 to +18.5 %
-     - -19.5 to -8.6 %
+     - -1.7 to +8.3 %
+     - +7.5 to +19.3 %
+     - -17.2 to -9.3 %
      - extracted int1
      - trim
    * - Bias current after trim, 12 mismatch samples
      - reported
-     - 1.99 to 2.07 uA
-     - 1.78 to 1.86 uA
-     - 2.19 to 2.27 uA
+     - 1.99 to 2.03 uA
+     - 1.82 to 1.85 uA
+     - 2.18 to 2.24 uA
      - extracted int1
      - trim
    * - Bias start-up, 1 us and 100 us ramps, -20 and 85 C
      - at most 5 us
-     - 0.76 us
-     - 0.85 us
-     - 1.57 us
+     - 1.39 us
+     - 1.80 us
+     - 1.07 us
      - schematic
      - startup
+   * - Bias error after trim at the end of the top run (own row)
+     - within 6 %
+     - 0.20 %
+     - 1.53 %
+     - 0.07 %
+     - extracted int1
+     - top
+   * - Largest part of a bias search step left at its decision (own row)
+     - at most 0.25 LSB
+     - 0.014 LSB
+     - 0.010 LSB
+     - 0.021 LSB
+     - schematic
+     - bias_step
    * - In-band input-referred noise (estimate from .noise and kT/C)
      - at most 60 uV
      - 36.0 uV
@@ -231,7 +245,7 @@ at that corner.
      - bootsw_sfdr
    * - Logic bench failures
      - 0
-     - 0 of 279 cases
+     - 0 of 279 cases (3 stress misses, counted apart)
      -
      -
      - RTL and trim path model
@@ -264,6 +278,11 @@ netlisted as one unit instead of five (the model's own check, make model-check, 
 Ci1's output spine on the wrong summing node in the drawn int1 (caught by LVS), and cal_sar
 clearing the bit under test on the wrong comparator level (caught by the logic bench).
 
+The whole sign-off of that run (both configurations at the three corners, with the planted
+faults) took 57 minutes on eight cores, 5.3 CPU-hours in all. The whole-modulator runs take 21 to
+24 minutes for top and the model's transistor run and about 4 minutes for a trim sample on one
+thread (README, Run times).
+
 Curves
 ------
 
@@ -282,7 +301,7 @@ loop overloads.
 .. image:: sndr_level.png
 
 Bias start-up from a 1 us supply ramp, at each corner and both ends of the temperature range
-(startup bench):
+(startup bench, CI run at acdab8a):
 
 .. image:: startup.png
 
@@ -306,13 +325,12 @@ registers, a worked example and its testbenches.
 .. image:: trim.png
 
 The plot shows the current, as Ibias Rsense / vref averaged over each cycle, through the search at
-each corner (trim bench, mismatch sample 1, CI run at f7defe7), with the first bias, whose cycle
-means still moved by 0.2 to 0.35 % a cycle at the decisions. The redesigned bias leaves at most
-0.02 LSB of any search step at its decision (bias_step bench, schematic, commit afd0b1d,
-doc/bias.rst); the plot has not been made again with it.
+each corner (trim bench, mismatch sample 1, CI run at acdab8a). The bias leaves at most 0.021 LSB
+of any search step at its decision (bias_step bench, same run, doc/bias.rst), so each trial level
+is flat when its bit is decided.
 
 After calibration the bitstream follows the input. With +0.25 FS of DC input, the running density
-of the 256 cycles after calibration settles at 0.625 (top bench):
+of the 256 cycles after calibration settles at 0.625 (top bench, CI run at acdab8a):
 
 .. image:: top.png
 

@@ -48,9 +48,9 @@ and A2 come from that arithmetic, not from a simulation.
      - The comparator reads a centring tap at (1 - step / 2) of Rsense; step at most 2.5 %;
        comparator offset sigma at most 1.5 mV; bias tau at most 0.6 us; up to 12 cycles a bit.
      - trim bench, 12 mismatch samples at every corner, printing the untrimmed and final errors.
-       The bias tau of 0.6 us is not met (bias-code-settling in signoff/pending), while the
-       trim rows are (3.82 % worst); the logic bench checks the search with a first-order bias of
-       0.6 and 1.2 us.
+       The redesigned bias leaves at most 0.021 LSB of a search step at its decision (bias_step,
+       R14), and the trim rows are met (2.29 % worst, CI run at acdab8a); the logic bench checks
+       the search with a first-order bias of 0.6 and 1.2 us.
    * - R5
      - A bootstrapped gate at vin + vdd reaches 1.82 V against the substrate at 1.32 V and full
        scale, above the kit's 1.6 V.
@@ -170,9 +170,9 @@ the failing cases are from those decks in ngspice at the commit that the review 
      - blocks every landing
      - The trim deck releases reset at 5.5 us, once the bias has settled, and ends 47 cycles after
        release; its measurement reads the bias over whole clock periods and reports how far it
-       still drifts. The README records every run's time and the sum. The sum is under the
-       3.2 CPU-hours, but each trim sample still takes about 2.5 to 3 minutes, over its
-       2-minute line, which is listed (trim-run-time in signoff/pending).
+       still drifts. The README records every run's time and the sum. The per-part lines were
+       later replaced by a budget on wall time (R24), which is listed (ci-wall-time in
+       signoff/pending).
      - the README's run-time table, printed by make check (measure/runtimes.py, tests in
        tests/test_runtimes.py); the trim_settled_before row.
    * - R10
@@ -220,17 +220,19 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
        transistor models on a retried step from the failed try's last iterate, which had run
        off to NaN. The seventh was a floating bias leg.
      - the range of the specification was not shown at transistor level
-     - The bias has no floating node. top and trim share one simulator set (gear integration,
-       1 fF on every node, trtol 1), chosen after candidates were run at typical and at the
-       crossings where the stops came.
-     - doc/crossings.rst, with all 14 top and trim runs; top at the three corners in CI.
+     - The bias has no floating node. top, trim and the model's transistor run share one
+       simulator set (gear integration, reltol = 1e-4, 1 fF on every node, trtol 1), chosen on
+       all 14 crossings, the three corners and runs over mismatch together (R29).
+     - doc/crossings.rst, with all 14 top and trim runs meeting every row (commit d477871);
+       top at the three corners in CI.
    * - R13
      - CI summed 3.11 to 3.13 CPU-hours against 3.2, with trim 100 of the 188 minutes, so the
        drawing of more blocks had no room.
      - no landing from a 2-core machine with more blocks drawn
      - Each trim sample and top were to come down once no leg floats. The sets that were faster
-       stopped at a clock edge (R12), so the budget is not met and is listed.
-     - the README's run-time table; trim-run-time and model-run-time in signoff/pending.
+       stopped at a clock edge (R12, R29). The budget is now held on wall time (R24): CI took
+       57.3 minutes of sign-off at acdab8a against about 55, which is listed.
+     - the README's run-time table; ci-wall-time in signoff/pending.
    * - R14
      - A settling rule relative to the step passes a bias that fails the trim: a bias leaving a
        quarter of every step clears bit 3 on a target of 9.4 LSB and ends 2.4 LSB low.
@@ -264,7 +266,7 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
        trim samples passed their 6-minute time-out, so CI failed.
      - blocks a landing from a slower machine
      - Every bench's time-out is at least three times the longest run that a CI run recorded for
-       it (top and the model bench 60 minutes, trim 15).
+       it (top 100 minutes, the model bench 110, trim 25, against 31, 24 and 5.8 minutes).
      - signoff/dsm.toml's minutes; the README's run-time table.
 
 The trim deck and the run times
@@ -331,6 +333,6 @@ mismatch after the bias redesign.
      - CI lands or fails by chance
      - top, trim and the model's transistor run take one set, gear with reltol = 1e-4, 1 fF on
        every node, trtol 1 and a 3 ns cap, chosen on the 14 crossings, the three corners and six
-       runs of top over mismatch together. It costs about 1.6 times the earlier set's time.
+       runs of top over mismatch together. Its longest runs in CI are 1.2 to 1.3 times those of the earlier set.
      - doc/crossings.rst (top and trim at every crossing, top over mismatch); top, trim and the
        model bench in every CI run.

@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.model import TONE_BIN, compile_model, run_model, sine_options  # noqa: E402
 from measure.spectrum import BAND, LENGTH, RATE, bits_to_levels, power_spectrum, sndr_db  # noqa: E402
 from measure.table import crossings, read_table  # noqa: E402
+from measure.trim import COLUMNS as TRIM_COLUMNS  # noqa: E402
 
 CORNERS = {"typical": 1.2, "slow": 1.08, "fast": 1.32}
 CLOCK = 312.5e-9
@@ -67,7 +68,7 @@ def trim(runs):
         path = runs / "trim" / f"{corner}_sample_1" / "trim.txt"
         if not path.exists():
             continue
-        names, data = read_table(str(path), 12)
+        names, data = read_table(str(path), len(TRIM_COLUMNS) + 1)
         sense, vref = data[:, names.index("sense")], data[:, names.index("v(vref)")]
         time, ratio = cycle_means(data[:, 0], sense / vref)
         axis.plot(time * 1e6, ratio, label=corner)

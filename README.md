@@ -21,41 +21,44 @@ rppd sense resistor with the reference.
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone with an empty HOME (commit
-09c4cf2), in ngspice and, for the model, Icarus Verilog. An earlier run at f7defe7 gave the same
-figures. The first integrator (int1, with its two
+acdab8a), in ngspice and, for the model, Icarus Verilog. The first integrator (int1, with its two
 bootstrapped switches) is drawn, and every bench that holds it simulates its extracted netlist
 (capacitance only): int1_loop, noise, headroom, ota1_settle, int1_offset, trim, top and the model's
 block simulations and transistor run; bootsw_sfdr simulates the extracted bootsw. The other blocks
 are transistor-level schematics. The model rows come from the real-number model fed by block
 simulations of the same corner. Each figure is the worst over the temperatures, ramps and
 mismatch samples that its bench runs at that corner, and the last columns name the view and the
-bench. `signoff run signoff/dsm.toml` ended in SIGNOFF PASS, with all 40 row items met and its
+bench. `signoff run signoff/dsm.toml` ended in SIGNOFF PASS, with all 44 row items met and its
 three planted faults caught.
 
 | Figure | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
 | Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | 68.5 dB | 68.7 dB | 68.1 dB | model | model |
-| Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | 0.05 % | 0.06 % | 0.07 % | model and extracted int1 | model |
-| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0.0039 | 0.0039 | 0 | extracted int1 | top |
+| Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | 0.04 % | 0.06 % | 0.07 % | model and extracted int1 | model |
+| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | 0 | 0 | extracted int1 | top |
 | Calibration, clock cycles after reset release | <= 64 | 42 | 42 | 42 | extracted int1 | top |
-| Total power | <= 60 uW (typical) | 29.2 uW | 22.4 uW | 37.9 uW | extracted int1 | top |
+| Total power | <= 60 uW (typical) | 31.2 uW | 24.4 uW | 40.6 uW | extracted int1 | top |
 | First-OTA gain, -20 and 85 C | >= 36 dB | 44.3 dB | 43.2 dB | 44.7 dB | extracted int1 | int1_loop |
 | First-integrator phase margin | >= 55 deg | 90.8 deg | 92.1 deg | 90.3 deg | extracted int1 | int1_loop |
 | First-OTA CM phase margin | >= 45 deg | 91.8 deg | 91.8 deg | 91.9 deg | extracted int1 | int1_loop |
 | Second-integrator phase margin | >= 55 deg | 92.3 deg | 95.4 deg | 91.5 deg | schematic | int2_loop |
 | Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.7 deg | 91.2 deg | schematic | int2_loop |
-| Bias error after trim, 12 mismatch samples | <= 6 % | 3.82 % | 2.61 % | 3.60 % | extracted int1 | trim |
-| Bias error before trim, 12 mismatch samples | reported | -5.7 to +8.1 % | +2.5 to +18.5 % | -19.5 to -8.6 % | extracted int1 | trim |
-| Bias current after trim, 12 mismatch samples | reported | 1.99 to 2.07 uA | 1.78 to 1.86 uA | 2.19 to 2.27 uA | extracted int1 | trim |
-| Bias start-up time | <= 5 us | 0.76 us | 0.85 us | 1.57 us | schematic | startup |
+| Bias error after trim, 12 mismatch samples | <= 6 % | 1.78 % | 1.35 % | 2.29 % | extracted int1 | trim |
+| Bias error before trim, 12 mismatch samples | reported | -1.7 to +8.3 % | +7.5 to +19.3 % | -17.2 to -9.3 % | extracted int1 | trim |
+| Bias current after trim, 12 mismatch samples | reported | 1.99 to 2.03 uA | 1.82 to 1.85 uA | 2.18 to 2.24 uA | extracted int1 | trim |
+| Bias start-up time | <= 5 us | 1.39 us | 1.80 us | 1.07 us | schematic | startup |
 | In-band input noise (estimate) | <= 60 uV | 36.0 uV | 32.7 uV | 39.8 uV | extracted int1 | noise |
 | Bootstrapped-switch SFDR | 75 dB (stretch) | 133.5 dB | 123.8 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
-| Failures of the logic bench | 0 | 0 of 279 cases | | | RTL and trim path model | logic |
+| Failures of the logic bench | 0 | 0 | | | RTL and trim path model | logic |
 | Unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | Routing violations of cal_sar | 0 | 0 | | | stock OpenROAD flow | flow |
 | Setup slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 55.1 ns | | | stock OpenROAD flow | flow |
 | Hold slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 0.116 ns | | | stock OpenROAD flow | flow |
-| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.062 % | 0.073 % | 0.017 % | extracted int1 | trim |
+| Bias error after trim at the end of the top run | <= 6 % | 0.20 % | 1.53 % | 0.07 % | extracted int1 | top |
+| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.011 % | 0.017 % | 0.005 % | extracted int1 | trim |
+| Start-up of the sense tap in the whole modulator, 12 mismatch samples | <= 5 us | 1.36 us | 1.42 us | 1.17 us | extracted int1 | trim |
+| Slowest bias leg alone to 99 % after its code edge | <= 0.5 us | 0.31 us | 0.31 us | 0.36 us | schematic | bias_leg |
+| Largest part of a search step left at its decision | <= 0.25 LSB | 0.014 LSB | 0.010 LSB | 0.021 LSB | schematic | bias_step |
 | Worst bootsw terminal voltage | <= 1.6 V | 1.42 V | 1.33 V | 1.49 V | extracted bootsw | bootsw_sfdr |
 | ota1 pair and load margins at the -6 dBFS peaks | >= 0 mV | 138 and 152 mV | 235 and 56 mV | 31 and 245 mV | extracted int1 | headroom |
 | First-integrator offset, nominal | within 10 mV | 0.75 mV | 0.80 mV | 0.80 mV | extracted int1 | int1_offset |
@@ -83,22 +86,29 @@ stock OpenROAD flow doc/flow.rst.
 ### Mismatch
 
 These figures were run over mismatch, with fixed seeds: the trim rows (12 samples at each
-corner: bias error after trim, bias error before trim, bias current, and how far the bias still
-drifts when it is read), the first integrator's input-referred offset (6 samples at typical, judged
-at 3 sigma about the mean) and the comparator's offset at the running and the calibrating input
-common mode (6 samples at typical, 3 sigma). All other figures (top's density, calibration and
-power, the loops, noise, headroom, settling, SFDR, start-up, the clock and the comparator's
-decisions and timing) were run on nominal devices only.
+corner: bias error after trim, bias error before trim, bias current, how far the bias still
+drifts when it is read, and the sense tap's start-up), the first integrator's input-referred
+offset (6 samples at typical, judged at 3 sigma about the mean) and the comparator's offset at the
+running and the calibrating input common mode (6 samples at typical, 3 sigma). In CI all other
+figures (top's density, calibration, power and trim error, the loops, noise, headroom, settling,
+SFDR, start-up, the bias legs and steps, the clock and the comparator's decisions and timing) are
+run on nominal devices only. Outside CI, top was also run over two mismatch samples at each corner
+(doc/crossings.rst): every sample met the density (0.0078 at most), calibration (42 cycles) and
+trim (1.69 % at most) rows.
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench, then trim and top, once at every combination
+`make crossings` runs top and trim, then each block's shortest bench, once at every combination
 of process (ss, tt, ff), supply (1.08, 1.32 V) and temperature (-20, 85 C), and with the passives
-against the transistors (ff with wcs, ss with bcs), outside CI. doc/crossings.rst holds every
-result, failures too, each with the commit it ran. The comparator missed its decision rows at
-1.08 V and 85 C before its loads were mended; that case is now a row of signoff/dsm.toml. Every
-block row is met at every crossing and trim runs through everywhere, but the top deck stops with a
-timestep too small at 7 of the 14 crossings (it meets every row at the other 7), which is listed (top-crossings in signoff/pending).
+against the transistors (ff with wcs, ss with bcs), outside CI, and `make crossings-mismatch` runs
+top over mismatch. doc/crossings.rst holds every result, each with the commit it ran. At commit
+d477871 every row of every bench was met at all 14 crossings, top and trim included: top calibrated
+in 42 cycles everywhere, with a density error of 0.0039 at most, 25.9 to 44.0 uW and a trimmed
+bias error of 1.64 % at most. The comparator missed its decision rows at 1.08 V and 85 C before
+its loads were mended, and that case is a row of signoff/dsm.toml. The top deck had stopped with a
+timestep too small at 7 of the crossings with earlier simulator sets (doc/failures.rst); top, trim
+and the model's transistor run now share the set that carried every crossing, every corner and
+every run over mismatch (gear integration, reltol = 1e-4, 1 fF on every node, a 3 ns cap).
 `make model-sweep` runs the model's block simulations at the same crossings and the three corners,
 and the model at fifteen input levels from each: the peak SNDR lies between 68.0 and 69.7 dB
 everywhere, and -6 dBFS gives at least 67.3 dB (doc/model_sweep.rst).
@@ -136,7 +146,9 @@ and prints route_violations, setup_slack_ns and hold_slack_ns:
 
 The full check builds the logic and the layout, runs the measurement tests, runs `signoff run`
 whole on every configuration in signoff/ (dsm.toml and int1.toml; the limits files are included
-by them), and prints what is still pending and the run time of every simulation:
+by them), all at once on the machine's cores, and prints what is still pending, the run time of
+every simulation and the sign-off's wall time. dsm.toml, the longest chain, starts first and
+takes every core that the other configurations leave, one each:
 
     make check
 
@@ -157,57 +169,71 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the same `.ci/run` (commit 09c4cf2, on a clean
+Each figure is the wall time of one tool run in the same `.ci/run` (commit acdab8a, on a clean
 clone with an empty HOME), read by measure/runtimes.py from the times at which signoff wrote each
-run's command and its log; `make check` prints this table. Eight runs shared the machine's eight
-cores, one thread each. The whole `.ci/run` took 1863 s (31 minutes) of wall time.
+run's command and its log; `make check` prints this table and the sign-off's wall time. The two
+configurations ran together, dsm.toml on seven of the machine's eight cores and int1.toml on one,
+each run on one thread. The whole `.ci/run` took 3464 s (57.7 minutes) of wall time, 57.3 of them
+from the first simulation's start to the last one's end.
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
-| dsm: top | 3 | 660 s | 674 s | 671 s | 33.4 min |
-| dsm: trim (12 mismatch samples a corner) | 36 | 156 to 178 s | 153 to 177 s | 160 to 187 s | 100.5 min |
-| dsm: model (block simulations, model and transistor run) | 3 | 691 s | 697 s | 715 s | 35.0 min |
-| dsm: bootsw_sfdr | 3 | 112 s | 109 s | 110 s | 5.5 min |
-| dsm: cmp (with 6 mismatch samples and the hot, low-supply row) | 11 | 14 to 17 s | 15 s | 14 to 15 s | 2.8 min |
-| dsm: int1_offset (with 6 mismatch samples) | 9 | 9 to 10 s | 9 s | 10 s | 1.4 min |
-| dsm: headroom | 3 | 28 s | 24 s | 25 s | 1.3 min |
-| dsm: flow (cal_sar through OpenROAD, once) | 1 | 61 s | | | 1.0 min |
-| dsm: startup | 12 | 2 to 7 s | 3 to 6 s | 3 to 7 s | 0.9 min |
-| dsm: int1_loop | 6 | 8 s | 8 s | 8 to 9 s | 0.8 min |
-| dsm: ota1_settle | 3 | 14 s | 15 s | 17 s | 0.8 min |
-| dsm: noise | 3 | 13 s | 11 s | 10 s | 0.6 min |
-| dsm: int2_loop | 6 | 5 s | 5 to 6 s | 5 to 6 s | 0.5 min |
-| dsm: clkgen | 3 | 2 s | 3 s | 3 s | 0.1 min |
-| dsm: logic (Icarus, once) | 1 | 0 s | | | 0.0 min |
-| dsm: extraction of int1 and bootsw | 2 | | | | 0.0 min |
-| int1: DRC | 1 | | | | 0.2 min |
-| int1: int1_loop | 6 | 9 to 10 s | 8 to 9 s | 8 to 9 s | 0.9 min |
-| dsm: fault ota1_tail_one_unit (make model-check on the copy with the slip, and on a clean copy) | 2 | | | | 1.2 min |
-| dsm: fault triode_gates_at_vdd (startup rerun) | 13 | 2 to 5 s | 2 to 5 s | 2 to 5 s | 0.7 min |
-| dsm: fault sar_bit_cleared_on_low_q (logic rerun) | 2 | 0 s | | | 0.0 min |
-| int1: fault ci1_spine_on_wrong_summing_node | 2 | | | | 0.0 min |
-| All runs | 132 | | | | 187.8 min (3.13 h) |
+| dsm: bias_leg | 3 | 15 s | 17 s | 16 s | 0.8 min |
+| dsm: bias_step | 3 | 67 s | 63 s | 70 s | 3.3 min |
+| dsm: bootsw_sfdr | 3 | 110 s | 106 s | 104 s | 5.3 min |
+| dsm: cells/bootsw | 1 |  |  |  | 0.0 min |
+| dsm: cells/int1 | 1 |  |  |  | 0.0 min |
+| dsm: clkgen | 3 | 2 s | 3 s | 2 s | 0.1 min |
+| dsm: cmp | 11 | 15 to 19 s | 15 s | 15 to 17 s | 3.0 min |
+| dsm: flow | 1 | 55 s |  |  | 0.9 min |
+| dsm: headroom | 3 | 22 s | 21 s | 22 s | 1.1 min |
+| dsm: int1_loop | 6 | 8 s | 8 s | 8 s | 0.8 min |
+| dsm: int1_offset | 9 | 9 to 10 s | 10 s | 9 s | 1.4 min |
+| dsm: int2_loop | 6 | 5 s | 5 s | 5 to 6 s | 0.5 min |
+| dsm: logic | 1 | 0 s |  |  | 0.0 min |
+| dsm: model | 3 | 1456 s | 1466 s | 1408 s | 72.2 min |
+| dsm: noise | 3 | 10 s | 12 s | 10 s | 0.5 min |
+| dsm: ota1_settle | 3 | 15 s | 15 s | 15 s | 0.8 min |
+| dsm: startup | 12 | 5 to 9 s | 4 to 9 s | 4 to 9 s | 1.3 min |
+| dsm: top | 3 | 1324 s | 1335 s | 1274 s | 65.6 min |
+| dsm: trim | 36 | 236 to 259 s | 251 to 260 s | 243 to 277 s | 153.5 min |
+| int1: cells/int1 | 1 |  |  |  | 0.2 min |
+| int1: drc | 1 |  |  |  | 0.3 min |
+| int1: int1_loop | 6 | 10 to 18 s | 16 s | 18 to 19 s | 1.6 min |
+| dsm: fault ota1_tail_one_unit | 1 |  |  |  | 0.7 min |
+| dsm: fault sar_bit_cleared_on_low_q | 1 |  |  |  | 0.0 min |
+| dsm: fault sar_bit_cleared_on_low_q: logic | 1 | 0 s |  |  | 0.0 min |
+| dsm: fault triode_gates_at_vdd | 1 |  |  |  | 0.0 min |
+| dsm: fault triode_gates_at_vdd: startup | 12 | 3 to 8 s | 4 to 8 s | 4 to 9 s | 1.2 min |
+| dsm: faults | 1 |  |  |  | 0.6 min |
+| int1: fault ci1_spine_on_wrong_summing_node | 2 |  |  |  | 0.0 min |
+| All runs | 138 |  |  |  | 315.8 min (5.26 h) |
 
-The sum of every run is 3.13 CPU-hours, within the plan's 3.2 but with little to spare, so on a
-2-core machine the simulations take about 95 minutes. An earlier run at f7defe7, before the
-model's code was tidied, gave the same figures and summed to 2.92 CPU-hours with the same runs,
-so run times on this machine vary by about 7 % from one CI run to the next. The LVS, extraction and layout-script
-runs took seconds and the pytest tests 13 s. Top takes 660 to 674 s on one thread, and the model
-bench 691 to 715 s a corner with its transistor run, both within the plan's 12 minutes in this run.
-A third run at bebb193 gave the same figures but took 726 to 747 s a corner for the model bench
-(3.11 CPU-hours in all), over its 12 minutes, which is listed as model-run-time in signoff/pending. The
-model's planted fault runs its own check (`make model-check`, the block simulations and the model
-at typical, without the transistors) in about 36 s a copy. Each trim sample takes 153 to 187 s,
-over the plan's 2 minutes; that is listed as trim-run-time in signoff/pending with what was tried,
-and doc/failures.rst tells why the trim deck runs gear integration with 1 fF from every node to
-ground, which is slower than the sets that stopped some samples. The crossings are outside CI: the 140 runs in doc/crossings.rst
-add up to 3.5 CPU-hours, and `make model-sweep` (doc/model_sweep.rst) took 40 CPU-minutes for its
-block runs and 26 for its levels.
+The sum of every run is 5.26 CPU-hours, and whole-modulator runs make up 92 % of it. top takes
+1274 to 1335 s, a trim sample 236 to 277 s and the model bench 1408 to 1466 s a corner, nearly all
+of it the transistor run of the top deck. The longest of these are 1.2 to 1.3 times those of the CI
+run at 4eef2bd (18 minutes, 231 s and 19 minutes), which ran the earlier simulator set
+(reltol = 5e-4) that a run over mismatch stopped (doc/failures.rst, One simulator set for the whole
+modulator). In the crossings, with eight simulations at once on the eight
+cores, top took up to 1864 s and trim up to 348 s. Each bench's time-out in signoff/dsm.toml is at
+least three times the longest of these (top 100 minutes, the model bench 110, trim 25).
 
-The bias is read before trim 3.1 us after reset release (8.6 us from the start of the ramp). In a
-copy of the trim deck that held reset for 40 us (typical, no mismatch, gear with reltol = 1e-4,
-before the layout's clock risers moved) the bias at 8.1 us was within 0.3 % of its value at 38 us,
-and the trim rows check in every sample that it drifts under 0.1 % a cycle where it is read.
+signoff starts the runs of a configuration in the order of its rows, and the locked rows put the
+36 trim samples ahead of the model bench. The model's three runs therefore start only about 33
+minutes in, once most trim samples have run, and end the sign-off about 24 minutes later on their
+own. That puts the wall time at 57 minutes, a little over the 55 minutes that the plan allows,
+and a machine that runs every thread 2.2 times slower would take about 127 minutes, over CI's 120.
+This is listed as ci-wall-time in signoff/pending. A 2-core machine cannot run this CI within
+120 minutes. The layout scripts, DRC, LVS and extraction took seconds each and the pytest tests
+10 s. The model's planted fault runs its own check (`make model-check`, the block simulations and
+the model at typical, without the transistors) in under a minute. The crossings are outside CI:
+the 168 runs in doc/crossings.rst add up to 9.1 hours of one-thread wall time, and the nine runs of
+top over mismatch took 5200 s of wall time on three cores.
+
+The bias is read before trim 3.1 us after reset release (6.75 us from the start of the ramp). The
+trim rows check in every sample that it drifts under 0.1 % a cycle where it is read (0.017 % at
+most in the run above), and that the sense tap is within 5 % of that reading 1.42 us after the
+supply's 90 % point at most.
 
 The top, trim and bootsw_sfdr decks start from a supply at 0 V, and signoff notes that their
 operating point at time zero converged only through ngspice's transient fallback. The circuits
