@@ -51,27 +51,28 @@ def label_of(parts):
     return "/".join(parts[:2]) or "(top)", None
 
 
+def configurations(root):
+    """Every configuration's output folder under root; none is an error."""
+    root = Path(root)
+    found = sorted(p for p in root.iterdir() if (p / ".signoff").exists()) if root.is_dir() else []
+    if not found:
+        raise MeasureError(f"{root}: no sign-off output (a folder with .signoff) in it")
+    return found
+
+
 def wall_time(root):
     """Seconds from the first tool run's start to the last one's end, over every configuration."""
-    starts, ends = [], []
-    for configuration in Path(root).iterdir():
-        if (configuration / ".signoff").exists():
-            for log, seconds in tool_runs(configuration):
-                ends.append(log.stat().st_mtime)
-                starts.append(ends[-1] - seconds)
-    if not ends:
+    spans = [(log.stat().st_mtime - seconds, log.stat().st_mtime)
+             for configuration in configurations(root) for log, seconds in tool_runs(configuration)]
+    if not spans:
         raise MeasureError(f"{root}: no tool run recorded")
-    return max(ends) - min(starts)
+    return max(end for _, end in spans) - min(start for start, _ in spans)
 
 
 def collect(root):
     """{(configuration, row): {corner: [seconds of each run folder]}} of every configuration under root."""
-    root = Path(root)
-    configurations = sorted(p for p in root.iterdir() if (p / ".signoff").exists()) if root.is_dir() else []
-    if not configurations:
-        raise MeasureError(f"{root}: no sign-off output (a folder with .signoff) in it")
     rows = defaultdict(lambda: defaultdict(dict))
-    for configuration in configurations:
+    for configuration in configurations(root):
         for log, seconds in tool_runs(configuration):
             parts = log.parent.relative_to(configuration).parts
             row, corner = label_of(parts)
