@@ -221,8 +221,12 @@ least three times the longest of these (top 100 minutes, the model bench 110, tr
 signoff starts the runs of a configuration in the order of its rows, and the locked rows put the
 36 trim samples ahead of the model bench. The model's three runs therefore start only about 33
 minutes in, once most trim samples have run, and end the sign-off about 24 minutes later on their
-own. That puts the wall time at 57 minutes, a little over the 55 minutes that the plan allows,
-and a machine that runs every thread 2.2 times slower would take about 127 minutes, over CI's 120.
+own. That puts the wall time at 57 minutes, a little over the 55 minutes that the plan allows. A
+second `.ci/run` on a clean clone of the final commit (0403f02, which changes docs, plots and the
+run-time script's code only) gave the same verdicts in 3814 s, 63.1 minutes of sign-off, with every
+whole-modulator run 6 to 11 % longer (top up to 1442 s, a trim sample up to 302 s, the model bench
+up to 1627 s). A machine that runs every thread 2.2 times slower would take about 127 to 139
+minutes, over CI's 120.
 This is listed as ci-wall-time in signoff/pending. A 2-core machine cannot run this CI within
 120 minutes. The layout scripts, DRC, LVS and extraction took seconds each and the pytest tests
 10 s. The model's planted fault runs its own check (`make model-check`, the block simulations and
