@@ -26,13 +26,14 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Drawn first integrator and its input switch
-layout: $(BUILD)/gds/int1.gds
+# Drawn blocks, one script each; int1's also writes its input switch, bootsw
+CELLS := int1
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/int1.gds: layout/int1.py
-	rm -f $@ $(BUILD)/gds/bootsw.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/int1.py
-	test -s $@ && test -s $(BUILD)/gds/bootsw.gds
+$(BUILD)/gds/%.gds: layout/%.py layout/draw.py
+	rm -f $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$*.py
+	test -s $@
 
 # doc/int1.png is generated from the layout and committed
 picture: layout
