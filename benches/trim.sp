@@ -3,6 +3,7 @@
 * inputs at their common mode
 .param vin_p = 0.25 vin_n = 0.25
 .include $ROOT/benches/modulator_cold_start.inc
+.include $ROOT/benches/dsm_wires.inc
 
 * The search ends 42 cycles after release. The bias is read over four more cycles, because the
 * final code can change as cal falls and the sense tap is still moving then.

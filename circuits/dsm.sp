@@ -1,6 +1,9 @@
 * dsm: second-order SC delta-sigma modulator, the analog core with the logic's output buffers
 * cal and code4..code0 come from cal_sar; q is the bitstream
 
+* The wiring between the blocks is drawn (layout/dsm.py) and extracted on the assembly. Decks that
+* hold this level around the extracted leaves alone add its estimate from benches/dsm_wires.inc.
+
 .include $ROOT/circuits/int1.sp
 .include $ROOT/circuits/int2.sp
 
@@ -25,16 +28,4 @@ xint1 vinp vinn y1p y1n y1p y1n x1p x1n t1p t1n b1p b1n ctl1 vref vocm vbn p1 p1
 xint2 y1p y1n y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal_a cal_b vdd vss int2
 xcmp y2p y2n vsense vref cal_a cal_b strobe q qb vbn vdd vss cmp
 
-* estimated wire loads between blocks
-xw1 vbn vss cparasitic c=20f
-xw2 vbp vss cparasitic c=20f
-xw3 vocm vss cparasitic c=15f
-xw4 vsense vss cparasitic c=5f
-xw5 y1p vss cparasitic c=5f
-xw6 y1n vss cparasitic c=5f
-xw7 y2p vss cparasitic c=5f
-xw8 y2n vss cparasitic c=5f
-xw9 q vss cparasitic c=3f
-xw10 cal_a vss cparasitic c=5f
-xw11 cal_b vss cparasitic c=5f
 .ends dsm
