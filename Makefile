@@ -71,25 +71,26 @@ flow:
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# Every configuration whole, all at once on the machine's cores. dsm.toml is the longest chain, so
-# it starts first and takes every core that the others leave (one each). A failing configuration
-# does not stop the others, and each one's output is printed once all have ended.
+# Every configuration whole, all at once on the machine's cores. dsm.toml is the longest chain and
+# takes every core but two. The drawn modulator's top is the next longest, so modulator.toml starts
+# with it on one core, and the drawn leaves, a few minutes each, run one after another on the last.
+# A failing configuration does not stop the others, and each one's output is printed once all
+# have ended.
 CORES ?= $(shell nproc)
 LONGEST := signoff/dsm.toml
-OTHERS := $(filter-out $(LONGEST),$(CONFIGS))
+ASSEMBLY := signoff/modulator.toml
+LEAVES := $(filter-out $(LONGEST) $(ASSEMBLY),$(CONFIGS))
 signoff: rtl layout venv
 	@mkdir -p $(BUILD)/logs; \
-	n=$(words $(OTHERS)); \
-	for config in $(LONGEST) $(OTHERS); do \
-	  name=$$(basename $$config .toml); \
-	  if [ $$config = $(LONGEST) ]; then jobs=$$(( $(CORES) - n )); else jobs=1; fi; \
-	  [ $$jobs -ge 1 ] || jobs=1; \
-	  ( $(WITH_VENV) signoff run -j $$jobs $$config > $(BUILD)/logs/$$name.log 2>&1; \
-	    echo $$? > $(BUILD)/logs/$$name.status ) & \
-	done; \
+	jobs=$$(( $(CORES) - 2 )); [ $$jobs -ge 1 ] || jobs=1; \
+	run() { $(WITH_VENV) signoff run -j $$1 $$2 > $(BUILD)/logs/$$(basename $$2 .toml).log 2>&1; \
+	        echo $$? > $(BUILD)/logs/$$(basename $$2 .toml).status; }; \
+	run $$jobs $(LONGEST) & \
+	run 1 $(ASSEMBLY) & \
+	( for config in $(LEAVES); do run 1 $$config; done ) & \
 	wait; \
 	status=0; \
-	for config in $(LONGEST) $(OTHERS); do \
+	for config in $(LONGEST) $(ASSEMBLY) $(LEAVES); do \
 	  name=$$(basename $$config .toml); \
 	  echo "--- signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
 	  [ "$$(cat $(BUILD)/logs/$$name.status)" = 0 ] || status=1; \

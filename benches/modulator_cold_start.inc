@@ -2,6 +2,8 @@
 * The including deck sets vin_p and vin_n, the input levels of each side.
 
 .include $ROOT/circuits/dsm.sp
+.include $ROOT/circuits/int1.sp
+.include $ROOT/circuits/int2.sp
 
 .param tclk = 312.5n
 .param trelease = 3.625u

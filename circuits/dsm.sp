@@ -4,9 +4,6 @@
 * The wiring between the blocks is drawn (layout/dsm.py) and extracted on the assembly. Decks that
 * hold this level around the extracted leaves alone add its estimate from benches/dsm_wires.inc.
 
-.include $ROOT/circuits/int1.sp
-.include $ROOT/circuits/int2.sp
-
 .subckt dsm vinp vinn vref clk cal code4 code3 code2 code1 code0 q vdd vss
 
 * logic outputs into the analog through kit buffers
