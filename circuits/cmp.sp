@@ -49,18 +49,4 @@ xia sa xa vdd vss sg13g2_inv_1
 xib sb xb vdd vss sg13g2_inv_1
 xsq q sb qb vdd vss sg13g2_nor2_1
 xsqb qb sa q vdd vss sg13g2_nor2_1
-
-* wire loads
-xw_gp gp vss cparasitic c=2f
-xw_gn gn vss cparasitic c=2f
-xw_tail tail vss cparasitic c=1f
-xw_dp dp vss cparasitic c=2f
-xw_dm dm vss cparasitic c=2f
-xw_lt lt vss cparasitic c=1f
-xw_na na vss cparasitic c=1f
-xw_nb nb vss cparasitic c=1f
-xw_xa xa vss cparasitic c=2f
-xw_xb xb vss cparasitic c=2f
-xw_sa sa vss cparasitic c=2f
-xw_sb sb vss cparasitic c=2f
 .ends cmp

@@ -242,3 +242,49 @@ def join(sheet, channels, nets):
         ys = [y for channel in served for y in channel.tracks(net)]
         clear = 3.0 if net in CLOCKS else 0.35
         riser(sheet, sheet.free(xs[len(xs) // 2], min(ys), max(ys), clear), net, served)
+
+
+# Via1 spots on the kit cells' M1 pins, from the cell's origin. On the NOR the output is taken low,
+# where it is 0.3 um wide, and B right of its pin's centre, so that three M2 drops fit.
+PINS = {
+    "sg13g2_inv_1": {"A": (0.4675, 1.685), "Y": (0.97, 2.9)},
+    "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.5)},
+    "sg13g2_nor2_1": {"A": (0.515, 1.685), "B": (1.46, 1.685), "Y": (1.02, 0.9)},
+}
+RAIL = 3.78  # kit cell height, VSS to VDD
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+def kit_cells(layout, root, names):
+    """Copies of the named kit standard cells into layout, from the kit's GDS under root: {name: cell}."""
+    kit = pya.Layout()
+    kit.read(f"{root}/{STDCELLS}")
+    cells = {}
+    for name in names:
+        cells[name] = layout.create_cell(name)
+        cells[name].copy_tree(kit.cell(name))
+    return cells
+
+
+def kit_row(sheet, cells, x, y, instances, channel):
+    """Kit cells abutted from x with VSS at y; each pin rises on M2 to its track in the channel's lower half, and
+    the rails run 1.5 um on to the left for their ties. instances: (name, {pin: net}). Returns the row's right end."""
+    start = x
+    for name, nets in instances:
+        sheet.place(cells[name], x, y)
+        for pin, net in nets.items():
+            px, py = PINS[name][pin]
+            sheet.cut("m1", x + px, y + py)
+            sheet.vertical("m2", x + px, y + py, channel.land(net, x + px, "lower"))
+        x += cells[name].bbox().width() / 1000 - 0.48
+    sheet.rect("m1", start - 1.5, y - 0.22, x, y + 0.22)
+    sheet.rect("m1", start - 1.5, y + RAIL - 0.22, x, y + RAIL + 0.22)
+    return x
+
+
+def resistor(sheet, w, l, x, y):
+    """A kit rppd lying along x, its body from (x, y) to (x + l, y + w); returns the centres of its left and right
+    heads' M1."""
+    cell = pcell(sheet.layout, "rppd", w=w, l=l, b=0)
+    sheet.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(1, False, nm(x + l), nm(y))))
+    return (x - 0.28, y + w / 2), (x + l + 0.28, y + w / 2)
