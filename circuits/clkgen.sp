@@ -36,12 +36,4 @@ xqb q_b q vdd vss sg13g2_inv_1
 xdacp dac_p p2d_b q_b vdd vss sg13g2_nor2_1
 xdacn dac_n p2d_b q vdd vss sg13g2_nor2_1
 
-* Wire loads
-xcw1 clock_b vss cparasitic c=3f
-xcw2 early_rc vss cparasitic c=1f
-xcw3 late_rc vss cparasitic c=1f
-xcw4 early vss cparasitic c=2f
-xcw5 late_b vss cparasitic c=1f
-xcw6 late vss cparasitic c=3f
-xcw7 q_b vss cparasitic c=1f
 .ends clkgen

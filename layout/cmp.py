@@ -88,8 +88,8 @@ def cmp(layout, cells):
 
     # rows, from the bottom: NMOS (mux, tail, preamplifier pair, latch), PMOS (mux, latch), then the loads
     # Each side's tracks have their partners' neighbours, so that both sides see the same coupling.
-    bottom = Channel(sheet, 0.5, [], ["vss", "xa", "na", "senp", "inp", "gp", "dm", "tail", "dp", "gn", "inn", "senn",
-                                      "nb", "xb", "lt"])
+    bottom = Channel(sheet, 0.5, [], ["lt", "vss", "xa", "na", "senp", "inp", "gp", "dm", "tail", "dp", "gn", "inn", "senn",
+                                      "nb", "xb"])
     y_n = bottom.top + 1.6
     mux_n = [(1.0, 0.13, 1, "senp", "cal", "gp"), (1.0, 0.13, 1, "inp", "cal_b", "gp")]
     # The pair is split in halves, A B B A, so that both sides share one centroid.
@@ -99,8 +99,8 @@ def cmp(layout, cells):
                + latch_n + [(2.0, 0.13, 1, "lt", "strobe", "vss")] + mirror(latch_n))
     y_tap_n = tap_strip(sheet, "p", 0.3, nmos[-1].right + 0.45, y_n)
 
-    middle = Channel(sheet, y_n + 5.0 + 1.2, ["cal_b", "gp", "dm", "vbn", "dp", "gn", "cal", "strobe", "xb", "xa",
-                                              "sa", "sb", "q", "qb", "vdd"],
+    middle = Channel(sheet, y_n + 5.0 + 1.2, ["cal_b", "gp", "dm", "vbn", "dp", "gn", "cal", "sa", "xa", "strobe", "xb",
+                                              "sb", "q", "qb", "vdd"],
                      ["xa", "na", "senp", "inp", "gp", "gn", "inn", "senn", "nb", "xb", "vdd"])
 
     # SR latch right of the NMOS row, mirrored like the latch it follows
@@ -125,7 +125,7 @@ def cmp(layout, cells):
     x_well = pmos[-1].right + 0.6
     sheet.rect("nwell", 0.0, y_p - 1.0, x_well + 0.3, y_p + 2.0 + 0.31)
     y_tap_p = tap_strip(sheet, "n", 0.3, x_well, y_p)
-    upper = Channel(sheet, y_p + 2.0 + 1.2, ["cal_b", "cal", "strobe", "xb", "xa"], ["dm", "vdd", "dp"])
+    upper = Channel(sheet, y_p + 2.0 + 1.2, ["cal_b", "xa", "strobe", "xb", "cal"], ["dm", "vdd", "dp"])
     channels = (bottom, middle, upper)
 
     for device in nmos:
@@ -137,13 +137,18 @@ def cmp(layout, cells):
 
     right_edge = max(right_edge, loads(sheet, 4.0, upper.top + 2.0, upper))
 
+    # The strobe rises on the latch's axis, so that its edge reaches both sides alike. The pairs' risers go in
+    # after the static nets' risers, so that they keep clear of those too.
     centre = (nmos[4].right + nmos[5].x) / 2
     latch_centre = (nmos[9].x + nmos[9].right) / 2
+    served = [channel for channel in channels if channel.tracks("strobe")]
+    ys = [y for channel in served for y in channel.tracks("strobe")]
+    riser(sheet, sheet.free(latch_centre, min(ys), max(ys)), "strobe", served)
+    join(sheet, channels, ["vdd", "cal", "cal_b"])
     for a, b in PAIRS[:4]:
         mirrored(sheet, channels, a, b, centre)
     for a, b in PAIRS[4:6]:
         mirrored(sheet, channels, a, b, latch_centre)
-    join(sheet, channels, ["vdd", "cal", "cal_b", "strobe"])
 
     # Ports come out on their M3 tracks at the left edge. The two sides of each pair get tracks of the
     # same span, so that both carry the same wiring.

@@ -247,7 +247,7 @@ def join(sheet, channels, nets):
 # Via1 spots on the kit cells' M1 pins, from the cell's origin. On the NOR the output is taken low,
 # where it is 0.3 um wide, and B right of its pin's centre, so that three M2 drops fit.
 PINS = {
-    "sg13g2_inv_1": {"A": (0.4675, 1.685), "Y": (0.97, 2.9)},
+    "sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 2.9)},
     "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.5)},
     "sg13g2_nor2_1": {"A": (0.515, 1.685), "B": (1.46, 1.685), "Y": (1.02, 0.9)},
 }
@@ -269,7 +269,7 @@ def kit_cells(layout, root, names):
 def kit_row(sheet, cells, x, y, instances, channel):
     """Kit cells abutted from x with VSS at y; each pin rises on M2 to its track in the channel's lower half, and
     the rails run 1.5 um on to the left for their ties. instances: (name, {pin: net}). Returns the row's right end."""
-    start = x
+    x = start = nm(x) / 1000
     for name, nets in instances:
         sheet.place(cells[name], x, y)
         for pin, net in nets.items():
