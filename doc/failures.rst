@@ -604,3 +604,27 @@ corner, and trim at all 14 crossings (doc/crossings.rst, commit d477871, 37 runs
 time: top took 1549 to 1864 s and trim 261 to 348 s on one thread, with eight simulations on the
 eight cores, where the longest runs with 5e-4 in the CI run at 4eef2bd were 18 minutes for top and
 231 s for a trim sample.
+
+Comparator offset from the strobe
+---------------------------------
+
+The first drawing of the comparator (commit 98594d1) met its rows but had an offset of its own. The
+cmp bench on its extracted netlist, with no mismatch, found -9.9 mV at typical, -6.6 mV at slow and
+-13.2 mV at fast at the running level. The strobe's tracks lay next to xb's in the middle and top
+channels, and its riser stood beside xb's, so the extraction put 4.37 fF between strobe and xb and
+0.56 fF between strobe and xa. Each strobe edge kicked one latch node alone. The tracks are now
+ordered so that xa and xb flank the strobe in every channel, the strobe rises on the latch's axis,
+and the risers of each pair keep 1.5 um clear of every other riser. Both couplings are now 4.4 fF,
+and the offset is 0.12 mV at typical and 0.20 mV at slow and at fast (cmp bench, extracted, one run
+each). The offset rows allow 4.5 mV at three sigma for mismatch, so the wiring had used up twice
+that.
+
+Clock generator power with long phase tracks
+--------------------------------------------
+
+The first drawing of the clock generator, which was not committed, took every phase out at the right
+edge of the cell, past the 80 um resistor, on tracks about 110 um long. Its extraction held 284 fF of
+wiring, and the clkgen bench on it gave 8.37 uW at fast against the row's 8 uW (6.16 uW at typical).
+The phases now leave at the left edge, where their drivers open the row, and the delay line's
+inverters sit next to their resistors. The wiring fell to 124 fF, and the power to 6.06 uW at fast
+and 4.30 uW at typical.

@@ -143,3 +143,150 @@ from about 1 uV to about 60 uV for a 0.25 V step, while the phase margin does no
 
 At 9721e49 the slow and fast corners of headroom, ota1_settle and bootsw_sfdr, trim and noise had
 not been run on the extracted netlists; the CI run in the README ran them all.
+
+Comparator
+----------
+
+The comparator is drawn as one cell, cmp, by layout/cmp.py on the kit's device cells and two of its
+standard cells (sg13g2_inv_1 and sg13g2_nor2_1, placed from the kit's GDS). Rows and channels are
+wired as in the first integrator (Floorplan, above). ``make layout`` writes build/gds/cmp.gds. The cell is 250.5 um by 52.7 um
+(13204 um2). The loads set its width.
+
+Floorplan
+~~~~~~~~~
+
+Three Metal3 channels and two rows of transistors fill the lower part of the cell. The NMOS row holds
+the tail device, the input mux's NMOS switches, the preamplifier pair and the latch's NMOS half. The
+PMOS row above it holds the mux's PMOS switches over their NMOS partners, and the latch's cross-coupled
+and reset devices over its NMOS half. The SR latch is a row of four kit cells (inverter, NOR, NOR,
+inverter) right of the NMOS row, on its own rails, with its pins rising on Metal2 to the middle channel.
+The rppd loads lie above the top channel across the whole width of the cell.
+
+Matching
+~~~~~~~~
+
+The preamplifier pair is split into halves of 5 um by 6 um, laid out A B B A, so that both input
+devices share one centroid. LVS merges each pair of halves into the schematic's device. The mux and the
+latch are drawn mirror-symmetric. The right half of each group is the left half reversed, with source
+and drain swapped and every net replaced by its partner (inp by inn, xa by xb, and so on). The latch's
+axis is its tail switch.
+
+Each load is four 125 kOhm segments, each a straight rppd 244.8 um long lying along the cell. The
+ten segments stand in rows D A B B A A B B A D, where A is the dm side, B the dp side and D a dummy.
+Both sides then have their centroid at the middle of the array. Each side's chain turns at every end of the
+array, and its heads reach Metal2 columns beside the array on short Metal1 stubs. vdd, dm and dp come
+down from there to the top channel. A dummy has both heads on one Metal1 strip tied to vdd, which LVS
+drops as a shorted device. The segments are not bent, because signoff's help on drawn layouts warns
+that a bent rppd is extracted at least one width longer than drawn, which simulates too high.
+
+Both sides of the comparator must see the same wiring, for the inputs (inp, inn, senp, senn) as well
+as for the mux outputs, the preamplifier outputs and the latch nodes. Four rules give that:
+
+* The tracks of a channel are ordered so that each side's track has its partner's neighbours.
+* The two risers of a pair stand at mirror positions about the axis of their group and keep 1.5 um
+  clear of every other riser.
+* Both tracks of a pair are drawn over the same span.
+* The strobe rises on the latch's axis, so that its edge couples into both latch nodes alike.
+
+The extracted wiring of the two sides then agrees within about 1 fF on the inputs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Wiring capacitance, extracted
+   * - inp, inn
+     - 30.0 and 29.5 fF
+   * - senp, senn
+     - 24.4 and 23.5 fF
+   * - gp, gn (mux outputs)
+     - 47.2 and 46.1 fF
+   * - dp, dm (preamplifier outputs)
+     - 23.3 and 25.8 fF
+   * - xa, xb (latch nodes)
+     - 25.3 and 24.4 fF
+   * - strobe to xa, strobe to xb
+     - 4.43 and 4.42 fF
+
+The last rule came from the first drawing, in which the strobe's tracks ran beside xb alone (Design
+failures, Comparator offset from the strobe).
+
+Ports
+~~~~~
+
+Every port's tracks run to the left edge of the cell, where the port is labelled on Metal3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - inp, inn
+     - running inputs (int2's outputs)
+   * - senp, senn
+     - calibrating inputs (vsense and vref)
+   * - cal, cal_b
+     - mux select, high while the bias is trimmed
+   * - strobe
+     - latch strobe, high to decide
+   * - q, qb
+     - SR latch outputs
+   * - vbn
+     - bias for the tail
+   * - vdd, vss
+     - supplies
+
+Checks
+~~~~~~
+
+``signoff run signoff/cmp.toml -j 2`` runs the kit's KLayout DRC, LVS with Magic and netgen, a
+capacitance extraction, and the cmp bench on the extracted netlist at the three corners. Its rows are
+the project's own, since no row of the specification lies on the comparator alone. They are the
+decisions at 1 mV about the offset, with no wrong decision allowed, and the decision times, within
+20 ns, at the running and the calibrating levels. In signoff/dsm.toml the comparator has its
+layout, so every bench there simulates its extracted netlist.
+
+Clock generator
+---------------
+
+The clock generator is drawn as one cell, clkgen, by layout/clkgen.py. Its sixteen kit cells
+(sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 from the kit's GDS) stand abutted in one row on their
+vdd and vss rails, and one Metal3 channel above the row carries a track for each net. ``make layout``
+writes build/gds/clkgen.gds. The cell is 110.4 um by 30.9 um (3413 um2).
+
+The two RC delays sit right of the row. Both resistors (rppd, 32 um and 80 um, straight for the same
+reason as the comparator's loads) lie within the row's height. Their capacitors (cap_cmim, 5.8 um and
+10 um square) stand above the channel and come down on Metal4 to it. The inverters of the delay line
+close the row next to the resistors, and each resistor has its RC node at its left end, so the slow
+nodes early_rc and late_rc stay a few micrometres long. Their tracks lie between the vss and vdd
+tracks, away from every clock edge.
+
+The phase drivers open the row at its left edge, and every port leaves the cell there on its own
+track, labelled on Metal3. The phases that fall at the end of p1 (p1, p1d, strobe, p2_b, p2d_b) have
+neighbouring tracks, as do those that rise there, so that few neighbours swing against each other.
+Short phase tracks matter here because every phase's wiring is charged once a clock cycle. A first
+drawing that took the phases out at the right edge, past the 80 um resistor, failed the power row at
+fast (Design failures, Clock generator power with long phase tracks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Meaning
+   * - clk
+     - clock in, 3.2 MHz
+   * - q
+     - comparator decision, for the DAC gates
+   * - p1, p1_b, p1d, p1d_b, p2, p2_b, p2d, p2d_b
+     - non-overlapping phases, their delayed copies and complements
+   * - strobe
+     - comparator strobe
+   * - dac_p, dac_n
+     - DAC gates
+   * - vdd, vss
+     - supplies
+
+``signoff run signoff/clkgen.toml -j 2`` runs DRC, LVS and the extraction, and the clkgen bench on the
+extracted netlist at the three corners. Its rows are the project's own: the non-overlap of the
+phases (gap_ns, at least 3 ns) and the supply power with the modulator's switch loads (power_uw, at
+most 8 uW). In signoff/dsm.toml the clock generator has its layout as well.

@@ -1,4 +1,4 @@
-"""Draws the comparator on the kit's KLayout device cells: klayout -zz -r layout/cmp.py"""
+"""Draws the comparator on the kit's device and standard cells: klayout -zz -r layout/cmp.py"""
 
 import os
 import sys
@@ -15,8 +15,6 @@ ROW_PITCH = 1.5
 
 PAIRS = [("inp", "inn"), ("senp", "senn"), ("gp", "gn"), ("dp", "dm"), ("xa", "xb"), ("na", "nb"), ("sa", "sb")]
 PORTS = ["inp", "inn", "senp", "senn", "cal", "cal_b", "strobe", "q", "qb", "vbn", "vdd", "vss"]
-
-
 SIDES = dict(PAIRS + [(b, a) for a, b in PAIRS])
 
 
@@ -80,13 +78,12 @@ def loads(sheet, x, y, channel):
         if net in ("vdd", "dm", "dp"):
             ys = ys + [channel.land(net, bus, "upper")]
         sheet.vertical("m2", bus, min(ys), max(ys))
-    return x + SEGMENT + 0.28 + 0.8 + 0.5 + 0.4
 
 
 def cmp(layout, cells):
     sheet = Sheet(layout, "cmp")
 
-    # rows, from the bottom: NMOS (mux, tail, preamplifier pair, latch), PMOS (mux, latch), then the loads
+    # rows, from the bottom: NMOS (tail, mux, preamplifier pair, latch), PMOS (mux, latch), then the loads
     # Each side's tracks have their partners' neighbours, so that both sides see the same coupling.
     bottom = Channel(sheet, 0.5, [], ["lt", "vss", "xa", "na", "senp", "inp", "gp", "dm", "tail", "dp", "gn", "inn", "senn",
                                       "nb", "xb"])
@@ -105,7 +102,7 @@ def cmp(layout, cells):
 
     # SR latch right of the NMOS row, mirrored like the latch it follows
     x_sr = nmos[-1].right + 4.0
-    right_edge = kit_row(sheet, cells, x_sr, y_n, [
+    kit_row(sheet, cells, x_sr, y_n, [
         ("sg13g2_inv_1", {"A": "xa", "Y": "sa"}),
         ("sg13g2_nor2_1", {"A": "sa", "B": "q", "Y": "qb"}),
         ("sg13g2_nor2_1", {"A": "sb", "B": "qb", "Y": "q"}),
@@ -117,7 +114,7 @@ def cmp(layout, cells):
     y_p = middle.top + 1.6
     mux_p = [(2.0, 0.13, 1, "senp", "cal_b", "gp"), (2.0, 0.13, 1, "inp", "cal", "gp")]
     latch_p = [(0.5, 0.13, 1, "na", "strobe", "vdd"), (0.5, 0.13, 1, "xa", "strobe", "vdd"), (1.0, 0.13, 1, "xa", "xb", "vdd")]
-    # the PMOS mux sits over the NMOS one, the latch's loads over its NMOS half
+    # the PMOS mux over the NMOS one, the latch's PMOS over its NMOS half
     left = row(sheet, "pmos", nmos[1].x, y_p, mux_p)
     mux_right = row(sheet, "pmos", nmos[6].x, y_p, mirror(mux_p))
     latch = row(sheet, "pmos", nmos[8].x, y_p, latch_p + mirror(latch_p))
@@ -135,7 +132,7 @@ def cmp(layout, cells):
     tie(sheet, bottom, "vss", nmos[0].right + 0.375, y_tap_n)
     tie(sheet, middle, "vdd", (left[-1].right + mux_right[0].x) / 2, y_tap_p)
 
-    right_edge = max(right_edge, loads(sheet, 4.0, upper.top + 2.0, upper))
+    loads(sheet, 4.0, upper.top + 2.0, upper)
 
     # The strobe rises on the latch's axis, so that its edge reaches both sides alike. The pairs' risers go in
     # after the static nets' risers, so that they keep clear of those too.
