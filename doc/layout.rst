@@ -246,6 +246,53 @@ decisions at 1 mV about the offset, with no wrong decision allowed, and the deci
 20 ns, at the running and the calibrating levels. In signoff/dsm.toml the comparator has its
 layout, so every bench there simulates its extracted netlist.
 
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff run signoff/cmp.toml -j 2`` at commit d27556e, one run at each
+corner with no mismatch. The schematic column is the cmp bench at typical on the schematic, with the
+estimated wire loads that the drawing replaced. The extraction adds 631 fF of wiring, about 25 fF of it
+on each latch node where 2 fF was estimated, so the decision takes about twice as long as on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Schematic, typical
+   * - Wrong decisions at 1 mV, running and calibrating
+     - 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - Decision time at 1 mV, running and calibrating
+     - <= 20 ns
+     - 1.26 and 1.25 ns
+     - 2.24 and 2.32 ns
+     - 0.86 and 0.86 ns
+     - 0.53 and 0.52 ns
+   * - Offset, running and calibrating
+     - reported
+     - 0.12 and -0.14 mV
+     - 0.20 and -0.29 mV
+     - 0.20 and -0.12 mV
+     - 0.00 and 0.02 mV
+   * - Threshold after 250 mV less offset (run_overdrive_mv)
+     - reported
+     - 3.34 mV
+     - 3.96 mV
+     - 2.32 mV
+     - 0.88 mV
+
+In signoff/dsm.toml at typical, the cmp bench on the extracted comparator met every row. The offset's
+mean -+ 3 sigma over six mismatch samples reached -3.04 mV running and -3.48 mV calibrating
+(limits +-4.5 mV), and no decision was wrong at 1.08 V and 85 C.
+
 Clock generator
 ---------------
 
@@ -290,3 +337,37 @@ fast (Design failures, Clock generator power with long phase tracks).
 extracted netlist at the three corners. Its rows are the project's own: the non-overlap of the
 phases (gap_ns, at least 3 ns) and the supply power with the modulator's switch loads (power_uw, at
 most 8 uW). In signoff/dsm.toml the clock generator has its layout as well.
+
+The figures below are from ``signoff run signoff/clkgen.toml -j 2`` at commit d27556e. The schematic
+column is the clkgen bench on the schematic with its estimated wire loads. The extraction adds 124 fF
+of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Schematic (typical, slow, fast)
+   * - Non-overlap (gap_ns)
+     - >= 3 ns
+     - 5.18 ns
+     - 6.71 ns
+     - 4.20 ns
+     - 4.89, 6.26, 3.95 ns
+   * - Supply power (power_uw)
+     - <= 8 uW
+     - 4.30 uW
+     - 3.49 uW
+     - 6.06 uW
+     - 3.70, 3.00, 5.30 uW
+   * - Delay of p1d after p1 (p1d_delay_ns)
+     - reported
+     - 1.40 ns
+     - 2.27 ns
+     - 0.97 ns
+     - 1.07 ns (typical)
+
+The same bench in signoff/dsm.toml at typical gave 5.18 ns and 4.30 uW.
