@@ -267,8 +267,7 @@ def kit_cells(layout, root, names):
 
 
 def kit_row(sheet, cells, x, y, instances, channel):
-    """Kit cells abutted from x with VSS at y; each pin rises on M2 to its track in the channel's lower half, and
-    the rails run 1.5 um on to the left for their ties. instances: (name, {pin: net}). Returns the row's right end."""
+    """Kit cells abutted from x with VSS at y, each pin rising on M2 to the channel's lower half; returns the right end."""
     x = start = nm(x) / 1000
     for name, nets in instances:
         sheet.place(cells[name], x, y)
@@ -276,15 +275,15 @@ def kit_row(sheet, cells, x, y, instances, channel):
             px, py = PINS[name][pin]
             sheet.cut("m1", x + px, y + py)
             sheet.vertical("m2", x + px, y + py, channel.land(net, x + px, "lower"))
-        x += cells[name].bbox().width() / 1000 - 0.48
+        x += cells[name].bbox().width() / 1000 - 0.48  # its well overhangs 0.24 um each side
+    # the rails run on 1.5 um left of the row, for their ties
     sheet.rect("m1", start - 1.5, y - 0.22, x, y + 0.22)
     sheet.rect("m1", start - 1.5, y + RAIL - 0.22, x, y + RAIL + 0.22)
     return x
 
 
 def resistor(sheet, w, l, x, y):
-    """A kit rppd lying along x, its body from (x, y) to (x + l, y + w); returns the centres of its left and right
-    heads' M1."""
+    """A kit rppd lying along x with its body from (x, y) to (x + l, y + w); returns its heads' M1 centres, left first."""
     cell = pcell(sheet.layout, "rppd", w=w, l=l, b=0)
     sheet.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(1, False, nm(x + l), nm(y))))
     return (x - 0.28, y + w / 2), (x + l + 0.28, y + w / 2)
