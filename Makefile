@@ -35,7 +35,7 @@ $(BUILD)/gds/%.gds: layout/%.py layout/draw.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$*.py
 	test -s $@
 
-# doc/int1.png is generated from the layout and committed
+# doc/CELL.png of every drawn cell is generated from the layout and committed
 picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
