@@ -64,16 +64,16 @@ rdac2n dac2_n_src dac2_n 200
 
 * devices under test, int1 loaded by an int2 and int2 by the comparator's input capacitance
 xint1 vinp vinn y1a y1b y1a y1b x1p x1n t1p t1n b1p b1n ctl1 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac1_p dac1_n cal cal_b vdd 0 int1
-xload y1a y1b ya yb vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
+xload y1a y1b ya yb ya yb xlp xln bslp bsln ctll vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
 cya ya 0 20f
 cyb yb 0 20f
-xint2 y1p y1n y2a y2b vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
+xint2 y1p y1n y2a y2b y2a y2b x2p x2n bs2p bs2n ctl2 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac2_p dac2_n cal cal_b vdd 0 int2
 cy2a y2a 0 20f
 cy2b y2b 0 20f
 
-* Replicas of ota1's upper input devices and loads. Their terminals copy the node voltages of the
-* devices in int1, whose extracted netlist renumbers its devices, so a replica shows its device's
-* Vds and Vdsat on the drawn int1 as on the schematic.
+* Replicas of ota1's and ota2's upper input devices and loads. Their terminals copy the node
+* voltages of the devices in int1 and int2, whose extracted netlists renumber their devices, so a
+* replica shows its device's Vds and Vdsat on the drawn cell as on the schematic.
 brd1 rd1 0 v = v(y1b)
 brg1 rg1 0 v = v(x1p)
 brs1 rs1 0 v = v(xint1.xota.xcore.mid1)
@@ -85,16 +85,27 @@ xr2hi rd2 rg2 rs2 0 sg13_lv_nmos w=32u l=0.5u
 brl0 rl0 0 v = v(ctl1)
 xr1load rd1 rl0 vdd vdd sg13_lv_pmos w=20u l=4u
 xr2load rd2 rl0 vdd vdd sg13_lv_pmos w=20u l=4u
+brd3 rd3 0 v = v(y2b)
+brg3 rg3 0 v = v(x2p)
+brs3 rs3 0 v = v(xint2.xota.xcore.mid1)
+xr3hi rd3 rg3 rs3 0 sg13_lv_nmos w=8u l=0.5u
+brd4 rd4 0 v = v(y2a)
+brg4 rg4 0 v = v(x2n)
+brs4 rs4 0 v = v(xint2.xota.xcore.mid2)
+xr4hi rd4 rg4 rs4 0 sg13_lv_nmos w=8u l=0.5u
+brl1 rl1 0 v = v(ctl2)
+xr3load rd3 rl1 vdd vdd sg13_lv_pmos w=4u l=4u
+xr4load rd4 rl1 vdd vdd sg13_lv_pmos w=4u l=4u
 
 * Nodes that only capacitors reach are held at t = 0 only (CMFB nodes by the rule that
 * their SC network settles to), through 10 kOhm, and left free afterwards.
 bhctl1 ctl1 0 i = (time > 0 ? 0 : 1e-4) * (v(ctl1) - (v(vbp) + 0.5 * (v(y1a) + v(y1b)) - v(vocm)))
-bhctll xload.xota.ctl 0 i = (time > 0 ? 0 : 1e-4) * (v(xload.xota.ctl) - (v(vbp) + 0.5 * (v(ya) + v(yb)) - v(vocm)))
-bhbspl xload.xsc.bsp 0 i = (time > 0 ? 0 : 1e-4) * (v(xload.xsc.bsp) - (v(vocm)))
-bhbsnl xload.xsc.bsn 0 i = (time > 0 ? 0 : 1e-4) * (v(xload.xsc.bsn) - (v(vocm)))
-bhctl2 xint2.xota.ctl 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xota.ctl) - (v(vbp) + 0.5 * (v(y2a) + v(y2b)) - v(vocm)))
-bhbsp2 xint2.xsc.bsp 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xsc.bsp) - (v(vocm)))
-bhbsn2 xint2.xsc.bsn 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xsc.bsn) - (v(vocm)))
+bhctll ctll 0 i = (time > 0 ? 0 : 1e-4) * (v(ctll) - (v(vbp) + 0.5 * (v(ya) + v(yb)) - v(vocm)))
+bhbspl bslp 0 i = (time > 0 ? 0 : 1e-4) * (v(bslp) - (v(vocm)))
+bhbsnl bsln 0 i = (time > 0 ? 0 : 1e-4) * (v(bsln) - (v(vocm)))
+bhctl2 ctl2 0 i = (time > 0 ? 0 : 1e-4) * (v(ctl2) - (v(vbp) + 0.5 * (v(y2a) + v(y2b)) - v(vocm)))
+bhbsp2 bs2p 0 i = (time > 0 ? 0 : 1e-4) * (v(bs2p) - (v(vocm)))
+bhbsn2 bs2n 0 i = (time > 0 ? 0 : 1e-4) * (v(bs2n) - (v(vocm)))
 
 .options method = gear reltol = 1e-4
 .control
@@ -103,10 +114,10 @@ save @n.xr1hi.nsg13_lv_nmos[vds] @n.xr1hi.nsg13_lv_nmos[vdss]
 save @n.xr2hi.nsg13_lv_nmos[vds] @n.xr2hi.nsg13_lv_nmos[vdss]
 save @n.xr1load.nsg13_lv_pmos[vds] @n.xr1load.nsg13_lv_pmos[vdss]
 save @n.xr2load.nsg13_lv_pmos[vds] @n.xr2load.nsg13_lv_pmos[vdss]
-save @n.xint2.xota.xcore.xin1hi.nsg13_lv_nmos[vds] @n.xint2.xota.xcore.xin1hi.nsg13_lv_nmos[vdss]
-save @n.xint2.xota.xcore.xin2hi.nsg13_lv_nmos[vds] @n.xint2.xota.xcore.xin2hi.nsg13_lv_nmos[vdss]
-save @n.xint2.xota.xcore.xload1.nsg13_lv_pmos[vds] @n.xint2.xota.xcore.xload1.nsg13_lv_pmos[vdss]
-save @n.xint2.xota.xcore.xload2.nsg13_lv_pmos[vds] @n.xint2.xota.xcore.xload2.nsg13_lv_pmos[vdss]
+save @n.xr3hi.nsg13_lv_nmos[vds] @n.xr3hi.nsg13_lv_nmos[vdss]
+save @n.xr4hi.nsg13_lv_nmos[vds] @n.xr4hi.nsg13_lv_nmos[vdss]
+save @n.xr3load.nsg13_lv_pmos[vds] @n.xr3load.nsg13_lv_pmos[vdss]
+save @n.xr4load.nsg13_lv_pmos[vds] @n.xr4load.nsg13_lv_pmos[vdss]
 tran 1n 5.7u
 
 * swing at the peaks
@@ -156,12 +167,12 @@ let hr1_load_mv = min(hr1_load_mv, hr1_load_11)
 let hr1_load_mv = min(hr1_load_mv, hr1_load_12)
 let hr1_load_mv = min(hr1_load_mv, hr1_load_13)
 echo "hr1_load_mv = $&hr1_load_mv"
-let mpair20 = 1000 * (abs(@n.xint2.xota.xcore.xin1hi.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xcore.xin1hi.nsg13_lv_nmos[vdss]))
+let mpair20 = 1000 * (abs(@n.xr3hi.nsg13_lv_nmos[vds]) - abs(@n.xr3hi.nsg13_lv_nmos[vdss]))
 meas tran hr2_pair_00 find mpair20 at = 1.0815u
 meas tran hr2_pair_01 find mpair20 at = 1.2375u
 meas tran hr2_pair_02 find mpair20 at = 2.3315u
 meas tran hr2_pair_03 find mpair20 at = 2.4875u
-let mpair21 = 1000 * (abs(@n.xint2.xota.xcore.xin2hi.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xcore.xin2hi.nsg13_lv_nmos[vdss]))
+let mpair21 = 1000 * (abs(@n.xr4hi.nsg13_lv_nmos[vds]) - abs(@n.xr4hi.nsg13_lv_nmos[vdss]))
 meas tran hr2_pair_10 find mpair21 at = 1.0815u
 meas tran hr2_pair_11 find mpair21 at = 1.2375u
 meas tran hr2_pair_12 find mpair21 at = 2.3315u
@@ -175,12 +186,12 @@ let hr2_pair_mv = min(hr2_pair_mv, hr2_pair_11)
 let hr2_pair_mv = min(hr2_pair_mv, hr2_pair_12)
 let hr2_pair_mv = min(hr2_pair_mv, hr2_pair_13)
 echo "hr2_pair_mv = $&hr2_pair_mv"
-let mload20 = 1000 * (abs(@n.xint2.xota.xcore.xload1.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xcore.xload1.nsg13_lv_pmos[vdss]))
+let mload20 = 1000 * (abs(@n.xr3load.nsg13_lv_pmos[vds]) - abs(@n.xr3load.nsg13_lv_pmos[vdss]))
 meas tran hr2_load_00 find mload20 at = 1.0815u
 meas tran hr2_load_01 find mload20 at = 1.2375u
 meas tran hr2_load_02 find mload20 at = 2.3315u
 meas tran hr2_load_03 find mload20 at = 2.4875u
-let mload21 = 1000 * (abs(@n.xint2.xota.xcore.xload2.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xcore.xload2.nsg13_lv_pmos[vdss]))
+let mload21 = 1000 * (abs(@n.xr4load.nsg13_lv_pmos[vds]) - abs(@n.xr4load.nsg13_lv_pmos[vdss]))
 meas tran hr2_load_10 find mload21 at = 1.0815u
 meas tran hr2_load_11 find mload21 at = 1.2375u
 meas tran hr2_load_12 find mload21 at = 2.3315u

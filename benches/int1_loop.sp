@@ -69,7 +69,7 @@ vprbp outp oxp dc 0 ac 0
 vprbn outn oxn dc 0 ac 0
 iprbp 0 oxp dc 0 ac 0
 iprbn 0 oxn dc 0 ac 0
-xint2 outp outn y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
+xint2 outp outn y2p y2n y2p y2n x2p x2n bs2p bs2n ctl2 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
 cy2p y2p 0 20f
 cy2n y2n 0 20f
 
@@ -88,27 +88,27 @@ rfx1 xn fx1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 bhc0 ctl 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(ctl) - (v(vbp) + 0.5 * (v(outp) + v(outn)) - v(vocm)))
 bfc0 fc0 0 v = {mode} > 0.5 ? {level_c} + 0.5 * (v(outp) + v(outn)) - {level_oc} : {level_c}
 rfc0 ctl fc0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhy0 xint2.xp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xp) - (v(vref)))
+bhy0 x2p 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(x2p) - (v(vref)))
 bfy0 fy0 0 v = {level_y}
-rfy0 xint2.xp fy0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhy1 xint2.xn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xn) - (v(vref)))
+rfy0 x2p fy0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhy1 x2n 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(x2n) - (v(vref)))
 bfy1 fy1 0 v = {level_y}
-rfy1 xint2.xn fy1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhd0 xint2.xota.ctl 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xota.ctl) - (v(vbp) + 0.5 * (v(y2p) + v(y2n)) - v(vocm)))
+rfy1 x2n fy1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhd0 ctl2 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(ctl2) - (v(vbp) + 0.5 * (v(y2p) + v(y2n)) - v(vocm)))
 bfd0 fd0 0 v = {mode} > 0.5 ? {level_d} + 0.5 * (v(y2p) + v(y2n)) - {level_od} : {level_d}
-rfd0 xint2.xota.ctl fd0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhs0 xint2.xsc.bsp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xsc.bsp) - (v(vocm)))
+rfd0 ctl2 fd0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhs0 bs2p 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(bs2p) - (v(vocm)))
 bfs0 fs0 0 v = {level_s}
-rfs0 xint2.xsc.bsp fs0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhs1 xint2.xsc.bsn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xint2.xsc.bsn) - (v(vocm)))
+rfs0 bs2p fs0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhs1 bs2n 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(bs2n) - (v(vocm)))
 bfs1 fs1 0 v = {level_s}
-rfs1 xint2.xsc.bsn fs1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+rfs1 bs2n fs1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 
 .options method = gear reltol = 1e-4
 .control
 save v(vocm) v(vbp) v(vref)
 save v(outp) v(outn) v(oxp) v(oxn) v(xp) v(xn) v(ctl) i(vprbp) i(vprbn)
-save v(xint2.xp) v(xint2.xn) v(xint2.xota.ctl) v(xint2.xsc.bsp) v(xint2.xsc.bsn) v(y2p) v(y2n)
+save v(x2p) v(x2n) v(ctl2) v(bs2p) v(bs2n) v(y2p) v(y2n)
 
 * clocked run, levels read at the end of p2 in the last two cycles (v = +1, then -1)
 tran 1n 3u
@@ -124,11 +124,11 @@ let out_c = 0.5 * (v(outp) + v(outn))
 meas tran oc_8 find out_c at = 2.644u
 meas tran oc_9 find out_c at = 2.9565u
 let level_oc = (oc_8 + oc_9) / 2
-let node_y = (v(xint2.xp) + v(xint2.xn)) / 2
+let node_y = (v(x2p) + v(x2n)) / 2
 meas tran y_8 find node_y at = 2.644u
 meas tran y_9 find node_y at = 2.9565u
 let level_y = (y_8 + y_9) / 2
-let node_d = (v(xint2.xota.ctl)) / 1
+let node_d = (v(ctl2)) / 1
 meas tran d_8 find node_d at = 2.644u
 meas tran d_9 find node_d at = 2.9565u
 let level_d = (d_8 + d_9) / 2
@@ -136,7 +136,7 @@ let out_d = 0.5 * (v(y2p) + v(y2n))
 meas tran od_8 find out_d at = 2.644u
 meas tran od_9 find out_d at = 2.9565u
 let level_od = (od_8 + od_9) / 2
-let node_s = (v(xint2.xsc.bsp) + v(xint2.xsc.bsn)) / 2
+let node_s = (v(bs2p) + v(bs2n)) / 2
 meas tran s_8 find node_s at = 2.644u
 meas tran s_9 find node_s at = 2.9565u
 let level_s = (s_8 + s_9) / 2

@@ -1,13 +1,12 @@
 * int2_loop: second integrator frozen in p2, loop opened at the OTA outputs
 
+.include $ROOT/circuits/int2.sp
+
 .param tclk = 312.5n
 .param mode = 0
-.param level_xa = 0.5
-.param level_ca = 0.7 level_oca = 0.70
-.param level_sa = 0.5
-.param level_xb = 0.5
-.param level_cb = 0.7 level_ocb = 0.70
-.param level_sb = 0.5
+.param level_x = 0.5
+.param level_c = 0.7 level_oc = 0.70
+.param level_s = 0.5
 
 * supply, references and bias
 vdd vdd 0 {vdd}
@@ -56,36 +55,17 @@ rdacn dac_n_src dac_n 200
 rcal cal_src cal 200
 rcalb cal_b_src cal_b 200
 
-* Copy a: int2 as in circuits/int2.sp, opened at ota2's output ports, for the differential
-* loop. The comparator is stood in for by its input capacitance.
-xsc2_a y1p y1n xp_a xn_a outp_a outn_a vref vocm p1 p1d p1d_b p2 p2d p2d_b dac_p dac_n cal cal_b vdd 0 sc2
-xota_a xp_a xn_a oxp_a oxn_a vocm vbn p1 p1_b p2 p2_b vdd 0 ota2
-xwxp_a xp_a 0 cparasitic c=2f
-xwxn_a xn_a 0 cparasitic c=2f
-xwoutp_a outp_a 0 cparasitic c=2f
-xwoutn_a outn_a 0 cparasitic c=2f
-vprbp_a outp_a oxp_a dc 0 ac 0
-vprbn_a outn_a oxn_a dc 0 ac 0
-iprbp_a 0 oxp_a dc 0 ac 0
-iprbn_a 0 oxn_a dc 0 ac 0
-cinp_a outp_a 0 20f
-cinn_a outn_a 0 20f
-
-* Copy b: the same with ota2's core and CMFB as two instances, opened between them, for the
-* common-mode loop.
-xsc2_b y1p y1n xp_b xn_b outp_b outn_b vref vocm p1 p1d p1d_b p2 p2d p2d_b dac_p dac_n cal cal_b vdd 0 sc2
-xcore_b xp_b xn_b oxp_b oxn_b ctl_b vbn vdd 0 ota2_core
-xcmfb_b outp_b outn_b ctl_b vocm vbn p1 p1_b p2 p2_b vdd 0 ota2_cmfb
-xwxp_b xp_b 0 cparasitic c=2f
-xwxn_b xn_b 0 cparasitic c=2f
-xwoutp_b outp_b 0 cparasitic c=2f
-xwoutn_b outn_b 0 cparasitic c=2f
-vprbp_b outp_b oxp_b dc 0 ac 0
-vprbn_b outn_b oxn_b dc 0 ac 0
-iprbp_b 0 oxp_b dc 0 ac 0
-iprbn_b 0 oxn_b dc 0 ac 0
-cinp_b outp_b 0 20f
-cinn_b outn_b 0 20f
+* int2 whole, opened between ota2's outputs (amp_outp, amp_outn) and Ci2's output plates with
+* the CMFB sense (outp, outn), which the modulator joins. The probes there open the differential
+* loop when driven in antiphase and the common-mode loop when driven in phase. The comparator
+* is stood in for by its input capacitance.
+xint2 y1p y1n outp outn oxp oxn xp xn bsp bsn ctl vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
+vprbp outp oxp dc 0 ac 0
+vprbn outn oxn dc 0 ac 0
+iprbp 0 oxp dc 0 ac 0
+iprbn 0 oxn dc 0 ac 0
+cinp outp 0 20f
+cinn outn 0 20f
 
 * Fixtures for the nodes that only capacitors reach. Gate leakage (about 100 pA on ctl at
 * 27 C) would need volts across a 1 TOhm tie and leaves the operating point numerically
@@ -93,123 +73,84 @@ cinn_b outn_b 0 20f
 * noise analyses. mode 0, clocked run: 1 TOhm, and held through 10 kOhm at t = 0 only (a CMFB
 * node by the rule that its SC network settles to). mode 1, frozen: the level of the clocked
 * run; a CMFB node is servoed to the output common mode of the clocked run instead.
-bhxa0 xp_a 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xp_a) - (v(vref)))
-bfxa0 fxa0 0 v = {level_xa}
-rfxa0 xp_a fxa0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhxa1 xn_a 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xn_a) - (v(vref)))
-bfxa1 fxa1 0 v = {level_xa}
-rfxa1 xn_a fxa1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhca0 xota_a.ctl 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xota_a.ctl) - (v(vbp) + 0.5 * (v(outp_a) + v(outn_a)) - v(vocm)))
-bfca0 fca0 0 v = {mode} > 0.5 ? {level_ca} + 0.5 * (v(outp_a) + v(outn_a)) - {level_oca} : {level_ca}
-rfca0 xota_a.ctl fca0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhsa0 xsc2_a.bsp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xsc2_a.bsp) - (v(vocm)))
-bfsa0 fsa0 0 v = {level_sa}
-rfsa0 xsc2_a.bsp fsa0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhsa1 xsc2_a.bsn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xsc2_a.bsn) - (v(vocm)))
-bfsa1 fsa1 0 v = {level_sa}
-rfsa1 xsc2_a.bsn fsa1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhxb0 xp_b 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xp_b) - (v(vref)))
-bfxb0 fxb0 0 v = {level_xb}
-rfxb0 xp_b fxb0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhxb1 xn_b 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xn_b) - (v(vref)))
-bfxb1 fxb1 0 v = {level_xb}
-rfxb1 xn_b fxb1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhcb0 ctl_b 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(ctl_b) - (v(vbp) + 0.5 * (v(outp_b) + v(outn_b)) - v(vocm)))
-bfcb0 fcb0 0 v = {mode} > 0.5 ? {level_cb} + 0.5 * (v(outp_b) + v(outn_b)) - {level_ocb} : {level_cb}
-rfcb0 ctl_b fcb0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhsb0 xsc2_b.bsp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xsc2_b.bsp) - (v(vocm)))
-bfsb0 fsb0 0 v = {level_sb}
-rfsb0 xsc2_b.bsp fsb0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
-bhsb1 xsc2_b.bsn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xsc2_b.bsn) - (v(vocm)))
-bfsb1 fsb1 0 v = {level_sb}
-rfsb1 xsc2_b.bsn fsb1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhx0 xp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xp) - (v(vref)))
+bfx0 fx0 0 v = {level_x}
+rfx0 xp fx0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhx1 xn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(xn) - (v(vref)))
+bfx1 fx1 0 v = {level_x}
+rfx1 xn fx1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhc0 ctl 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(ctl) - (v(vbp) + 0.5 * (v(outp) + v(outn)) - v(vocm)))
+bfc0 fc0 0 v = {mode} > 0.5 ? {level_c} + 0.5 * (v(outp) + v(outn)) - {level_oc} : {level_c}
+rfc0 ctl fc0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhs0 bsp 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(bsp) - (v(vocm)))
+bfs0 fs0 0 v = {level_s}
+rfs0 bsp fs0 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
+bhs1 bsn 0 i = (time > 0 || {mode} > 0.5 ? 0 : 1e-4) * (v(bsn) - (v(vocm)))
+bfs1 fs1 0 v = {level_s}
+rfs1 bsn fs1 {mode > 0.5 ? 1m : 1T} ac=1T noisy=0
 
 .options method = gear reltol = 1e-4
 .control
 save v(vocm) v(vbp) v(vref)
-save v(outp_a) v(outn_a) v(oxp_a) v(oxn_a) v(xp_a) v(xn_a) i(vprbp_a) i(vprbn_a)
-save v(outp_b) v(outn_b) v(oxp_b) v(oxn_b) v(xp_b) v(xn_b) i(vprbp_b) i(vprbn_b)
-save v(xota_a.ctl) v(xsc2_a.bsp) v(xsc2_a.bsn) v(ctl_b) v(xsc2_b.bsp) v(xsc2_b.bsn)
+save v(outp) v(outn) v(oxp) v(oxn) v(xp) v(xn) v(ctl) v(bsp) v(bsn) i(vprbp) i(vprbn)
 
 * clocked run, levels read at the end of p2 in the last two cycles (v = +1, then -1)
 tran 1n 3u
-let node_xa = (v(xp_a) + v(xn_a)) / 2
-meas tran xa_8 find node_xa at = 2.644u
-meas tran xa_9 find node_xa at = 2.9565u
-let level_xa = (xa_8 + xa_9) / 2
-let node_ca = (v(xota_a.ctl)) / 1
-meas tran ca_8 find node_ca at = 2.644u
-meas tran ca_9 find node_ca at = 2.9565u
-let level_ca = (ca_8 + ca_9) / 2
-let out_ca = 0.5 * (v(outp_a) + v(outn_a))
-meas tran oca_8 find out_ca at = 2.644u
-meas tran oca_9 find out_ca at = 2.9565u
-let level_oca = (oca_8 + oca_9) / 2
-let node_sa = (v(xsc2_a.bsp) + v(xsc2_a.bsn)) / 2
-meas tran sa_8 find node_sa at = 2.644u
-meas tran sa_9 find node_sa at = 2.9565u
-let level_sa = (sa_8 + sa_9) / 2
-let node_xb = (v(xp_b) + v(xn_b)) / 2
-meas tran xb_8 find node_xb at = 2.644u
-meas tran xb_9 find node_xb at = 2.9565u
-let level_xb = (xb_8 + xb_9) / 2
-let node_cb = (v(ctl_b)) / 1
-meas tran cb_8 find node_cb at = 2.644u
-meas tran cb_9 find node_cb at = 2.9565u
-let level_cb = (cb_8 + cb_9) / 2
-let out_cb = 0.5 * (v(outp_b) + v(outn_b))
-meas tran ocb_8 find out_cb at = 2.644u
-meas tran ocb_9 find out_cb at = 2.9565u
-let level_ocb = (ocb_8 + ocb_9) / 2
-let node_sb = (v(xsc2_b.bsp) + v(xsc2_b.bsn)) / 2
-meas tran sb_8 find node_sb at = 2.644u
-meas tran sb_9 find node_sb at = 2.9565u
-let level_sb = (sb_8 + sb_9) / 2
-let tran_cm_err_mv = 1000 * abs(level_oca - 0.70)
+let node_x = (v(xp) + v(xn)) / 2
+meas tran x_8 find node_x at = 2.644u
+meas tran x_9 find node_x at = 2.9565u
+let level_x = (x_8 + x_9) / 2
+let node_c = (v(ctl)) / 1
+meas tran c_8 find node_c at = 2.644u
+meas tran c_9 find node_c at = 2.9565u
+let level_c = (c_8 + c_9) / 2
+let out_c = 0.5 * (v(outp) + v(outn))
+meas tran oc_8 find out_c at = 2.644u
+meas tran oc_9 find out_c at = 2.9565u
+let level_oc = (oc_8 + oc_9) / 2
+let node_s = (v(bsp) + v(bsn)) / 2
+meas tran s_8 find node_s at = 2.644u
+meas tran s_9 find node_s at = 2.9565u
+let level_s = (s_8 + s_9) / 2
+let tran_cm_err_mv = 1000 * abs(level_oc - 0.70)
 echo "tran_cm_err_mv = $&tran_cm_err_mv"
-echo "level_x = $&level_xa"
-echo "level_c = $&level_ca"
-echo "level_s = $&level_sa"
-set ctl_tran = $&level_ca
+echo "level_x = $&level_x"
+echo "level_c = $&level_c"
+echo "level_s = $&level_s"
+set ctl_tran = $&level_c
 
 * frozen in p2
 alterparam mode = 1
-alterparam level_xa = $&level_xa
-alterparam level_ca = $&level_ca
-alterparam level_oca = $&level_oca
-alterparam level_sa = $&level_sa
-alterparam level_xb = $&level_xb
-alterparam level_cb = $&level_cb
-alterparam level_ocb = $&level_ocb
-alterparam level_sb = $&level_sb
+alterparam level_x = $&level_x
+alterparam level_c = $&level_c
+alterparam level_oc = $&level_oc
+alterparam level_s = $&level_s
 reset
 op
-let cm_err_a = abs(0.5 * (v(outp_a) + v(outn_a)) - v(vocm))
-let cm_err_b = abs(0.5 * (v(outp_b) + v(outn_b)) - v(vocm))
-let cm_err_mv = 1000 * max(cm_err_a, cm_err_b)
+let cm_err_mv = 1000 * abs(0.5 * (v(outp) + v(outn)) - v(vocm))
 echo "cm_err_mv = $&cm_err_mv"
-let ctl_shift_mv = 1000 * (v(xota_a.ctl) - $ctl_tran)
+let ctl_shift_mv = 1000 * (v(ctl) - $ctl_tran)
 echo "ctl_shift_mv = $&ctl_shift_mv"
 
-* differential loop, copy a: voltage injection, then current injection
-alter @vprbp_a[acmag] = 1
-alter @vprbn_a[acmag] = 1
-alter @vprbn_a[acphase] = 180
+* differential loop: voltage injection, then current injection
+alter @vprbp[acmag] = 1
+alter @vprbn[acmag] = 1
+alter @vprbn[acphase] = 180
 ac dec 20 10 10g
-let a_ota = (v(oxp_a) - v(oxn_a)) / (v(xp_a) - v(xn_a))
+let a_ota = (v(oxp) - v(oxn)) / (v(xp) - v(xn))
 let a_db = db(a_ota)
 meas ac dc_gain_db find a_db at = 1k
 echo "dc_gain_db = $&dc_gain_db"
-let tv = -(v(oxp_a) - v(oxn_a)) / (v(outp_a) - v(outn_a))
+let tv = -(v(oxp) - v(oxn)) / (v(outp) - v(outn))
 
-alter @vprbp_a[acmag] = 0
-alter @vprbn_a[acmag] = 0
-alter @iprbp_a[acmag] = 1
-alter @iprbn_a[acmag] = 1
-alter @iprbn_a[acphase] = 180
+alter @vprbp[acmag] = 0
+alter @vprbn[acmag] = 0
+alter @iprbp[acmag] = 1
+alter @iprbn[acmag] = 1
+alter @iprbn[acphase] = 180
 ac dec 20 10 10g
-let iyp = -i(vprbp_a)
-let iyn = -i(vprbn_a)
+let iyp = -i(vprbp)
+let iyn = -i(vprbn)
 let ti = (2 - (iyp - iyn)) / (iyp - iyn)
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let t_db = db(t)
@@ -223,21 +164,23 @@ echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_db = $&loop_db"
 
-* common-mode loop, copy b
-alter @iprbp_a[acmag] = 0
-alter @iprbn_a[acmag] = 0
-alter @vprbp_b[acmag] = 1
-alter @vprbn_b[acmag] = 1
+* common-mode loop: the same probes in phase
+alter @iprbp[acmag] = 0
+alter @iprbn[acmag] = 0
+alter @iprbn[acphase] = 0
+alter @vprbp[acmag] = 1
+alter @vprbn[acmag] = 1
+alter @vprbn[acphase] = 0
 ac dec 20 10 10g
-let tv = -(v(oxp_b) + v(oxn_b)) / (v(outp_b) + v(outn_b))
+let tv = -(v(oxp) + v(oxn)) / (v(outp) + v(outn))
 
-alter @vprbp_b[acmag] = 0
-alter @vprbn_b[acmag] = 0
-alter @iprbp_b[acmag] = 1
-alter @iprbn_b[acmag] = 1
+alter @vprbp[acmag] = 0
+alter @vprbn[acmag] = 0
+alter @iprbp[acmag] = 1
+alter @iprbn[acmag] = 1
 ac dec 20 10 10g
-let iyp = -i(vprbp_b)
-let iyn = -i(vprbn_b)
+let iyp = -i(vprbp)
+let iyn = -i(vprbn)
 let ti = (2 - (iyp + iyn)) / (iyp + iyn)
 let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let t_db = db(t)

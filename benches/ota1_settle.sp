@@ -65,16 +65,16 @@ rinn vinn_src vinn 1k
 
 * int1, loaded by int2 and the comparator's input capacitance
 xint1 vinp vinn y1p y1n y1p y1n x1p x1n t1p t1n b1p b1n ctl1 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int1
-xint2 y1p y1n y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
+xint2 y1p y1n y2p y2n y2p y2n x2p x2n bs2p bs2n ctl2 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal cal_b vdd 0 int2
 cy2p y2p 0 20f
 cy2n y2n 0 20f
 
 * Nodes that only capacitors reach are held at t = 0 only, through 10 kOhm (CMFB nodes by
 * the rule that their SC network settles to), and left free afterwards.
 bhc1 ctl1 0 i = (time > 0 ? 0 : 1e-4) * (v(ctl1) - (v(vbp) + 0.5 * (v(y1p) + v(y1n)) - v(vocm)))
-bhc2 xint2.xota.ctl 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xota.ctl) - (v(vbp) + 0.5 * (v(y2p) + v(y2n)) - v(vocm)))
-bhsp xint2.xsc.bsp 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xsc.bsp) - v(vocm))
-bhsn xint2.xsc.bsn 0 i = (time > 0 ? 0 : 1e-4) * (v(xint2.xsc.bsn) - v(vocm))
+bhc2 ctl2 0 i = (time > 0 ? 0 : 1e-4) * (v(ctl2) - (v(vbp) + 0.5 * (v(y2p) + v(y2n)) - v(vocm)))
+bhsp bs2p 0 i = (time > 0 ? 0 : 1e-4) * (v(bs2p) - v(vocm))
+bhsn bs2n 0 i = (time > 0 ? 0 : 1e-4) * (v(bs2n) - v(vocm))
 
 .options method = gear reltol = 1e-5
 .control

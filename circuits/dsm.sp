@@ -22,7 +22,7 @@ xclk clk q p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strobe dac_p dac_n vdd vss clkgen
 
 * loop
 xint1 vinp vinn y1p y1n y1p y1n x1p x1n t1p t1n b1p b1n ctl1 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal_a cal_b vdd vss int1
-xint2 y1p y1n y2p y2n vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal_a cal_b vdd vss int2
+xint2 y1p y1n y2p y2n y2p y2n x2p x2n bs2p bs2n ctl2 vref vocm vbn p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b dac_p dac_n cal_a cal_b vdd vss int2
 xcmp y2p y2n vsense vref cal_a cal_b strobe q qb vbn vdd vss cmp
 
 * estimated wire loads between blocks

@@ -3,13 +3,13 @@
 * Same single-stage pair as ota1, after "A 100KS/s 65dB DR Sigma-Delta ADC with 0.65V supply
 * voltage", section III, which also scales the later integrators' devices and current down.
 
-.subckt ota2 inp inn outp outn vocm vbn p1 p1_b p2 p2_b vdd vss
+.subckt ota2 inp inn outp outn sensep sensen ctl vocm vbn p1 p1_b p2 p2_b vdd vss
 xcore inp inn outp outn ctl vbn vdd vss ota2_core
-xcmfb outp outn ctl vocm vbn p1 p1_b p2 p2_b vdd vss ota2_cmfb
+xcmfb sensep sensen ctl vocm vbn p1 p1_b p2 p2_b vdd vss ota2_cmfb
 .ends ota2
 
-* The core and its CMFB are separate subcircuits so that a loop bench can open the CMFB
-* loop at the core outputs.
+* The CMFB senses its own pair of ports, which the integrator joins to the outputs on the far
+* side of Ci2, so that a loop bench opening the output opens both loops at one place.
 .subckt ota2_core inp inn outp outn ctl vbn vdd vss
 
 * tail
@@ -27,11 +27,6 @@ xin2hi outp inn mid2 vss sg13_lv_nmos w=8u l=0.5u   ; weak inversion, fT far abo
 * loads
 xload1 outn ctl vdd vdd sg13_lv_pmos w=4u l=4u  ; 1 uA, half the tail, long for ro
 xload2 outp ctl vdd vdd sg13_lv_pmos w=4u l=4u  ; 1 uA, half the tail, long for ro
-
-* wire loads
-xw1 tail vss cparasitic c=2f
-xw2 mid1 vss cparasitic c=1f
-xw3 mid2 vss cparasitic c=1f
 .ends ota2_core
 
 * Each refresh capacitor is charged to vocm - ref in p1 and put across its sense capacitor
@@ -72,12 +67,4 @@ xs7n rcp p2 ctl vss sg13_lv_nmos w=1u l=0.13u
 xs7p rcp p2_b ctl vdd sg13_lv_pmos w=1u l=0.13u
 xs8n rcn p2 ctl vss sg13_lv_nmos w=1u l=0.13u
 xs8p rcn p2_b ctl vdd sg13_lv_pmos w=1u l=0.13u
-
-* wire loads
-xw1 rop vss cparasitic c=1f
-xw2 ron vss cparasitic c=1f
-xw3 rcp vss cparasitic c=1f
-xw4 rcn vss cparasitic c=1f
-xw5 ctl vss cparasitic c=2f
-xw6 ref vss cparasitic c=2f
 .ends ota2_cmfb

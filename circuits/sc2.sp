@@ -1,6 +1,6 @@
 * sc2: second integrator's capacitors, sampling, top-plate, DAC and reset switches
 
-.subckt sc2 inp inn xp xn outp outn vref vocm p1 p1d p1d_b p2 p2d p2d_b dac_p dac_n cal cal_b vdd vss
+.subckt sc2 inp inn bsp bsn xp xn outp outn vref vocm p1 p1d p1d_b p2 p2d p2d_b dac_p dac_n cal cal_b vdd vss
 
 * capacitors, built from one 0.125 pF unit; Cs2 and Cd2 share their top plates tp and tn
 * The P path charges xn, the OTA input that drives outp, so y2 grows with y1.
@@ -49,12 +49,4 @@ xrst1n outp cal outn vss sg13_lv_nmos w=1u l=0.13u
 xrst1p outp cal_b outn vdd sg13_lv_pmos w=2u l=0.13u
 xrst2 xp cal vref vss sg13_lv_nmos w=2u l=0.13u  ; clears Cs2 and Cd2's p2 charge at slow
 xrst3 xn cal vref vss sg13_lv_nmos w=2u l=0.13u
-
-* wire loads
-xw1 tp vss cparasitic c=2f
-xw2 tn vss cparasitic c=2f
-xw3 bsp vss cparasitic c=2f
-xw4 bsn vss cparasitic c=2f
-xw5 dp vss cparasitic c=1f
-xw6 dn vss cparasitic c=1f
 .ends sc2

@@ -1,0 +1,250 @@
+"""Draws int2 on the kit's KLayout device cells: klayout -zz -r layout/int2.py"""
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (Cap, Channel, Sheet, bring_down, join, landing, row, riser, tap_strip, tie)  # noqa: E402
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+
+UNIT = 9.13       # 0.125 pF
+DUMMY = 4.86
+COLUMN_GAP = 5.0
+ROW_GAP = 2.0
+
+
+def cmfb(layout):
+    """ota2's common-mode feedback, drawn as ota1's at ota2's sizes; ports down on M4 to its lower edge."""
+    sheet = Sheet(layout, "ota2_cmfb")
+
+    # refresh capacitors' plates next to each other, as in ota1's
+    bottom = Channel(sheet, 0.5, [], ["vss", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
+    y_n = bottom.top + 1.6
+    nrow = row(sheet, "nmos", 0.6, y_n, [
+        (1.0, 2.0, 1, "ref", "vbn", "vss"),
+        (1.0, 0.13, 1, "rop", "p1", "vocm"),
+        (1.0, 0.13, 1, "rop", "p2", "outp"),
+        (1.0, 0.13, 1, "rcp", "p1", "ref"),
+        (1.0, 0.13, 1, "rcp", "p2", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p2", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p1", "ref"),
+        (1.0, 0.13, 1, "ron", "p2", "outn"),
+        (1.0, 0.13, 1, "ron", "p1", "vocm"),
+    ])
+    y_tap = tap_strip(sheet, "p", 0.3, nrow[-1].right + 0.45, y_n)
+    middle = Channel(sheet, y_n + 1.0 + 1.2, ["vbn", "p1", "p2"], ["vdd", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
+    y_p = middle.top + 1.6
+    prow = row(sheet, "pmos", 0.9, y_p, [
+        (5.0, 4.0, 1, "ref", "ref", "vdd"),
+        (1.0, 0.13, 1, "rop", "p1_b", "vocm"),
+        (1.0, 0.13, 1, "rop", "p2_b", "outp"),
+        (1.0, 0.13, 1, "rcp", "p1_b", "ref"),
+        (1.0, 0.13, 1, "rcp", "p2_b", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p2_b", "ctl"),
+        (1.0, 0.13, 1, "rcn", "p1_b", "ref"),
+        (1.0, 0.13, 1, "ron", "p2_b", "outn"),
+        (1.0, 0.13, 1, "ron", "p1_b", "vocm"),
+    ])
+    sheet.rect("nwell", 0.0, y_p - 1.0, prow[-1].right + 0.9, y_p + 5.0 + 0.31)
+    y_ntap = tap_strip(sheet, "n", 0.3, prow[-1].right + 0.6, y_p)
+    upper = Channel(sheet, y_p + 5.0 + 1.2, ["ref", "p1_b", "p2_b"], ["ctl", "outp", "rop", "rcp", "rcn", "ron", "outn"])
+    channels = (bottom, middle, upper)
+    for device in nrow:
+        device.wire(bottom, middle)
+    for device in prow:
+        device.wire(middle, upper)
+    tie(sheet, bottom, "vss", nrow[0].right + 0.375, y_tap)
+    tie(sheet, middle, "vdd", prow[0].right + 0.375, y_ntap)
+
+    # sense capacitors on the outer sides, refresh capacitors between them
+    y_cap, x = upper.top + 3.0, 0.6
+    for w, top, plate in ((4.47, "ctl", "outp"), (3.16, "rcp", "rop"), (3.16, "rcn", "ron"), (4.47, "ctl", "outn")):
+        cap = Cap(sheet, w, w, x, y_cap)
+        x_top, y_top = cap.top_down(2.0)
+        riser(sheet, x_top, top, [upper], [y_top])
+        x_plate, y_plate = cap.bottom_via(cap.x0 + 0.5)
+        riser(sheet, x_plate, plate, [upper], [y_plate])
+        x = cap.x1 + 3.0
+
+    ports = bring_down(sheet, max(x, prow[-1].right, nrow[-1].right) + 0.5,
+                       ["vss", "vbn", "p1", "p2", "vocm", "outp", "outn", "ctl", "vdd", "p1_b", "p2_b"], channels)
+    join(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"])
+    for channel in channels:
+        channel.finish(set())
+    return sheet, ports
+
+
+def array(sheet, x, y):
+    """Cs2, Cd2 and Ci2 in two rows of seven units, n p | S D S | p n, inside a ring of dummies; returns
+    {(net, x): y} of the points where each net comes down on M4."""
+    widths = [DUMMY] + [UNIT] * 7 + [DUMMY]
+    heights = [DUMMY, UNIT, UNIT, DUMMY]
+    xs = [x + sum(widths[:n]) + COLUMN_GAP * n for n in range(9)]
+    ys = [y + sum(heights[:n]) + ROW_GAP * n for n in range(4)]
+    caps = {(c, r): Cap(sheet, widths[c], heights[r], xs[c], ys[r]) for c in range(9) for r in range(4)}
+    gaps = [xs[n] + widths[n] + COLUMN_GAP / 2 for n in range(8)]
+    spines = ["xp", "xn", "tn", "tp", "tn", "tp", "xn", "xp"]
+
+    # Ci2 in the outer columns, one shared bottom plate a column, its top plates to the spine outside
+    columns = {1: ("outn", 0), 2: ("outp", 1), 6: ("outp", 6), 7: ("outn", 7)}
+    # The three middle columns hold Cs2 on their diagonals, so each side's centroid is the array's
+    # centre. Cd2 is one unit a side and takes the middle column, P below N.
+    units = {(3, 1): ("bsn", 2), (3, 2): ("bsp", 3), (4, 1): ("dp", 3), (4, 2): ("dn", 4),
+             (5, 1): ("bsp", 5), (5, 2): ("bsn", 4)}
+
+    low = ys[0] - 3.6
+    down = {}
+    reach = {n: ys[0] for n in range(8)}
+    for c in range(1, 8):
+        for r in (1, 2):
+            gap = columns[c][1] if c in columns else units[c, r][1]
+            cap = caps[c, r]
+            sheet.rect("tm1", min(cap.cx, gaps[gap]), cap.cy - 0.82, max(cap.cx, gaps[gap]), cap.cy + 0.82)
+            reach[gap] = max(reach[gap], cap.cy)
+    for n, gap in enumerate(gaps):
+        sheet.rect("tm1", gap - 0.82, low - 0.82, gap + 0.82, reach[n] + 0.82)
+        landing(sheet, gap, low)
+        down[spines[n], gap] = low
+
+    for c, (plate, _) in columns.items():
+        sheet.rect("m5", xs[c] - 0.6, ys[1] - 0.6, xs[c] + UNIT + 0.6, ys[2] + UNIT + 0.6)
+        down[plate, caps[c, 1].cx] = caps[c, 1].bottom_via(caps[c, 1].cx)[1]
+    # the upper unit's riser passes under the lower unit's plate, 2.5 um to the other side of the middle
+    for (c, r), (plate, _) in units.items():
+        cap = caps[c, r]
+        at = cap.cx - 2.5 if r == 1 else cap.cx + 2.5
+        down[plate, at] = cap.bottom_via(at)[1]
+
+    # dummies: both plates on a ring of M5 that is tied to vss
+    band = 2.0
+    left, right = xs[0] - 0.6 - band, xs[8] + DUMMY + 0.6 + band
+    bottom, top = ys[0] - 0.6 - band, ys[3] + DUMMY + 0.6 + band
+    sheet.rect("m5", left, bottom, right, ys[0] + DUMMY + 0.6)
+    sheet.rect("m5", left, ys[3] - 0.6, right, top)
+    sheet.rect("m5", left, bottom, xs[0] + DUMMY + 0.6, top)
+    sheet.rect("m5", xs[8] - 0.6, bottom, right, top)
+    for (c, r), cap in caps.items():
+        if 0 < c < 8 and 0 < r < 3:
+            continue
+        if r == 0:
+            ex, ey = cap.cx, ys[0] - 1.6
+        elif r == 3:
+            ex, ey = cap.cx, cap.y1 + 1.6
+        else:
+            ex, ey = (xs[0] - 1.6 if c == 0 else cap.x1 + 1.6), cap.cy
+        sheet.rect("tm1", min(cap.cx, ex) - 0.82, min(cap.cy, ey) - 0.82, max(cap.cx, ex) + 0.82, max(cap.cy, ey) + 0.82)
+        sheet.cut("m5", ex, ey)
+    ring = caps[0, 0].cx
+    sheet.cut("m4", ring, bottom + 0.3)
+    down["vss", ring] = bottom + 0.3
+    return down
+
+
+def int2(layout, feedback):
+    sheet = Sheet(layout, "int2")
+
+    # rows, from the bottom: sc2's NMOS switches, the OTA's tail and input pair, its loads with sc2's PMOS
+    bottom = Channel(sheet, 0.5, [], ["vss", "xp", "vref", "xn", "tp", "vbn", "tn", "dp", "vocm", "dn", "bsp", "ctl", "bsn",
+                                      "outp", "vdd", "outn", "inp", "inn", "p1", "p1_b", "p2", "p2_b"])
+    y_b = bottom.top + 1.6
+    # mirrored about the middle, the N side left and the P side right
+    switches = row(sheet, "nmos", 0.6, y_b, [
+        (2.0, 0.13, 1, "xp", "cal", "vref"),
+        (2.0, 0.13, 1, "tn", "p2", "xp"),
+        (2.0, 0.13, 1, "tn", "p1", "vref"),
+        (2.0, 0.13, 1, "dn", "dac_n", "vref"),
+        (1.0, 0.13, 1, "dn", "dac_p", "vss"),
+        (1.0, 0.13, 1, "bsn", "p1d", "inn"),
+        (1.0, 0.13, 1, "bsp", "p2d", "bsn"),
+        (1.0, 0.13, 1, "dp", "p1d", "dn"),
+        (1.0, 0.13, 1, "outp", "cal", "outn"),
+        (1.0, 0.13, 1, "bsp", "p1d", "inp"),
+        (1.0, 0.13, 1, "dp", "dac_n", "vss"),
+        (2.0, 0.13, 1, "dp", "dac_p", "vref"),
+        (2.0, 0.13, 1, "tp", "p1", "vref"),
+        (2.0, 0.13, 1, "tp", "p2", "xn"),
+        (2.0, 0.13, 1, "xn", "cal", "vref"),
+    ])
+    y_tap_b = tap_strip(sheet, "p", 0.3, switches[-1].right + 0.45, y_b)
+
+    lower = Channel(sheet, y_b + 2.0 + 1.2, ["dac_p", "p2", "cal", "p1", "dac_n", "p1d", "p2d"],
+                    ["vss", "amp_outn", "mid1", "tail", "mid2", "amp_outp"])
+    y_a = lower.top + 1.6
+    # The input pair is split in halves laid out A B B A, the lower and the upper devices each.
+    side_a, side_b = ("mid1", "xp", "amp_outn"), ("mid2", "xn", "amp_outp")
+    halves = (side_a, side_b, side_b, side_a)
+    core = row(sheet, "nmos", 0.6, y_a, [(2.0, 2.0, 1, "tail", "vbn", "vss")]
+               + [(1.0, 1.0, 1, mid, gate, "tail") for mid, gate, _ in halves]
+               + [(4.0, 0.5, 1, out, gate, mid) for mid, gate, out in halves])
+    y_tap_a = tap_strip(sheet, "p", 0.3, core[-1].right + 0.45, y_a)
+
+    middle = Channel(sheet, y_a + 4.0 + 1.2, ["xp", "vbn", "xn"],
+                     ["amp_outn", "outn", "vdd", "outp", "amp_outp", "bsp", "inp", "bsn", "inn"])
+    y_p = middle.top + 1.6
+    loads = row(sheet, "pmos", 0.9, y_p, [
+        (4.0, 4.0, 1, "amp_outn", "ctl", "vdd"),
+        (4.0, 4.0, 1, "amp_outp", "ctl", "vdd"),
+        (2.0, 0.13, 1, "outp", "cal_b", "outn"),
+        (2.0, 0.13, 1, "bsn", "p1d_b", "inn"),
+        (2.0, 0.13, 1, "bsp", "p2d_b", "bsn"),
+        (2.0, 0.13, 1, "bsp", "p1d_b", "inp"),
+    ])
+    sheet.rect("nwell", 0.0, y_p - 1.0, loads[-1].right + 0.9, y_p + 4.0 + 0.31)
+    y_tap_p = tap_strip(sheet, "n", 0.3, loads[-1].right + 0.6, y_p)
+    # The top channel runs above the CMFB cell, which is taller than the rows, so that the array's
+    # tracks pass over it. vss comes first above the clocks, between them and the array's nets.
+    cell, taps = feedback
+    box = cell.bbox()
+    y_cmfb = bottom.top + 1.0
+    upper = Channel(sheet, max(y_p + 4.0 + 1.2, y_cmfb + box.top / 1000 + 1.0), ["p1d_b", "p2d_b", "cal_b", "ctl"],
+                    ["vss", "outn", "xp", "tn", "bsn", "dn", "dp", "bsp", "tp", "xn", "outp"])
+    channels = (bottom, lower, middle, upper)
+
+    for devices, below, above in ((switches, bottom, lower), (core, lower, middle), (loads, middle, upper)):
+        for device in devices:
+            device.wire(below, above)
+    tie(sheet, bottom, "vss", switches[0].right + 0.375, y_tap_b)
+    tie(sheet, lower, "vss", core[0].right + 0.375, y_tap_a)
+    tie(sheet, middle, "vdd", loads[0].right + 0.375, y_tap_p)
+
+    # the CMFB right of the rows, its ports down on the bottom channel
+    down = {}
+    x = max(device.right for device in switches + core + loads) + 3.0
+    sheet.place(cell, x, y_cmfb)
+    for port, px in taps.items():
+        down[port, x + px] = (bottom, y_cmfb)
+    sheet.m4.append((x, y_cmfb, x + box.right / 1000, y_cmfb + box.top / 1000))
+
+    # the array above the top channel
+    base = upper.top + 6.0
+    found = array(sheet, 2.6, base + 3.6)
+    down.update({key: (upper, y) for key, y in found.items()})
+    for (net, px), (channel, py) in down.items():
+        ys = channel.tap(net, px)
+        sheet.vertical("m4", px, min(ys + [py]), max(ys + [py]))
+
+    join(sheet, channels, ["xp", "xn", "tp", "tn", "dp", "dn", "bsp", "bsn", "outp", "outn", "inp", "inn", "vss", "vdd",
+                           "ctl", "vbn", "amp_outn", "amp_outp", "p1", "p2"])
+
+    names = {"inp", "inn", "outp", "outn", "amp_outp", "amp_outn", "xp", "xn", "bsp", "bsn", "ctl", "vref", "vocm", "vbn",
+             "p1", "p1_b", "p1d", "p1d_b", "p2", "p2_b", "p2d", "p2d_b", "dac_p", "dac_n", "cal", "cal_b", "vdd", "vss"}
+    for channel in channels:
+        channel.finish(names)
+    assert not names, names
+    return sheet
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    feedback, taps = cmfb(layout)
+    int2(layout, (feedback.cell, taps))
+    layout.write(os.path.join(OUT, "int2.gds"))
+
+
+main()
