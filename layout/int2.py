@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (Cap, Channel, Sheet, bring_down, join, landing, row, riser, tap_strip, tie)  # noqa: E402
+from draw import (CLOCKS, Cap, Channel, Sheet, bring_down, landing, row, riser, tap_strip, tie)  # noqa: E402
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 
@@ -16,12 +16,26 @@ COLUMN_GAP = 5.0
 ROW_GAP = 2.0
 
 
+def spread(sheet, channels, nets, clear=1.5):
+    """As join, with every riser kept clear of the others. At join's spacing a 48 um dn riser ran
+    beside xp's and put 8 fF from the DAC plate on one summing node alone."""
+    for net in nets:
+        served = [channel for channel in channels if channel.tracks(net)]
+        if len(served) < 2:
+            continue
+        xs = sorted(x for channel in served for (name, _), reach in channel.reach.items() if name == net for x in reach)
+        ys = [y for channel in served for y in channel.tracks(net)]
+        at = sheet.free(xs[len(xs) // 2], min(ys), max(ys), 3.0 if net in CLOCKS else clear)
+        riser(sheet, at, net, served)
+
+
 def cmfb(layout):
     """ota2's common-mode feedback, drawn as ota1's at ota2's sizes; ports down on M4 to its lower edge."""
     sheet = Sheet(layout, "ota2_cmfb")
 
-    # refresh capacitors' plates next to each other, as in ota1's
-    bottom = Channel(sheet, 0.5, [], ["vss", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
+    # Each refresh capacitor's plates lie next to each other, as in ota1's, and the outputs at the ends
+    # of the switched group, each between its own plate and a quiet net.
+    bottom = Channel(sheet, 0.5, [], ["vss", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn", "ref", "vocm"])
     y_n = bottom.top + 1.6
     nrow = row(sheet, "nmos", 0.6, y_n, [
         (1.0, 2.0, 1, "ref", "vbn", "vss"),
@@ -35,7 +49,7 @@ def cmfb(layout):
         (1.0, 0.13, 1, "ron", "p1", "vocm"),
     ])
     y_tap = tap_strip(sheet, "p", 0.3, nrow[-1].right + 0.45, y_n)
-    middle = Channel(sheet, y_n + 1.0 + 1.2, ["vbn", "p1", "p2"], ["vdd", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
+    middle = Channel(sheet, y_n + 1.0 + 1.2, ["p1", "p2", "vbn"], ["vdd", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn", "ref", "vocm"])
     y_p = middle.top + 1.6
     prow = row(sheet, "pmos", 0.9, y_p, [
         (5.0, 4.0, 1, "ref", "ref", "vdd"),
@@ -50,7 +64,7 @@ def cmfb(layout):
     ])
     sheet.rect("nwell", 0.0, y_p - 1.0, prow[-1].right + 0.9, y_p + 5.0 + 0.31)
     y_ntap = tap_strip(sheet, "n", 0.3, prow[-1].right + 0.6, y_p)
-    upper = Channel(sheet, y_p + 5.0 + 1.2, ["ref", "p1_b", "p2_b"], ["ctl", "outp", "rop", "rcp", "rcn", "ron", "outn"])
+    upper = Channel(sheet, y_p + 5.0 + 1.2, ["p1_b", "p2_b", "ref"], ["outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
     channels = (bottom, middle, upper)
     for device in nrow:
         device.wire(bottom, middle)
@@ -69,9 +83,11 @@ def cmfb(layout):
         riser(sheet, x_plate, plate, [upper], [y_plate])
         x = cap.x1 + 3.0
 
+    # outp and outn at the two ends, because these risers run the cell's whole height
     ports = bring_down(sheet, max(x, prow[-1].right, nrow[-1].right) + 0.5,
-                       ["vss", "vbn", "p1", "p2", "vocm", "outp", "outn", "ctl", "vdd", "p1_b", "p2_b"], channels)
-    join(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"])
+                       ["outp", "vss", "p1", "p2", "p1_b", "p2_b", "vdd", "vbn", "vocm", "ctl", "outn"], channels)
+    # Cr is 15 fF here, so every femtofarad on a refresh plate counts three times what it does in ota1
+    spread(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"])
     for channel in channels:
         channel.finish(set())
     return sheet, ports
@@ -147,8 +163,9 @@ def int2(layout, feedback):
     sheet = Sheet(layout, "int2")
 
     # rows, from the bottom: sc2's NMOS switches, the OTA's tail and input pair, its loads with sc2's PMOS
-    bottom = Channel(sheet, 0.5, [], ["vss", "xp", "vref", "xn", "tp", "vbn", "tn", "dp", "vocm", "dn", "bsp", "ctl", "bsn",
-                                      "outp", "vdd", "outn", "inp", "inn", "p1", "p1_b", "p2", "p2_b"])
+    # each summing node between its own top plate and vref
+    bottom = Channel(sheet, 0.5, [], ["tn", "xp", "vref", "xn", "tp", "vss", "dn", "bsn", "bsp", "dp", "vbn", "outn", "vocm",
+                                      "outp", "inn", "ctl", "inp", "vdd", "p1", "p1_b", "p2", "p2_b"])
     y_b = bottom.top + 1.6
     # mirrored about the middle, the N side left and the P side right
     switches = row(sheet, "nmos", 0.6, y_b, [
@@ -173,16 +190,18 @@ def int2(layout, feedback):
     lower = Channel(sheet, y_b + 2.0 + 1.2, ["dac_p", "p2", "cal", "p1", "dac_n", "p1d", "p2d"],
                     ["vss", "amp_outn", "mid1", "tail", "mid2", "amp_outp"])
     y_a = lower.top + 1.6
-    # The input pair is split in halves laid out A B B A, the lower and the upper devices each.
-    side_a, side_b = ("mid1", "xp", "amp_outn"), ("mid2", "xn", "amp_outp")
+    # The lower input devices, which set the pair's offset, are split in halves laid out A B B A. The
+    # upper devices stay single 8 um fingers, one each side of them: drawn as 4 um halves they cost
+    # 2 dB of gain in the kit's model, as ota1's narrow fingers did.
+    side_a, side_b = ("mid1", "xp"), ("mid2", "xn")
     halves = (side_a, side_b, side_b, side_a)
-    core = row(sheet, "nmos", 0.6, y_a, [(2.0, 2.0, 1, "tail", "vbn", "vss")]
-               + [(1.0, 1.0, 1, mid, gate, "tail") for mid, gate, _ in halves]
-               + [(4.0, 0.5, 1, out, gate, mid) for mid, gate, out in halves])
+    core = row(sheet, "nmos", 0.6, y_a, [(2.0, 2.0, 1, "tail", "vbn", "vss"), (8.0, 0.5, 1, "amp_outn", "xp", "mid1")]
+               + [(1.0, 1.0, 1, mid, gate, "tail") for mid, gate in halves]
+               + [(8.0, 0.5, 1, "amp_outp", "xn", "mid2")])
     y_tap_a = tap_strip(sheet, "p", 0.3, core[-1].right + 0.45, y_a)
 
-    middle = Channel(sheet, y_a + 4.0 + 1.2, ["xp", "vbn", "xn"],
-                     ["amp_outn", "outn", "vdd", "outp", "amp_outp", "bsp", "inp", "bsn", "inn"])
+    middle = Channel(sheet, y_a + 8.0 + 1.2, ["xp", "vbn", "xn"],
+                     ["amp_outn", "outn", "vdd", "outp", "amp_outp", "inn", "bsn", "bsp", "inp"])
     y_p = middle.top + 1.6
     loads = row(sheet, "pmos", 0.9, y_p, [
         (4.0, 4.0, 1, "amp_outn", "ctl", "vdd"),
@@ -195,12 +214,14 @@ def int2(layout, feedback):
     sheet.rect("nwell", 0.0, y_p - 1.0, loads[-1].right + 0.9, y_p + 4.0 + 0.31)
     y_tap_p = tap_strip(sheet, "n", 0.3, loads[-1].right + 0.6, y_p)
     # The top channel runs above the CMFB cell, which is taller than the rows, so that the array's
-    # tracks pass over it. vss comes first above the clocks, between them and the array's nets.
+    # tracks pass over it. vss shields the array's nets from the clocks below, and each summing
+    # node lies beside its own top plate and away from its Ci2 output, whose track is longer on one
+    # side than on the other.
     cell, taps = feedback
     box = cell.bbox()
     y_cmfb = bottom.top + 1.0
     upper = Channel(sheet, max(y_p + 4.0 + 1.2, y_cmfb + box.top / 1000 + 1.0), ["p1d_b", "p2d_b", "cal_b", "ctl"],
-                    ["vss", "outn", "xp", "tn", "bsn", "dn", "dp", "bsp", "tp", "xn", "outp"])
+                    ["vss", "xp", "tn", "outn", "dn", "bsn", "bsp", "dp", "outp", "tp", "xn"])
     channels = (bottom, lower, middle, upper)
 
     for devices, below, above in ((switches, bottom, lower), (core, lower, middle), (loads, middle, upper)):
@@ -216,7 +237,8 @@ def int2(layout, feedback):
     sheet.place(cell, x, y_cmfb)
     for port, px in taps.items():
         down[port, x + px] = (bottom, y_cmfb)
-    sheet.m4.append((x, y_cmfb, x + box.right / 1000, y_cmfb + box.top / 1000))
+    # its ports come down at its right edge, clocks among them, so the risers keep 3 um from that side
+    sheet.m4.append((x, y_cmfb, x + box.right / 1000 + 2.65, y_cmfb + box.top / 1000))
 
     # the array above the top channel
     base = upper.top + 6.0
@@ -226,7 +248,7 @@ def int2(layout, feedback):
         ys = channel.tap(net, px)
         sheet.vertical("m4", px, min(ys + [py]), max(ys + [py]))
 
-    join(sheet, channels, ["xp", "xn", "tp", "tn", "dp", "dn", "bsp", "bsn", "outp", "outn", "inp", "inn", "vss", "vdd",
+    spread(sheet, channels, ["xp", "xn", "tp", "tn", "dp", "dn", "bsp", "bsn", "outp", "outn", "inp", "inn", "vss", "vdd",
                            "ctl", "vbn", "amp_outn", "amp_outp", "p1", "p2"])
 
     names = {"inp", "inn", "outp", "outn", "amp_outp", "amp_outn", "xp", "xn", "bsp", "bsn", "ctl", "vref", "vocm", "vbn",
