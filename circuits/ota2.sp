@@ -1,4 +1,4 @@
-* ota2: second-integrator OTA, ota1 scaled to a quarter of its current
+* ota2: second-integrator OTA, ota1 scaled to a fifth of its current
 *
 * Same single-stage pair as ota1, after "A 100KS/s 65dB DR Sigma-Delta ADC with 0.65V supply
 * voltage", section III, which also scales the later integrators' devices and current down.

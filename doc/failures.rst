@@ -604,3 +604,25 @@ corner, and trim at all 14 crossings (doc/crossings.rst, commit d477871, 37 runs
 time: top took 1549 to 1864 s and trim 261 to 348 s on one thread, with eight simulations on the
 eight cores, where the longest runs with 5e-4 in the CI run at 4eef2bd were 18 minutes for top and
 231 s for a trim sample.
+
+Narrow upper input devices in the drawn ota2
+--------------------------------------------
+
+The first drawing of int2 split each of ota2's input devices into two halves laid out A B B A, the
+upper devices as 4 um fingers. On the extracted netlist the OTA gain read 42.4 dB at -20 C and
+39.1 dB at 85 C, against 44.4 and 40.7 dB on the schematic (int2_loop, typical). Putting single
+8 um upper devices back into the extracted netlist gave 41.2 dB at 85 C, while merging the 1 um
+lower halves lowered it by 0.5 dB. As with ota1's narrow fingers, the kit's model moves the
+self-cascode's middle node with the finger width. The upper devices are now single 8 um fingers
+beside the A B B A lower halves (45.1 and 41.2 dB, extracted).
+
+Switched risers beside int2's summing nodes
+-------------------------------------------
+
+In the first drawing of int2 the risers were placed by the shared join helper, 0.35 um apart. The
+extraction found 8.4 fF between xp and Cd2's N plate dn, whose 48 um riser ran beside xp's, against
+1.1 fF between xn and dp, so each DAC edge put charge on one summing node alone, and 3.7 fF from the
+CMFB's p2_b port riser onto tp alone. The block's own riser placement now keeps every riser 1.5 um
+from the others, clocks 3 um, and all of them 3 um from the CMFB's port side. This leaves 1.8 fF
+between xp and dn and under 0.15 fF from any clock into a summing node or a top plate (extracted,
+no simulation needed).

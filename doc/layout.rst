@@ -143,3 +143,166 @@ from about 1 uV to about 60 uV for a 0.25 V step, while the phase margin does no
 
 At 9721e49 the slow and fast corners of headroom, ota1_settle and bootsw_sfdr, trim and noise had
 not been run on the extracted netlists; the CI run in the README ran them all.
+
+Second integrator
+=================
+
+The second integrator is drawn as one cell, int2, by layout/int2.py on the same device cells and
+helpers as int1. It holds ota2 with its common-mode feedback, sc2's switches and one capacitor
+array for Cs2, Cd2 and Ci2, and its ports are those of circuits/int2.sp, each labelled on its M3
+track in the top cell. As in int1, ota2's outputs (amp_outp, amp_outn) and Ci2's output plates with
+the CMFB sense (outp, outn) are separate pins, which the modulator joins, so that int2_loop opens
+the differential and the common-mode loop at one place on the drawn cell. ``make layout`` writes
+build/gds/int2.gds. The cell is 123.4 um by 102.2 um (12615 um2), and the array sets its width.
+
+Floorplan
+---------
+
+The array lies at the top. Below it, three rows of transistors are wired through M3 channels and
+M4 risers exactly as in int1: sc2's NMOS switches at the bottom, ota2's tail and input pair, and
+ota2's loads with sc2's four PMOS switches. The switch row is mirrored about its middle, with the
+devices of the N side on the left, those of the P side on the right, and the devices that join
+both sides (the Cs2 and Cd2 shorts and the output reset) between them. ota2's CMFB is a cell of its
+own, ota2_cmfb, drawn like ota1's at ota2's sizes and placed right of the rows. It is taller than
+the rows, so the top channel runs above it and the array's tracks pass over it.
+
+Capacitor array
+---------------
+
+Cs2, Cd2 and Ci2 are built of one unit of 0.125 pF (9.13 um square): Cs2 is two units a side, Cd2
+one and Ci2 four. The fourteen units stand in two rows of seven inside a ring of dummy units, whose
+plates are tied to vss on a Metal5 ring as in int1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - upper
+     - Ci2n
+     - Ci2p
+     - Cs2p
+     - Cd2n
+     - Cs2n
+     - Ci2p
+     - Ci2n
+   * - lower
+     - Ci2n
+     - Ci2p
+     - Cs2n
+     - Cd2p
+     - Cs2p
+     - Ci2p
+     - Ci2n
+
+Each side of Ci2 fills two mirrored columns, and each side of Cs2 two units on a diagonal of the
+three middle columns, so all four have their centroid at the centre of the array. Cd2 is one unit
+a side and cannot be common-centroid. Its two units share the middle column, one above the other,
+and their centroids lie 5.6 um above and below the centre.
+
+A Ci2 column shares one Metal5 bottom plate. Every top plate reaches on TopMetal1 a spine in the
+gap beside its column, as in int1. The xp spines use the outer gaps and the xn spines the next ones.
+Cs2 and Cd2 share their top plates (tp, tn), whose four spines lie in the gaps of the middle columns,
+alternately tn and tp. The six middle units each have their own bottom plate (bsp, bsn, dp, dn) and
+come down on M4 from the lower rim of the plate. The riser of an upper unit passes under the lower
+unit's plate, 2.5 um to the other side of the column's middle.
+
+Input pair and loads
+--------------------
+
+The lower input devices, which set the pair's offset, are split in halves of 1 um laid out
+A B B A. The upper devices are single 8 um fingers, one on each side of the lower halves, and the
+loads are single 4 um fingers, all as in the schematic. Drawn as 4 um halves, the upper devices lost
+2 dB of gain in the kit's model (Design failures, section Narrow upper input devices in the drawn ota2).
+
+Wiring
+------
+
+Every riser that joins a net's tracks keeps 1.5 um from the others, and the clocks p1 and p2 keep
+3 um, so that no switched net runs beside a summing node for the height of the rows. The CMFB brings
+its ports down at its right side, the clocks among them, so the risers also keep 3 um from that
+side. In the bottom channel each summing node lies between its own top plate and vref, and in the
+top channel vss lies between the clock tracks of the PMOS row and the array's nets. In the CMFB,
+outp and outn lie at the ends of the switched group of tracks, each between its own refresh plate
+and a quiet net, and come down at the two ends of the port group. This took 10 fF off outp and
+raised the loop's unity gain by 3 %. The clock lines couple at most 0.14 fF into any summing node,
+top plate or Cs2 and Cd2 bottom plate in the extracted netlist, about equally on both sides.
+
+Checks
+------
+
+``signoff run signoff/int2.toml`` runs the kit's KLayout DRC, LVS with Magic and netgen, a
+capacitance extraction, and int2_loop at three corners and both temperature ends on the extracted
+netlist, against the locked row int2_pm. In signoff/dsm.toml int2 has its layout, so every bench
+that holds it simulates the extracted netlist. The benches tie xp, xn, bsp, bsn and ctl at int2's
+pins. The headroom bench reads ota2's margins from replicas, as it does for ota1, and on the
+schematic the replicas give exactly the figures of ota2's own devices (188.1 mV for the pair and
+208.8 mV for the loads at typical).
+
+Extracted figures
+-----------------
+
+The figures below are from ``signoff sim signoff/dsm.toml`` at the typical corner, each bench once
+on the extracted netlists and once with ``--schematic`` (both integrators' schematics, without wire
+loads), except int2_pm, which is from ``signoff run signoff/int2.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Extracted
+     - Schematic
+     - Bench
+   * - int2_pm, worst of the corners
+     - >= 55 deg
+     - 91.3 deg (fast, -20 C)
+     - 91.4 deg (fast, -20 C)
+     - int2_loop (int2.toml)
+   * - Phase margin, -20 and 85 C
+     - >= 55 deg
+     - 92.1 and 92.0 deg
+     - 92.7 and 92.3 deg
+     - int2_loop
+   * - Loop unity gain, -20 and 85 C
+     - reported
+     - 4.8 and 3.7 MHz
+     - 6.5 and 5.1 MHz
+     - int2_loop
+   * - ota2 gain, -20 and 85 C
+     - reported
+     - 45.1 and 41.2 dB
+     - 44.4 and 40.7 dB
+     - int2_loop
+   * - CM phase margin, -20 and 85 C
+     - >= 45 deg
+     - 91.2 and 91.3 deg
+     - 90.7 and 90.7 deg
+     - int2_loop
+   * - Output CM error at .op, -20 and 85 C
+     - <= 20 mV
+     - 2.8 and 8.7 mV
+     - 3.2 and 7.4 mV
+     - int2_loop
+   * - ota2 pair and load margins at the swing peaks
+     - >= 0 mV
+     - 188.9 and 211.7 mV
+     - 188.1 and 208.8 mV
+     - headroom
+   * - In-band input noise (estimate)
+     - <= 60 uV
+     - 35.9 uV
+     - 37.1 uV
+     - noise
+
+The extraction adds 512 fF of wiring capacitance. outp and outn carry about 65 fF each and the
+summing nodes 45 to 53 fF, against about 25 fF on int1's outputs, while ota2 runs on a fifth of
+ota1's current, so the loop's unity gain falls by about 27 %. The phase margin does not move. The
+worst output CM error is 16.9 mV extracted (14.2 mV on the schematic) at slow and 85 C, against
+the 20 mV of int2_loop_cm.
