@@ -623,6 +623,6 @@ In the first drawing of int2 the risers were placed by the shared join helper, 0
 extraction found 8.4 fF between xp and Cd2's N plate dn, whose 48 um riser ran beside xp's, against
 1.1 fF between xn and dp, so each DAC edge put charge on one summing node alone, and 3.7 fF from the
 CMFB's p2_b port riser onto tp alone. The block's own riser placement now keeps every riser 1.5 um
-from the others, clocks 3 um, and all of them 3 um from the CMFB's port side. This leaves 1.8 fF
-between xp and dn and under 0.15 fF from any clock into a summing node or a top plate (extracted,
-no simulation needed).
+from the others, clocks 3 um, and all of them 3 um from the CMFB's port side. In the extraction of
+the current layout xp and dn share 0.25 fF, xn and dp 1.3 fF, and no clock puts more than 0.14 fF
+into a summing node or a top plate.
