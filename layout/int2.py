@@ -162,8 +162,8 @@ def array(sheet, x, y):
 def int2(layout, feedback):
     sheet = Sheet(layout, "int2")
 
-    # rows, from the bottom: sc2's NMOS switches, the OTA's tail and input pair, its loads with sc2's PMOS
-    # each summing node between its own top plate and vref
+    # Rows, from the bottom: sc2's NMOS switches, the OTA's tail and input pair, its loads with sc2's PMOS
+    # switches. Each summing node's track lies between its own top plate's and vref's.
     bottom = Channel(sheet, 0.5, [], ["tn", "xp", "vref", "xn", "tp", "vss", "dn", "bsn", "bsp", "dp", "vbn", "outn", "vocm",
                                       "outp", "inn", "ctl", "inp", "vdd", "p1", "p1_b", "p2", "p2_b"])
     y_b = bottom.top + 1.6
