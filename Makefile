@@ -27,7 +27,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # Drawn blocks, one script each; int1's also writes its input switch, bootsw
-CELLS := int1
+CELLS := int1 bias
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/draw.py

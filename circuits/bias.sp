@@ -76,17 +76,6 @@ xv12 v13 v12 vss rppd w=0.5u l=196.65u
 xv13 vocm v13 vss rppd w=0.5u l=196.65u
 xcv vocm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 1.4M x 1p = 1.4 us
 
-* wire loads
-xw_deg deg vss cparasitic c=2f
-xw_von von vss cparasitic c=2f
-xw_park park vss cparasitic c=2f
-xw_kick kick vss cparasitic c=2f
-xw_lit lit vss cparasitic c=2f
-xw_top top vss cparasitic c=2f
-xw_vsense vsense vss cparasitic c=2f
-xw_vocm vocm vss cparasitic c=2f
-xw_vbn vbn vss cparasitic c=2f
-xw_vbp vbp vss cparasitic c=2f
 .ends bias
 
 * Switched legs
@@ -119,8 +108,6 @@ xt3_0 top von d1 vss sg13_lv_nmos w=0.15u l=7.5u
 xt3_1 d1 von d2 vss sg13_lv_nmos w=0.15u l=7.5u
 xt3_2 d2 von d3 vss sg13_lv_nmos w=0.15u l=7.5u
 xt3_3 d3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
-xw_top top vss cparasitic c=2f
-xw_foot foot vss cparasitic c=2f
 .ends bias_leg4
 
 * leg 3: two strings of four units
@@ -138,8 +125,6 @@ xt1_0 top von b1 vss sg13_lv_nmos w=0.15u l=7.5u
 xt1_1 b1 von b2 vss sg13_lv_nmos w=0.15u l=7.5u
 xt1_2 b2 von b3 vss sg13_lv_nmos w=0.15u l=7.5u
 xt1_3 b3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
-xw_top top vss cparasitic c=2f
-xw_foot foot vss cparasitic c=2f
 .ends bias_leg3
 
 * leg 2: four units in series
@@ -153,8 +138,6 @@ xt0 top von a1 vss sg13_lv_nmos w=0.15u l=7.5u
 xt1 a1 von a2 vss sg13_lv_nmos w=0.15u l=7.5u
 xt2 a2 von a3 vss sg13_lv_nmos w=0.15u l=7.5u
 xt3 a3 von foot vss sg13_lv_nmos w=0.15u l=7.5u
-xw_top top vss cparasitic c=2f
-xw_foot foot vss cparasitic c=2f
 .ends bias_leg2
 
 * leg 1: eight units in series
@@ -172,8 +155,6 @@ xt4 a4 von a5 vss sg13_lv_nmos w=0.15u l=7.5u
 xt5 a5 von a6 vss sg13_lv_nmos w=0.15u l=7.5u
 xt6 a6 von a7 vss sg13_lv_nmos w=0.15u l=7.5u
 xt7 a7 von foot vss sg13_lv_nmos w=0.15u l=7.5u
-xw_top top vss cparasitic c=2f
-xw_foot foot vss cparasitic c=2f
 .ends bias_leg1
 
 * leg 0: sixteen units in series, the slowest leg
@@ -199,6 +180,4 @@ xt12 a12 von a13 vss sg13_lv_nmos w=0.15u l=7.5u
 xt13 a13 von a14 vss sg13_lv_nmos w=0.15u l=7.5u
 xt14 a14 von a15 vss sg13_lv_nmos w=0.15u l=7.5u
 xt15 a15 von foot vss sg13_lv_nmos w=0.15u l=7.5u
-xw_top top vss cparasitic c=2f
-xw_foot foot vss cparasitic c=2f
 .ends bias_leg0
