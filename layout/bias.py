@@ -157,7 +157,12 @@ def triode_array(sheet, x0, y0, first):
         strip = Strip(sheet, left, y, l, pads, gate)
         if gate is not None:
             strip.wire(below)
-            strips.append(strip)
+            if pads[1] == gate:
+                # the diode's gates meet its drains on Metal1, so it leaves the spines to the other rows
+                for x in strip.pads[1::2]:
+                    sheet.rect("m1", x - 0.08, y + 0.2, x + 0.08, y + 0.6)
+            else:
+                strips.append(strip)
             # end dummies, tied on Metal1 to the substrate ties at the array's sides
             start, end = left - 0.3 - PAD - (l + 0.44), strip.right + 0.3
             Strip(sheet, start, y, l, ["vss", "vss"], None)
@@ -178,8 +183,9 @@ def triode_array(sheet, x0, y0, first):
         tap_column(sheet, x, first.top + 0.2, top)
         tie(sheet, first, "vss", x + 0.15, first.top + 0.5)
 
-    # Two Metal2 spines, either side of the array's centre line, join the gate bars and bring von down.
-    # A centre line spine would sit on a pad, because every row has an even number of units.
+    # Two Metal2 spines, either side of the array's centre line, join the gate bars of the legs and the
+    # fixed degeneration and bring them down to von. A spine on the centre line would sit on a pad,
+    # because every row has an even number of units.
     for x in (centre - 1.8, centre + 1.8):
         for strip in strips:
             sheet.rect("v1", x - CUT / 2, strip.gate_y - CUT / 2, x + CUT / 2, strip.gate_y + CUT / 2)
