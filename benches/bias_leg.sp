@@ -1,5 +1,9 @@
 * Switched legs of the bias alone, deg, von and park held, turned on and off through a kit buffer
 
+* The drawn bias is one flat netlist, so the legs under test come from the schematic. The sign-off
+* takes the subcircuit bias out of this file, so xref below is still the drawn cell.
+.include $ROOT/circuits/bias.sp
+
 * reference bias at code 10000, whose levels the legs are held at
 vsup vdd 0 pwl(0 0 1u {vdd})
 xc4 c4 vdd vdd 0 sg13g2_buf_1

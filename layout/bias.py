@@ -24,9 +24,9 @@ class Strip:
 
     pads names the net of every pad (None for the inner nodes of a series string). gate is the net of
     a poly bar joining the gates above the line, or None for a dummy line whose pads and gates are all
-    tied on Metal1 below it."""
+    tied on Metal1 below it. The bar is contacted over every gate, or only at the x of contacts."""
 
-    def __init__(self, sheet, x, y, l, pads, gate):
+    def __init__(self, sheet, x, y, l, pads, gate, contacts=None):
         self.sheet, self.x, self.y, self.l, self.gate = sheet, x, y, l, gate
         self.pitch = l + 0.44
         self.pads = [x + n * self.pitch + PAD / 2 for n in range(len(pads))]
@@ -40,20 +40,30 @@ class Strip:
         if gate is None:
             self.tie_down()
         else:
-            self.bar()
+            self.bar(contacts)
             # the kit's pad Metal1 is under the minimum area, so every pad gets more below it
             for x in self.pads:
                 sheet.rect("m1", x - 0.105, y - 0.2, x + 0.105, y + 0.295)
 
-    def bar(self):
+    def bar(self, contacts):
         left = min(self.x + 0.37, self.centres[0] - 0.15)
         right = max(self.right - 0.37, self.centres[-1] + 0.15)
         y = self.y
-        self.sheet.rect("poly", left, y + 0.4, right, y + 0.9)
-        for centre in self.centres:
-            self.sheet.rect("cont", centre - 0.08, y + 0.57, centre + 0.08, y + 0.73)
-        self.sheet.rect("m1", self.centres[0] - 0.2, y + 0.52, self.centres[-1] + 0.2, y + 0.78)
-        self.gate_x, self.gate_y = (self.centres[0] + self.centres[-1]) / 2, y + 0.65
+        self.gate_y = y + 0.65
+        if contacts is None:
+            self.sheet.rect("poly", left, y + 0.4, right, y + 0.8)
+            for centre in self.centres:
+                self.sheet.rect("cont", centre - 0.08, y + 0.57, centre + 0.08, y + 0.73)
+            self.sheet.rect("m1", self.centres[0] - 0.2, y + 0.52, self.centres[-1] + 0.2, y + 0.78)
+            self.gate_x = (self.centres[0] + self.centres[-1]) / 2
+            return
+
+        # A long row is contacted at a few points only: a Metal1 bar along it was most of the
+        # wiring capacitance on von and slowed the start-up.
+        self.sheet.rect("poly", left, y + 0.4, right, y + 0.8)
+        for x in contacts:
+            self.sheet.rect("cont", x - 0.08, y + 0.57, x + 0.08, y + 0.73)
+            self.sheet.rect("m1", x - 0.2, y + 0.52, x + 0.2, y + 0.78)
 
     def tie_down(self):
         """Gates contacted below the line, and every pad and gate on one Metal1 bar under it."""
@@ -145,6 +155,7 @@ def triode_array(sheet, x0, y0, first):
     widths = [len(pads) - 1 for _, pads, _ in ARRAY]
     span = max((l + 0.44) * n + PAD + 2 * (l + 0.44 + PAD + 0.3) for (l, _, _), n in zip(ARRAY, widths))
     centre = x0 + 1.0 + span / 2
+    spines = (centre - 1.8, centre + 1.8)
     channels, strips, below, y = [first], [], first, first.top + 1.0
     for n, (l, pads, gate) in enumerate(ARRAY):
         if n:
@@ -154,13 +165,16 @@ def triode_array(sheet, x0, y0, first):
             y = below.top + 0.9
         length = (l + 0.44) * (len(pads) - 1) + PAD
         left = centre - length / 2
-        strip = Strip(sheet, left, y, l, pads, gate)
+        diode = pads[1] == gate
+        pitch = l + 0.44
+        contacts = [left + PAD / 2 + pitch * n for n in range(1, len(pads), 2)] if diode else spines
+        strip = Strip(sheet, left, y, l, pads, gate, contacts if gate else None)
         if gate is not None:
             strip.wire(below)
-            if pads[1] == gate:
+            if diode:
                 # the diode's gates meet its drains on Metal1, so it leaves the spines to the other rows
-                for x in strip.pads[1::2]:
-                    sheet.rect("m1", x - 0.08, y + 0.2, x + 0.08, y + 0.6)
+                for x in contacts:
+                    sheet.rect("m1", x - 0.105, y + 0.2, x + 0.105, y + 0.6)
             else:
                 strips.append(strip)
             # end dummies, tied on Metal1 to the substrate ties at the array's sides
@@ -186,7 +200,7 @@ def triode_array(sheet, x0, y0, first):
     # Two Metal2 spines, either side of the array's centre line, join the gate bars of the legs and the
     # fixed degeneration and bring them down to von. A spine on the centre line would sit on a pad,
     # because every row has an even number of units.
-    for x in (centre - 1.8, centre + 1.8):
+    for x in spines:
         for strip in strips:
             sheet.rect("v1", x - CUT / 2, strip.gate_y - CUT / 2, x + CUT / 2, strip.gate_y + CUT / 2)
         track = first.land("von", x, "upper")
