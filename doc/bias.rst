@@ -118,6 +118,15 @@ CMFB refresh capacitors pump vocm up from the cold OTA outputs, and a detector o
 injector off for 4 us (doc/failures.rst). The trim bench prints the start-up time of the sense tap
 in the whole modulator as well (start_us, row trim_start).
 
+Layout
+------
+
+The bias is drawn (layout/bias.py, doc/layout.rst). All 124 triode units, the diode's and the fixed
+degeneration's included, stand in one array with their dummies, and Rsense is interleaved with the
+vocm string. Every bench of signoff/dsm.toml simulates the extracted netlist, except that bias_leg
+takes the legs alone from the schematic, since the drawn bias is flat. The extraction adds 1434 fF
+of wiring, 270 fF of it on von, which makes the start-up some 0.6 us slower than on the schematic.
+
 Settling
 --------
 

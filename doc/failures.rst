@@ -604,3 +604,45 @@ corner, and trim at all 14 crossings (doc/crossings.rst, commit d477871, 37 runs
 time: top took 1549 to 1864 s and trim 261 to 348 s on one thread, with eight simulations on the
 eight cores, where the longest runs with 5e-4 in the CI run at 4eef2bd were 18 minutes for top and
 231 s for a trim sample.
+
+Narrow triode pads in the drawn bias
+------------------------------------
+
+The first drawing of the bias had 167 errors of the Metal1 minimum area (0.09 um2) in the kit's
+DRC. The kit's nmos cell gives a 0.15 um finger a contact pad whose Metal1 is 0.16 um by 0.26 um,
+and in a series string most pads carry nothing else. Every pad of a narrow device now has a
+Metal1 extension below it (0.21 um by 0.5 um), and a gate bar contacted at a single point has a
+Metal1 pad of 0.4 um by 0.26 um.
+
+Inverter pins off the grid
+--------------------------
+
+The vias on the kit inverters' A pins were placed 0.4675 um into the cell, which is not on the
+5 nm grid. Rounding made some of them 0.185 um wide and left the Metal2 drop with no enclosure
+(V1.a, M2.c, V2.c). The offset is now 0.47 um.
+
+Latch-up in the triode array
+----------------------------
+
+With substrate ties only down the two sides of the triode array, the middle of its 70 um rows was
+more than the 20 um of rule LU.b from a tie (13 errors). A tie now runs under every row, between
+the end dummies, and joins the dummies' Metal1.
+
+Leg bench on the drawn bias
+---------------------------
+
+Once the bias had its layout in signoff/dsm.toml, the bias_leg bench stopped with 'unknown subckt'
+for bias_leg4: the drawn bias is one flat netlist, and its legs no longer exist as subcircuits.
+The bench now includes circuits/bias.sp itself. The sign-off takes the subcircuit bias out of that
+include, so the reference bias is still the drawn one, and the legs come from the schematic,
+held at the drawn bias's levels. At typical it gives the schematic's 0.315 us.
+
+Start-up slowed by the wiring on von
+------------------------------------
+
+The first extraction of the drawn bias put 335 fF of wiring on von, most of it the Metal1 bars
+that joined the gate contacts along every row of the triode array. The startup bench at typical
+went from 1.39 us (schematic) to 2.08 us (extracted, 85 C, 1 us ramp). A schematic run with 335 fF
+added on von alone gave 1.87 us, against 1.56 us for the added vbn and vbp and 1.52 us for deg.
+The long rows are now contacted only where the spines cross them (the diode rows at their von
+pads), which leaves 270 fF on von, and the same run gives 1.99 us.

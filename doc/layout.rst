@@ -143,3 +143,143 @@ from about 1 uV to about 60 uV for a 0.25 V step, while the phase margin does no
 
 At 9721e49 the slow and fast corners of headroom, ota1_settle and bootsw_sfdr, trim and noise had
 not been run on the extracted netlists; the CI run in the README ran them all.
+
+Bias
+====
+
+The bias is drawn as one cell, bias, by layout/bias.py on the same device cells (nmos, pmos, rppd,
+cmim) and the kit's sg13g2_inv_1 for the five legs' park switches. Its ports are those of
+circuits/bias.sp (code4 to code0, vbn, vbp, vocm, vsense, vdd, vss), each labelled on its Metal3
+track in the top cell, and so are the inner nets that the benches probe (deg, von, park, top, lit,
+kick). ``make layout`` writes build/gds/bias.gds. The cell is 151.1 um by 285.7 um (43165 um2),
+most of its height being the 1.4 MOhm vocm string.
+
+Floorplan
+---------
+
+The rows and channels are built as in int1, from the bottom: an NMOS row with every leg's top, foot
+and park switches, the start-up devices and the mirror's NMOS, a PMOS row with the mirror's PMOS
+and the start-up inverter, then a wide band with the triode array on the left, the resistor
+columns in the middle and the five inverters under the 1 pF vocm capacitor on the right. A last
+channel above the band collects the upper ends of the resistor columns.
+
+In the NMOS row, xm2's two 32 um fingers are drawn as two devices either side of xm1, so that the
+reference and degenerated branches share their centroid. In the PMOS row, xp4's two fingers stand
+either side of xp3 and xp6, which are the same device and sit next to each other, and xp5 and xp7
+are beside them in the same orientation. xpd is a single 0.15 um by 100 um device at the row's
+right end.
+
+Triode array
+------------
+
+Every triode unit in the bias, the on-level diode's 48 fingers, the fixed degeneration's 24 and the
+legs' 52, is drawn as a 0.15 um wide kit nmos placed one at a time, with neighbours in a row sharing
+their contact pads. A series string is therefore a line of units with no wiring between them, and
+a multi-finger device is a line whose pads alternate between its two nets. The finger width is a
+multiple of 10 nm, so the kit's PCell draws it correctly.
+
+Each row holds four units of a leg or six of the diode or the fixed degeneration. The thirteen leg
+rows are ordered so that every leg has its centroid on the middle row (leg 2), and leg 0 and leg 1
+turn at the array's right edge between their non-adjacent rows. Above and below them, each with its
+centroid on that same row, lie the two rows of each half of the fixed degeneration and the eight
+rows of the diode. Every row has a dummy unit at each end, and the array has a whole dummy row at
+the top and bottom. The dummies' gates are contacted below their channel and every dummy terminal is
+tied on Metal1 to substrate ties down both sides of the array. A substrate tie also runs under every
+row, because the side ties alone leave the middle of the wide rows more than the 20 um of the
+latch-up rule from a tie.
+
+The gates of a row are joined by a poly bar above it. Two Metal2 spines, 1.8 um either side of the
+centre line, join the bars of the legs and of the fixed degeneration and take them down to von.
+The diode rows are not on the spines; their gates meet their von pads on Metal1. The named pads of
+each row drop to a small channel under the row, and one Metal4 riser a net joins those channels.
+The kit's pad Metal1 on a 0.15 um device is under the minimum area, so every pad gets a short
+extension downwards.
+
+Resistors
+---------
+
+The resistors stand in nineteen columns at a 2 um pitch: a dummy column at each end, the fourteen
+vocm segments, and three Rsense columns among them at the fifth, tenth and fifteenth places, so
+that Rsense and the vocm string have their centroids on the middle column. Rsense is stacked in
+its columns, four 25 kOhm segments in each outer one and r8, r9 and r10 in the middle one, so only
+the ends of a column and the vsense tap are wired. vsense leaves on Metal2 beside its column to the
+top channel. The vocm segments alternate their ends, so that each node of the string lies in one
+channel only. Every segment is a straight kit rppd (no bends), whose PCell draws its own EXTBlock,
+so the GDS needs no additions for Magic.
+
+Checks
+------
+
+``signoff run signoff/bias.toml -j 2`` runs the kit's KLayout DRC, LVS with Magic and netgen,
+a capacitance extraction, and the bias_start row (startup bench) on the extracted netlist at three
+corners, both temperature ends and both supply ramps. In signoff/dsm.toml the bias has its layout,
+so every bench that holds it simulates the extracted netlist. The bias_leg bench instantiates the
+legs alone, which do not exist as subcircuits in a flat extracted netlist, so it takes them from the
+schematic and holds them at the levels of the drawn bias.
+
+The planted fault triode_gates_at_vdd lands the gate spines on vdd in the drawing as well as in the
+schematic, so the patched project still passes LVS and its extracted bias fails bias_startup.
+
+Extracted figures
+-----------------
+
+The extraction adds 1434 fF of wiring capacitance, of which von carries 270 fF, deg 132 fF, vbp
+77 fF and vbn 69 fF. The start-up figures are from ``signoff run signoff/bias.toml -j 2`` (the worst
+of both ramps and both temperature ends at each corner, all on the 1 us ramp and at 85 C), the others
+from one ``signoff sim`` run of signoff/dsm.toml at the typical corner, all at commit 2e46d6a. The
+schematic column is the same bench with ``--schematic`` at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Extracted
+     - Schematic
+     - Bench
+   * - start_us, typical
+     - 5 us
+     - 1.99 us
+     - 1.39 us
+     - startup
+   * - start_us, slow
+     - 5 us
+     - 2.43 us
+     -
+     - startup
+   * - start_us, fast
+     - 5 us
+     - 1.44 us
+     -
+     - startup
+   * - leg_us (leg 0, on)
+     - 0.5 us
+     - 0.315 us (schematic legs)
+     - 0.315 us
+     - bias_leg
+   * - left_lsb (step 16 to 8)
+     - 0.25 LSB
+     - 0.0137 LSB
+     - 0.0136 LSB
+     - bias_step
+   * - Largest and smallest step
+     - 2.3 %
+     - 2.19 and 1.85 %
+     - 2.19 and 1.85 %
+     - bias_table
+   * - Range about code 16
+     - -27 to +33 %
+     - -28.2 to +32.9 %
+     - -28.2 to +32.9 %
+     - bias_table
+   * - Supply current at code 16
+     - 7 uA
+     - 6.80 uA
+     - 6.80 uA
+     - bias_table
+
+The wiring leaves the DC figures as they were and barely moves the search steps. What it costs is
+start-up time, mostly through von (doc/failures.rst). On a patched copy of commit 2e46d6a the planted
+fault passed DRC and LVS and missed bias_startup at typical on the 100 us ramp (6.66 us at -20 C and
+6.76 us at 85 C, against 5 us), where the clean project gives 0 us there. The slow and fast corners
+of bias_leg, bias_step and bias_table were not run on the extracted netlist.
