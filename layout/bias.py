@@ -324,7 +324,7 @@ def bias(layout):
         switches += [(1.0, 0.13, 1, "deg", code, f"top{leg}"),
                      ("strip", 0.13, [f"top{leg}", "park", f"foot{leg}"], parked),
                      (1.0, 0.13, 1, f"foot{leg}", code, "vss")]
-    start = [(1.0, 1.0, 1, "kick", "lit", "vss"), (1.0, 0.5, 1, "vbp", "kick", "vbn"), ("strip", 100.0, ["lit", "vss"], "vdd")]
+    start = [(1.0, 1.0, 1, "kick", "lit", "vss"), (1.0, 0.5, 1, "vbp", "kick", "vbn")]
     mirror = [(32.0, 2.0, 1, "vbp", "vbn", "deg"), (2.0, 2.0, 1, "vbn", "vbn", "vss"), (32.0, 2.0, 1, "vbp", "vbn", "deg")]
     nrow = switches + start + mirror
     n_sides, n_gates = nets_of(nrow)
@@ -335,50 +335,55 @@ def bias(layout):
             (1.0, 4.0, 1, "lit", "vbp", "vdd"), (0.5, 1.0, 1, "kick", "lit", "vdd")]
     p_sides, p_gates = nets_of(prow)
 
-    bottom = Channel(sheet, 0.5, [], n_sides)
-    y_n = bottom.top + 1.6
+    # xpd, 100 um long, has a row of its own along the bottom edge
+    bottom = Channel(sheet, 0.5, [], ["vss", "lit"])
+    y_pd = bottom.top + 1.6
+    detector = Strip(sheet, 0.6, y_pd, 100.0, ["lit", "vss"], "vdd")
+    y_tap = tap_strip(sheet, "p", 0.3, detector.right + 0.45, y_pd)
+    band = ["vss", "von", "vocm", "v2", "v4", "v6", "v8", "v10", "v12", "r8"]
+    lower = Channel(sheet, y_pd + 2.0, ["vdd"], band)
+    detector.wire(bottom, lower)
+    tie(sheet, bottom, "vss", detector.x + 20.0, y_tap)
+
+    # left of the resistors, from the bottom: the triode array, the NMOS and PMOS rows, the
+    # inverters and the vocm capacitor
+    inner, array_right, array_top = triode_array(sheet, 0.3, lower.top, lower)
+    above = Channel(sheet, array_top + 1.5, [], n_sides)
+    y_n = above.top + 1.6
     ndevices = mixed_row(sheet, "nmos", 0.6, y_n, nrow)
-    n_right = ndevices[-1].right
-    y_tap = tap_strip(sheet, "p", 0.3, n_right + 0.45, y_n)
+    y_ntie = tap_strip(sheet, "p", 0.3, ndevices[-1].right + 0.45, y_n)
 
     middle = Channel(sheet, y_n + 32.0 + 1.2, n_gates, p_sides + ["vdd"])
     y_p = middle.top + 1.6
     pdevices = mixed_row(sheet, "pmos", 0.9, y_p, prow)
-    p_right = pdevices[-1].right
-    sheet.rect("nwell", 0.0, y_p - 1.0, p_right + 0.9, y_p + 8.0 + 0.31)
-    y_ntap = tap_strip(sheet, "n", 0.3, p_right + 0.6, y_p)
+    sheet.rect("nwell", 0.0, y_p - 1.0, pdevices[-1].right + 0.9, y_p + 8.0 + 0.31)
+    y_ptie = tap_strip(sheet, "n", 0.3, pdevices[-1].right + 0.6, y_p)
 
-    band = ["vss", "von", "vdd"] + [f"code{leg}" for leg in (4, 3, 2, 1, 0)] + [f"parked{leg}" for leg in (4, 3, 2, 1, 0)]
-    band += ["v2", "v4", "v6", "v8", "v10", "v12", "vocm", "r8"]
-    lower = Channel(sheet, y_p + 8.0 + 1.2, p_gates, band)
-
+    logic = [f"code{leg}" for leg in (4, 3, 2, 1, 0)] + [f"parked{leg}" for leg in (4, 3, 2, 1, 0)] + ["vss", "vdd", "vocm"]
+    high = Channel(sheet, y_p + 8.0 + 1.2, p_gates, logic)
     for device in ndevices:
-        device.wire(bottom, middle)
+        device.wire(above, middle)
     for device in pdevices:
-        device.wire(middle, lower)
-    tie(sheet, bottom, "vss", ndevices[0].right + 0.375, y_tap)
-    tie(sheet, middle, "vdd", pdevices[0].right + 0.375, y_ntap)
+        device.wire(middle, high)
+    tie(sheet, above, "vss", ndevices[0].right + 0.375, y_ntie)
+    tie(sheet, middle, "vdd", pdevices[0].right + 0.375, y_ptie)
 
-    # the triode array, the resistor columns, then the inverters under the vocm capacitor
-    inner, array_right, array_top = triode_array(sheet, 0.3, lower.top, lower)
-    x_res = array_right + 2.0
-    y_res = lower.top + 1.6
-    ups = resistors(sheet, x_res, y_res, lower)
-    x_inv = x_res + len(COLUMNS) * COLUMN + 1.5
-    inv_right = inverters(sheet, layout, x_inv, lower.top + 1.6, lower)
-    cap = Cap(sheet, 25.8, 25.8, x_inv, lower.top + 1.6 + 4.2 + 4.0)
+    inverters(sheet, layout, 0.9, high.top + 1.6, high)
+    cap = Cap(sheet, 25.8, 25.8, 0.9, high.top + 1.6 + 4.2 + 4.0)
     x_vocm, y_vocm = cap.top_down(2.0)
-    riser(sheet, x_vocm, "vocm", [lower], [y_vocm])
-    x_plate, y_plate = cap.bottom_via(cap.x0 + 1.0)
-    riser(sheet, x_plate, "vss", [lower], [y_plate])
+    riser(sheet, x_vocm, "vocm", [high], [y_vocm])
+    x_plate, y_plate = cap.bottom_via(cap.x1 - 1.0)
+    riser(sheet, x_plate, "vss", [high], [y_plate])
 
+    # resistor columns, the whole height of the band
+    ups = resistors(sheet, array_right + 2.0, lower.top + 1.6, lower)
     tops = list(dict.fromkeys(net for _, _, net, _ in ups))
-    upper = Channel(sheet, max(y for _, y, _, _ in ups) + 1.5, tops, [])
+    upper = Channel(sheet, max([y for _, y, _, _ in ups] + [cap.y1]) + 1.5, tops, [])
     for x, y, net, _ in ups:
         track = upper.land(net, x, "lower")
         sheet.vertical("m2", x, y, track)
 
-    channels = [bottom, middle, lower, upper] + inner[1:]
+    channels = [bottom, lower, above, middle, high, upper] + inner[1:]
     nets = {net for channel in channels for half in channel.halves.values() for net in half}
     connect(sheet, channels, sorted(nets))
 
@@ -386,7 +391,7 @@ def bias(layout):
     for channel in channels:
         channel.finish(names)
     assert not names, names
-    return sheet, max(inv_right, cap.x1, n_right, p_right)
+    return sheet
 
 
 def main():
