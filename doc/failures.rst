@@ -645,4 +645,5 @@ that joined the gate contacts along every row of the triode array. The startup b
 went from 1.39 us (schematic) to 2.08 us (extracted, 85 C, 1 us ramp). A schematic run with 335 fF
 added on von alone gave 1.87 us, against 1.56 us for the added vbn and vbp and 1.52 us for deg.
 The long rows are now contacted only where the spines cross them (the diode rows at their von
-pads), which leaves 270 fF on von, and the same run gives 1.99 us.
+pads), which leaves 270 fF on von, and the same run gives 1.99 us. With the rows moved next to
+the array (1184 fF of wiring in all) it gives 1.94 us.

@@ -151,23 +151,24 @@ The bias is drawn as one cell, bias, by layout/bias.py on the same device cells 
 cmim) and the kit's sg13g2_inv_1 for the five legs' park switches. Its ports are those of
 circuits/bias.sp (code4 to code0, vbn, vbp, vocm, vsense, vdd, vss), each labelled on its Metal3
 track in the top cell, and so are the inner nets that the benches probe (deg, von, park, top, lit,
-kick). ``make layout`` writes build/gds/bias.gds. The cell is 151.1 um by 285.7 um (43165 um2),
-most of its height being the 1.4 MOhm vocm string.
+kick). ``make layout`` writes build/gds/bias.gds. The cell is 121.9 um by 218.9 um (26678 um2), and
+its height is that of the 1.4 MOhm vocm string.
 
 Floorplan
 ---------
 
-The rows and channels are built as in int1, from the bottom: an NMOS row with every leg's top, foot
-and park switches, the start-up devices and the mirror's NMOS, a PMOS row with the mirror's PMOS
-and the start-up inverter, then a wide band with the triode array on the left, the resistor
-columns in the middle and the five inverters under the 1 pF vocm capacitor on the right. A last
-channel above the band collects the upper ends of the resistor columns.
+The resistor columns fill the right side of the cell from the bottom channel to the top one. Left of
+them, from the bottom, lie the triode array, the NMOS row with every leg's top, foot and park
+switches, the start-up devices and the mirror's NMOS, the PMOS row with the mirror's PMOS and the
+start-up inverter, the five kit inverters, and the 1 pF vocm capacitor. xpd, a single 0.15 um by
+100 um device, has a row of its own along the bottom edge, under the channel that the array and
+the resistors start from. Rows and channels are wired as in int1, and a channel's tracks reach
+across to the resistor side only where a net has a riser there.
 
 In the NMOS row, xm2's two 32 um fingers are drawn as two devices either side of xm1, so that the
 reference and degenerated branches share their centroid. In the PMOS row, xp4's two fingers stand
 either side of xp3 and xp6, which are the same device and sit next to each other, and xp5 and xp7
-are beside them in the same orientation. xpd is a single 0.15 um by 100 um device at the row's
-right end.
+are beside them in the same orientation.
 
 Triode array
 ------------
@@ -223,8 +224,8 @@ schematic, so the patched project still passes LVS and its extracted bias fails 
 Extracted figures
 -----------------
 
-The extraction adds 1434 fF of wiring capacitance, of which von carries 270 fF, deg 132 fF, vbp
-77 fF and vbn 69 fF. The start-up figures are from ``signoff run signoff/bias.toml -j 2`` (the worst
+The extraction adds 1184 fF of wiring capacitance, of which von carries 271 fF, deg 120 fF, vbp
+53 fF and vbn 31 fF. The start-up figures are from ``signoff run signoff/bias.toml -j 2`` (the worst
 of both ramps and both temperature ends at each corner, all on the 1 us ramp and at 85 C), the others
 from one ``signoff sim`` run of signoff/dsm.toml at the typical corner, all at commit 2e46d6a. The
 schematic column is the same bench with ``--schematic`` at typical.

@@ -27,7 +27,7 @@ class Strip:
     tied on Metal1 below it. The bar is contacted over every gate, or only at the x of contacts."""
 
     def __init__(self, sheet, x, y, l, pads, gate, contacts=None):
-        self.sheet, self.x, self.y, self.l, self.gate = sheet, x, y, l, gate
+        self.sheet, self.x, self.y, self.gate = sheet, x, y, gate
         self.pitch = l + 0.44
         self.pads = [x + n * self.pitch + PAD / 2 for n in range(len(pads))]
         self.nets = pads
@@ -36,7 +36,6 @@ class Strip:
             sheet.place(cell, x + n * self.pitch, y)
         self.centres = [x + n * self.pitch + 0.37 + l / 2 for n in range(len(pads) - 1)]
         self.right = self.pads[-1] + PAD / 2
-        self.height = 0.9
         if gate is None:
             self.tie_down()
         else:
@@ -50,8 +49,8 @@ class Strip:
         right = max(self.right - 0.37, self.centres[-1] + 0.15)
         y = self.y
         self.gate_y = y + 0.65
+        self.sheet.rect("poly", left, y + 0.4, right, y + 0.8)
         if contacts is None:
-            self.sheet.rect("poly", left, y + 0.4, right, y + 0.8)
             for centre in self.centres:
                 self.sheet.rect("cont", centre - 0.08, y + 0.57, centre + 0.08, y + 0.73)
             self.sheet.rect("m1", self.centres[0] - 0.2, y + 0.52, self.centres[-1] + 0.2, y + 0.78)
@@ -60,7 +59,6 @@ class Strip:
 
         # A long row is contacted at a few points only: a Metal1 bar along it was most of the
         # wiring capacitance on von and slowed the start-up.
-        self.sheet.rect("poly", left, y + 0.4, right, y + 0.8)
         for x in contacts:
             self.sheet.rect("cont", x - 0.08, y + 0.57, x + 0.08, y + 0.73)
             self.sheet.rect("m1", x - 0.2, y + 0.52, x + 0.2, y + 0.78)
@@ -149,7 +147,7 @@ ARRAY = ([DUMMY_ROW] + [diode_row()] * 4 + [fix_row(True), fix_row(False)] + LEG
          + [fix_row(False), fix_row(True)] + [diode_row()] * 4 + [DUMMY_ROW])
 
 
-def triode_array(sheet, x0, y0, first):
+def triode_array(sheet, x0, first):
     """The diode, the fixed degeneration and the legs in one array, a dummy unit at each row's ends and a dummy
     row at top and bottom. first is the channel under the array. Returns (channels, x of the right edge, top)."""
     widths = [len(pads) - 1 for _, pads, _ in ARRAY]
@@ -166,8 +164,7 @@ def triode_array(sheet, x0, y0, first):
         length = (l + 0.44) * (len(pads) - 1) + PAD
         left = centre - length / 2
         diode = pads[1] == gate
-        pitch = l + 0.44
-        contacts = [left + PAD / 2 + pitch * n for n in range(1, len(pads), 2)] if diode else spines
+        contacts = [left + PAD / 2 + (l + 0.44) * k for k in range(1, len(pads), 2)] if diode else spines
         strip = Strip(sheet, left, y, l, pads, gate, contacts if gate else None)
         if gate is not None:
             strip.wire(below)
@@ -347,7 +344,7 @@ def bias(layout):
 
     # left of the resistors, from the bottom: the triode array, the NMOS and PMOS rows, the
     # inverters and the vocm capacitor
-    inner, array_right, array_top = triode_array(sheet, 0.3, lower.top, lower)
+    inner, array_right, array_top = triode_array(sheet, 0.3, lower)
     above = Channel(sheet, array_top + 1.5, [], n_sides)
     y_n = above.top + 1.6
     ndevices = mixed_row(sheet, "nmos", 0.6, y_n, nrow)
