@@ -380,9 +380,13 @@ def bias(layout):
         track = upper.land(net, x, "lower")
         sheet.vertical("m2", x, y, track)
 
+    # vocm rises in the gap between the array and the resistors. Over the array it coupled into the
+    # parked legs, and its 1.4 us settling then showed in the bias current.
+    riser(sheet, array_right + 1.0, "vocm", [lower, middle, high])
+
     channels = [bottom, lower, above, middle, high, upper] + inner[1:]
     nets = {net for channel in channels for half in channel.halves.values() for net in half}
-    connect(sheet, channels, sorted(nets))
+    connect(sheet, channels, sorted(nets - {"vocm"}))
 
     names = set(PORTS | PROBES)
     for channel in channels:
