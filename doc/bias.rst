@@ -124,9 +124,9 @@ Layout
 The bias is drawn (layout/bias.py, doc/layout.rst). All 124 triode units, the diode's and the fixed
 degeneration's included, stand in one array with their dummies, and Rsense is interleaved with the
 vocm string. Every bench of signoff/dsm.toml simulates the extracted netlist, except that bias_leg
-takes the legs alone from the schematic, since the drawn bias is flat. The extraction adds 1184 fF
-of wiring, 271 fF of it on von, which makes the start-up about 0.55 us slower than on the schematic
-(1.94 against 1.39 us at typical).
+takes the legs alone from the schematic, since the drawn bias is flat. The extraction adds 1183 fF
+of wiring, 271 fF of it on von, which makes the start-up about 0.5 us slower than on the schematic
+(1.93 against 1.39 us at typical).
 
 Settling
 --------

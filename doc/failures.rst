@@ -646,4 +646,15 @@ went from 1.39 us (schematic) to 2.08 us (extracted, 85 C, 1 us ramp). A schemat
 added on von alone gave 1.87 us, against 1.56 us for the added vbn and vbp and 1.52 us for deg.
 The long rows are now contacted only where the spines cross them (the diode rows at their von
 pads), which leaves 270 fF on von, and the same run gives 1.99 us. With the rows moved next to
-the array (1184 fF of wiring in all) it gives 1.94 us.
+the array (1183 fF of wiring in all) it gives 1.93 us.
+
+vocm over the parked legs
+-------------------------
+
+After the rows moved above the triode array, the bias_table bench (typical, extracted) refused its
+first reading: the sense string still moved 1.08e-4 of its value in the microsecond before it, against
+the bench's 1e-4 (6.9e-5 on the schematic). vocm's Metal4 riser crossed the array's channels and
+put 4.2 fF on leg 1's top node and 1.4 fF on leg 2's foot. At code 0 every leg is parked on
+weak switches, so vocm's own 1.4 us settling after the code step leaked into park and the bias
+current. Without the capacitors on vocm the same deck gave 5.2e-5. vocm now rises in the gap
+between the array and the resistor columns, and the bench reads 5.8e-5.

@@ -206,7 +206,8 @@ its columns, four 25 kOhm segments in each outer one and r8, r9 and r10 in the m
 the ends of a column and the vsense tap are wired. vsense leaves on Metal2 beside its column to the
 top channel. The vocm segments alternate their ends, so that each node of the string lies in one
 channel only. Every segment is a straight kit rppd (no bends), whose PCell draws its own EXTBlock,
-so the GDS needs no additions for Magic.
+so the GDS needs no additions for Magic. vocm rises on Metal4 in the gap between the array and the
+resistors, because over the array it coupled into the parked legs (doc/failures.rst).
 
 Checks
 ------
@@ -224,11 +225,12 @@ schematic, so the patched project still passes LVS and its extracted bias fails 
 Extracted figures
 -----------------
 
-The extraction adds 1184 fF of wiring capacitance, of which von carries 271 fF, deg 120 fF, vbp
-53 fF and vbn 31 fF. The start-up figures are from ``signoff run signoff/bias.toml -j 2`` (the worst
-of both ramps and both temperature ends at each corner, all on the 1 us ramp and at 85 C), the others
-from one ``signoff sim`` run of signoff/dsm.toml at the typical corner, all at commit 2e46d6a. The
-schematic column is the same bench with ``--schematic`` at typical.
+The extraction adds 1183 fF of wiring capacitance, of which von carries 271 fF, deg 120 fF, vbp
+53 fF, vocm 34 fF, vbn 31 fF and vsense 11 fF. The start-up figures are from
+``signoff run signoff/bias.toml -j 2`` (the worst of both ramps and both temperature ends at each
+corner, all of them on the 1 us ramp and at 85 C), the others from one ``signoff sim`` run of
+signoff/dsm.toml at the typical corner, all at commit a0bf7f1. The schematic column is the same bench
+with ``--schematic`` at typical.
 
 .. list-table::
    :header-rows: 1
@@ -240,17 +242,17 @@ schematic column is the same bench with ``--schematic`` at typical.
      - Bench
    * - start_us, typical
      - 5 us
-     - 1.99 us
+     - 1.93 us
      - 1.39 us
      - startup
    * - start_us, slow
      - 5 us
-     - 2.43 us
+     - 2.49 us
      -
      - startup
    * - start_us, fast
      - 5 us
-     - 1.44 us
+     - 1.41 us
      -
      - startup
    * - leg_us (leg 0, on)
@@ -260,7 +262,7 @@ schematic column is the same bench with ``--schematic`` at typical.
      - bias_leg
    * - left_lsb (step 16 to 8)
      - 0.25 LSB
-     - 0.0137 LSB
+     - 0.0128 LSB
      - 0.0136 LSB
      - bias_step
    * - Largest and smallest step
@@ -280,7 +282,7 @@ schematic column is the same bench with ``--schematic`` at typical.
      - bias_table
 
 The wiring leaves the DC figures as they were and barely moves the search steps. What it costs is
-start-up time, mostly through von (doc/failures.rst). On a patched copy of commit 2e46d6a the planted
+start-up time, mostly through von (doc/failures.rst). On a patched copy of commit a0bf7f1 the planted
 fault passed DRC and LVS and missed bias_startup at typical on the 100 us ramp (6.66 us at -20 C and
-6.76 us at 85 C, against 5 us), where the clean project gives 0 us there. The slow and fast corners
+6.77 us at 85 C, against 5 us), where the clean project gives 0 us there. The slow and fast corners
 of bias_leg, bias_step and bias_table were not run on the extracted netlist.
