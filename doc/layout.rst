@@ -184,7 +184,7 @@ rows are ordered so that every leg has its centroid on the middle row (leg 2), a
 turn at the array's right edge between their non-adjacent rows. Above and below them, each with its
 centroid on that same row, lie the two rows of each half of the fixed degeneration and the eight
 rows of the diode. Every row has a dummy unit at each end, and the array has a whole dummy row at
-the top and bottom. The dummies' gates are contacted below their channel and every dummy terminal is
+the top and bottom. The dummies' gates are contacted below the row, and every dummy terminal is
 tied on Metal1 to substrate ties down both sides of the array. A substrate tie also runs under every
 row, because the side ties alone leave the middle of the wide rows more than the 20 um of the
 latch-up rule from a tie.
@@ -284,5 +284,8 @@ with ``--schematic`` at typical.
 The wiring leaves the DC figures as they were and barely moves the search steps. What it costs is
 start-up time, mostly through von (doc/failures.rst). On a patched copy of commit a0bf7f1 the planted
 fault passed DRC and LVS and missed bias_startup at typical on the 100 us ramp (6.66 us at -20 C and
-6.77 us at 85 C, against 5 us), where the clean project gives 0 us there. The slow and fast corners
-of bias_leg, bias_step and bias_table were not run on the extracted netlist.
+6.77 us at 85 C, against 5 us), where the clean project gives 0 us there.
+
+At slow and fast (one ``signoff sim`` run each, same commit) leg_us is 0.306 and 0.356 us,
+left_lsb 0.0102 and 0.0263 LSB, the largest step 2.14 and 2.20 %, the range -27.6 to +31.9 % and
+-28.5 to +33.7 %, and the supply current 6.74 and 6.42 uA.
