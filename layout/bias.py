@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CUT, END, Cap, Channel, Device, Sheet, pcell, riser, tap_strip, tie  # noqa: E402
+from draw import CUT, Cap, Channel, Device, Sheet, pcell, riser, tap_strip, tie  # noqa: E402
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
@@ -230,8 +230,7 @@ COLUMNS = (
 
 
 def resistors(sheet, x0, y0, below):
-    """The columns from (x0, y0); returns [(x, top terminal's y, net, inner)] for the channel above, where
-    inner marks a node that comes up beside its column."""
+    """The columns from (x0, y0); returns [(x, y, net)] of what rises to the channel above."""
     cells, ups = {}, []
     for n, column in enumerate(COLUMNS):
         x, y = x0 + n * COLUMN, y0
@@ -245,7 +244,7 @@ def resistors(sheet, x0, y0, below):
             top = y + length
             if index == len(column) - 1:
                 sheet.rect("v1", x + 0.25 - CUT / 2, top + 0.28 - CUT / 2, x + 0.25 + CUT / 2, top + 0.28 + CUT / 2)
-                ups.append((x + 0.25, top + 0.28, upper, False))
+                ups.append((x + 0.25, top + 0.28, upper))
                 break
             y = top + STACK
             sheet.rect("m1", x + 0.02, top + 0.13, x + 0.48, y - 0.13)
@@ -254,7 +253,7 @@ def resistors(sheet, x0, y0, below):
                 middle = top + STACK / 2
                 sheet.rect("v1", x + 0.25 - CUT / 2, middle - CUT / 2, x + 0.25 + CUT / 2, middle + CUT / 2)
                 sheet.horizontal("m2", middle, x + 0.25, x + 1.45, width=0.2)
-                ups.append((x + 1.45, middle, upper, True))
+                ups.append((x + 1.45, middle, upper))
     return ups
 
 
@@ -374,9 +373,9 @@ def bias(layout):
 
     # resistor columns, the whole height of the band
     ups = resistors(sheet, array_right + 2.0, lower.top + 1.6, lower)
-    tops = list(dict.fromkeys(net for _, _, net, _ in ups))
-    upper = Channel(sheet, max([y for _, y, _, _ in ups] + [cap.y1]) + 1.5, tops, [])
-    for x, y, net, _ in ups:
+    tops = list(dict.fromkeys(net for _, _, net in ups))
+    upper = Channel(sheet, max([y for _, y, _ in ups] + [cap.y1]) + 1.5, tops, [])
+    for x, y, net in ups:
         track = upper.land(net, x, "lower")
         sheet.vertical("m2", x, y, track)
 
