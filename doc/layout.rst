@@ -283,8 +283,10 @@ with ``--schematic`` at typical.
 
 The wiring leaves the DC figures as they were and barely moves the search steps. What it costs is
 start-up time, mostly through von (doc/failures.rst). On a patched copy of commit a0bf7f1 the planted
-fault passed DRC and LVS and missed bias_startup at typical on the 100 us ramp (6.66 us at -20 C and
-6.77 us at 85 C, against 5 us), where the clean project gives 0 us there.
+fault passed DRC and LVS, and ``signoff run signoff/dsm.toml --only spec --items bias_startup``
+missed the row at every corner on the 100 us ramp (6.66 and 6.77 us at typical, 7.95 and 7.79 us at
+slow, 5.50 and 5.62 us at fast, at -20 and 85 C, against 5 us). The same run of the clean project
+passes, at 2.49 us at worst.
 
 At slow and fast (one ``signoff sim`` run each, same commit) leg_us is 0.306 and 0.356 us,
 left_lsb 0.0102 and 0.0263 LSB, the largest step 2.14 and 2.20 %, the range -27.6 to +31.9 % and
