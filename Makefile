@@ -27,13 +27,16 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # Drawn blocks, one script each; int1's also writes its input switch, bootsw
-CELLS := int1 int2 cmp clkgen
+CELLS := int1 int2 bias cmp clkgen dsm
 layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.py layout/draw.py
 	rm -f $@
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$*.py
 	test -s $@
+
+# The assembly reads the blocks' cells and the netlist of circuits/dsm.sp
+$(BUILD)/gds/dsm.gds: $(filter-out $(BUILD)/gds/dsm.gds,$(CELLS:%=$(BUILD)/gds/%.gds)) $(wildcard circuits/*.sp)
 
 # doc/CELL.png of every drawn cell is generated from the layout and committed
 picture: layout
