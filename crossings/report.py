@@ -12,8 +12,10 @@ OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 CONFIGS = ["signoff/dsm.limits.toml", "signoff/dsm.toml", "crossings/crossings.toml"]
 ORDER = ["startup", "bias_leg", "bias_step", "int1_loop", "int2_loop", "cmp", "clkgen", "bootsw_sfdr", "noise", "headroom", "trim", "top"]
-BLOCK = {"startup": "bias", "bias_leg": "bias", "bias_step": "bias", "int1_loop": "int1 (drawn)", "int2_loop": "ota2, sc2", "cmp": "cmp", "clkgen": "clkgen",
-         "bootsw_sfdr": "bootsw (drawn)", "noise": "int1", "headroom": "int1, int2", "trim": "dsm", "top": "dsm"}
+BLOCK = {"startup": "bias (drawn)", "bias_leg": "bias (drawn), legs from the schematic", "bias_step": "bias (drawn)",
+         "int1_loop": "int1 (drawn)", "int2_loop": "int2 (drawn)", "cmp": "cmp (drawn)", "clkgen": "clkgen (drawn)",
+         "bootsw_sfdr": "bootsw (drawn)", "noise": "int1, int2 (drawn)", "headroom": "int1, int2 (drawn)", "trim": "dsm",
+         "top": "dsm"}
 
 INTRODUCTION = """\
 Each block's shortest bench, then the trim and top benches, were run once at every crossing of
@@ -21,10 +23,11 @@ process, supply and temperature, and at two crossings of the transistors against
 outside CI and without mismatch. The crossings are the corners of crossings/crossings.toml.
 signoff judges every figure against the same rows as at the three corners, the loop and start-up
 rows at the crossing's own temperature, and the trim at a crossing against the 6 % of its locked
-row. Every figure is from ngspice. The benches that hold the first integrator or the bootstrapped
-switch (int1_loop, bootsw_sfdr, noise, headroom, trim and top) simulate the extracted netlists of
-int1 and bootsw, and signoff's 'on the schematic' there refers to the other blocks in the deck;
-the rest simulate schematics only. A run that failed, or a row that was missed, is listed as it came out. Where a
+row. Every figure is from ngspice. Every analog block is drawn, and a run simulates the extracted
+netlists of the blocks that its deck holds as they were drawn at the run's commit: the block
+benches ran on the drawn blocks, while top and trim ran before the drawing, on the drawn int1 and
+bootsw and the schematics of the other blocks (the Commit column tells them apart). signoff's
+'on the schematic' refers to the kit cells and bench fixtures in a deck. A run that failed, or a row that was missed, is listed as it came out. Where a
 run was repeated after a fix, the table holds the repeat with its commit, and doc/failures.rst
 the first run. top and trim run the one simulator set of benches/modulator_cold_start.inc, which
 was chosen on these runs and on the runs over mismatch in the last section.
