@@ -25,9 +25,10 @@ comparator.
      - Bootstrapped NMOS input switch with a cap_cmim boost capacitor, one a side
    * - int1 (sc1, ota1)
      - Cs1 = 0.5 pF and Ci1 = 2 pF a side in common-centroid cap_cmim arrays, self-cascode NMOS
-       pair on a 10 uA tail; drawn (doc/layout.rst)
+       pair on a 10 uA tail
    * - int2 (sc2, ota2)
-     - Cs2 = 0.25 pF, Cd2 = 0.125 pF and Ci2 = 0.5 pF a side, the same OTA on 2 uA
+     - Cs2 = 0.25 pF, Cd2 = 0.125 pF and Ci2 = 0.5 pF a side in one common-centroid array, the
+       same OTA on 2 uA
    * - cmp
      - Input mux, NMOS preamplifier, cross-coupled latch and SR latch
    * - bias
@@ -305,10 +306,43 @@ Bias start-up from a 1 us supply ramp, at each corner and both ends of the tempe
 
 .. image:: startup.png
 
-The first integrator as drawn, with ota1, its common-mode feedback, sc1 and the two bootstrapped
-switches (doc/layout.rst):
 
-.. image:: int1.png
+Layout
+------
+
+Every analog block is drawn, and the blocks are assembled into one cell, dsm, with the logic's
+buffers and a LEF for integration (build/gds/dsm.gds and build/gds/dsm.lef from ``make layout``,
+doc/layout.rst). cal_sar is placed and routed apart by the stock OpenROAD flow (doc/flow.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - int1, with its two bootstrapped switches
+     - 136.5 x 159.5 um
+     - 0.0218 mm2
+   * - int2
+     - 123.4 x 102.2 um
+     - 0.0126 mm2
+   * - cmp
+     - 250.5 x 52.7 um
+     - 0.0132 mm2
+   * - clkgen
+     - 110.4 x 30.9 um
+     - 0.0034 mm2
+   * - bias
+     - 121.9 x 218.9 um
+     - 0.0267 mm2
+   * - dsm, the whole modulator
+     - 845.1 x 254.4 um
+     - 0.2145 mm2
+
+The pins leave on Metal4 at the lower left corner of dsm, in the order vinp, vinn, vref, clk, cal,
+code4 to code0, q, vdd, vss.
+
+.. image:: dsm.png
 
 Calibration
 -----------

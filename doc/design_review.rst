@@ -259,8 +259,11 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
        wiring can move the trim by several per cent, and top printed no trim figure.
      - bias_trim on the drawn modulator
      - top prints the trimmed bias error as well; the drawing keeps vsense, the summing nodes and
-       Cs1's plates between vss shields.
-     - top_trim in signoff/dsm.toml at every corner (6 %); the drawing's own rows when it lands.
+       Cs1's plates between vss shields. In the assembly vsense runs between vss tracks and vss
+       verticals, and its extracted coupling to every clock line is under 0.1 fF
+       (doc/layout.rst, The modulator).
+     - top_trim in signoff/dsm.toml at every corner (6 %); top_trim_drawn and density_drawn in
+       signoff/modulator.toml on the flat extraction of the whole drawing, at typical.
    * - R18
      - A CI rerun on a slower machine ran every thread about 2.2 times slower, and 11 of the 36
        trim samples passed their 6-minute time-out, so CI failed.

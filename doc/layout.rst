@@ -1,5 +1,109 @@
-Layout of the first integrator
-==============================
+Layout
+======
+
+Every analog block of the modulator is drawn by one short KLayout script in layout/, on the kit's
+device cells (library SG13_dev: nmos, pmos, cmim, rppd) and, where the schematic uses them, kit
+standard cells placed from the kit's GDS. The scripts share the helpers of layout/draw.py: a
+sheet for each cell, horizontal Metal3 channels with one track a net between the rows of
+devices, Metal2 drops from the devices to the channels, and one Metal4 riser a net that joins
+its tracks. Nothing is routed automatically. ``make layout`` writes every cell to build/gds/, the
+blocks first and then the assembled modulator with its LEF, and ``make picture`` renders
+doc/CELL.png from each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Size
+     - Area
+     - Extracted wiring
+   * - int1 (with two bootsw)
+     - layout/int1.py
+     - 136.5 x 159.5 um
+     - 21767 um2
+     - 819 fF
+   * - int2
+     - layout/int2.py
+     - 123.4 x 102.2 um
+     - 12615 um2
+     - 512 fF
+   * - cmp
+     - layout/cmp.py
+     - 250.5 x 52.7 um
+     - 13204 um2
+     - 631 fF
+   * - clkgen
+     - layout/clkgen.py
+     - 110.4 x 30.9 um
+     - 3413 um2
+     - 124 fF
+   * - bias
+     - layout/bias.py
+     - 121.9 x 218.9 um
+     - 26678 um2
+     - 1183 fF
+   * - dsm, the assembled modulator
+     - layout/dsm.py
+     - 845.1 x 254.4 um
+     - 214522 um2
+     - 6334 fF
+
+The area is signoff's figure for each cell's outline, and the wiring is the capacitance that
+Magic's extraction adds. The blocks fill about a third of the assembly's outline. The rest is
+the space above the lower blocks, which the bias's height and the comparator's straight load
+resistors leave, so the floorplan can still shrink.
+
+The modulator
+-------------
+
+The assembly, layout/dsm.py, places the five blocks side by side above one bus and joins them as
+circuits/dsm.sp does, with the logic's kit buffers in a row of kit cells under the bus. It reads
+each block's GDS from build/gds and the port lists from circuits/, so the drawing follows the
+netlist. Each block's ports are labelled on Metal3 tracks inside the block, and a port leaves the
+block at its left edge on its own track, which nothing else occupies at that height (the script
+checks this on the block's Metal3 and stops if it does not hold). In the gap left of each block
+one Metal4 vertical a port runs down to the port's track in the bus.
+
+.. image:: dsm.png
+
+From left to right the blocks are int1, int2, the bias, the comparator and the clock generator.
+The bias sits next to the comparator so that vsense crosses only the bias's own width. The bus
+holds one Metal3 track a net, ordered from the blocks down:
+
+* a 1 um vss track, vsense, and a second vss track, so that vsense runs between vss shields,
+* the quiet analog nets (vref, vocm, vbn, the inputs, y1 and y2 in pairs),
+* a 1 um vdd track,
+* the logic's nets (cal and its buffered copies, code and the buffered codes, q),
+* clk, strobe, the DAC gates and the eight phases, as far from vsense as the bus allows,
+* a 1 um vss track.
+
+vsense's vertical takes the first column of its gap beside the bias and beside the comparator,
+between two vss verticals, so no other stub crosses it and no vertical of the comparator crosses
+its track. Its source impedance is about 72 kOhm and the comparator reads it 3 ns after a clock
+edge, so a clock line beside it would move the trim. In the flat extraction of the assembly
+vsense carries 116 fF of wiring. Its largest coupling is 15 fF to y2p along the comparator's
+input tracks, where int2 is held in reset while vsense is read; against any phase, strobe or
+clk it is under 0.1 fF. The summing nodes and Cs1's plates stay inside int1 and int2, between
+their own vss-tied dummy rings and away from the clock risers (First integrator, below).
+
+The dsm ports (vinp, vinn, vref, clk, cal, code4 to code0, q, vdd, vss) leave at the lower left
+corner, each a Metal4 pin 0.2 um wide, labelled, with its bus track above it. build/gds/dsm.lef
+gives the cell's size, these pins on Metal4 and every metal layer from Metal1 to TopMetal1 as an
+obstruction, with the pins' first micrometre left open for a router.
+
+Checks
+~~~~~~
+
+``signoff run signoff/modulator.toml`` runs the kit's KLayout DRC, LVS of the flattened
+assembly against circuits/dsm.sp and every block's schematic, a capacitance extraction of the
+whole, the LEF check, and the top bench on the flat extraction at the typical corner
+(benches/top_drawn.sp, which leaves out the estimated wiring between the blocks that the decks
+on the blocks alone add from benches/dsm_wires.inc). It prints density_drawn and top's trimmed
+bias error there. The README gives the figures of the last CI run.
+
+First integrator
+----------------
 
 The first integrator is drawn as one cell, int1, by layout/int1.py on the kit's KLayout device cells
 (library SG13_dev: nmos, pmos, cmim). It holds ota1 with its common-mode feedback, sc1 and the two
@@ -11,7 +115,7 @@ track in the top cell. ``make layout`` writes build/gds/int1.gds and build/gds/b
 .. image:: int1.png
 
 Floorplan
----------
+~~~~~~~~~
 
 Cs1 and Ci1 fill the array at the top. Below it, three rows of transistors run from left to right:
 sc1's switches at the bottom, ota1's tail and input pair, and ota1's loads with sc1's PMOS reset
@@ -30,7 +134,7 @@ Metal5 and TopMetal1 and come down on Metal4 to the channel under them. The boot
 bring their ports down on Metal4 to their lower edge, where int1 lands them on its bottom channel.
 
 Capacitor array
----------------
+~~~~~~~~~~~~~~~
 
 Cs1 and Ci1 are built of one unit of 0.25 pF (12.91 um square), so Cs1 is two units a side and
 Ci1 eight. The units stand in five columns of four: Ci1n, Ci1p, Cs1, Ci1p, Ci1n. The Cs1 column
@@ -43,7 +147,7 @@ gap beside its column, and the spines run down out of the array to their landing
 5 um wide so that a spine keeps TopMetal1's 1.64 um spacing to the neighbouring column's plates.
 
 Input pair and loads
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 Each of ota1's input devices is split in two halves, laid out A B B A for the lower devices and
 again for the upper devices. The upper halves are single 16 um fingers and the loads single 20 um
@@ -53,7 +157,7 @@ fingers, as in the schematic. In the kit's model, narrow fingers are not the sam
 well tie, so their well has a tie row above them as well as below.
 
 Checks
-------
+~~~~~~
 
 ``signoff run signoff/int1.toml`` runs the kit's KLayout DRC, LVS with Magic and netgen, a
 capacitance extraction, and int1_loop at three corners and both temperature ends on the extracted
@@ -67,7 +171,7 @@ whose terminals copy the node voltages of the drawn int1. On the schematic the r
 figures of the devices themselves (13.20 mV against 13.19 mV for the pair at fast).
 
 Extracted figures
------------------
+~~~~~~~~~~~~~~~~~
 
 The figures below are from the extracted netlists of the layout at commit 9721e49, before the
 clock risers were moved away from the other risers (doc/failures.rst), each from one
@@ -143,6 +247,169 @@ from about 1 uV to about 60 uV for a 0.25 V step, while the phase margin does no
 
 At 9721e49 the slow and fast corners of headroom, ota1_settle and bootsw_sfdr, trim and noise had
 not been run on the extracted netlists; the CI run in the README ran them all.
+
+Second integrator
+-----------------
+
+The second integrator is drawn as one cell, int2, by layout/int2.py on the same device cells and
+helpers as int1. It holds ota2 with its common-mode feedback, sc2's switches and one capacitor
+array for Cs2, Cd2 and Ci2, and its ports are those of circuits/int2.sp, each labelled on its M3
+track in the top cell. As in int1, ota2's outputs (amp_outp, amp_outn) and Ci2's output plates with
+the CMFB sense (outp, outn) are separate pins, which the modulator joins, so that int2_loop opens
+the differential and the common-mode loop at one place on the drawn cell. ``make layout`` writes
+build/gds/int2.gds. The cell is 123.4 um by 102.2 um (12615 um2), and the array sets its width.
+
+Floorplan
+~~~~~~~~~
+
+The array lies at the top. Below it, three rows of transistors are wired through M3 channels and
+M4 risers exactly as in int1: sc2's NMOS switches at the bottom, ota2's tail and input pair, and
+ota2's loads with sc2's four PMOS switches. The switch row is mirrored about its middle, with the
+devices of the N side on the left, those of the P side on the right, and the devices that join
+both sides (the Cs2 and Cd2 shorts and the output reset) between them. ota2's CMFB is a cell of its
+own, ota2_cmfb, drawn like ota1's at ota2's sizes and placed right of the rows. It is taller than
+the rows, so the top channel runs above it and the array's tracks pass over it.
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+Cs2, Cd2 and Ci2 are built of one unit of 0.125 pF (9.13 um square): Cs2 is two units a side, Cd2
+one and Ci2 four. The fourteen units stand in two rows of seven inside a ring of dummy units, whose
+plates are tied to vss on a Metal5 ring as in int1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - upper
+     - Ci2n
+     - Ci2p
+     - Cs2p
+     - Cd2n
+     - Cs2n
+     - Ci2p
+     - Ci2n
+   * - lower
+     - Ci2n
+     - Ci2p
+     - Cs2n
+     - Cd2p
+     - Cs2p
+     - Ci2p
+     - Ci2n
+
+Each side of Ci2 fills two mirrored columns, and each side of Cs2 two units on a diagonal of the
+three middle columns, so all four have their centroid at the centre of the array. Cd2 is one unit
+a side and cannot be common-centroid. Its two units share the middle column, one above the other,
+and their centroids lie 5.6 um above and below the centre.
+
+A Ci2 column shares one Metal5 bottom plate. Every top plate reaches on TopMetal1 a spine in the
+gap beside its column, as in int1. The xp spines use the outer gaps and the xn spines the next ones.
+Cs2 and Cd2 share their top plates (tp, tn), whose four spines lie in the gaps of the middle columns,
+alternately tn and tp. The six middle units each have their own bottom plate (bsp, bsn, dp, dn) and
+come down on M4 from the lower rim of the plate. The riser of an upper unit passes under the lower
+unit's plate, 2.5 um to the other side of the column's middle.
+
+Input pair and loads
+~~~~~~~~~~~~~~~~~~~~
+
+The lower input devices, which set the pair's offset, are split in halves of 1 um laid out
+A B B A. The upper devices are single 8 um fingers, one on each side of the lower halves, and the
+loads are single 4 um fingers, all as in the schematic. Drawn as 4 um halves, the upper devices lost
+2 dB of gain in the kit's model (Design failures, section Narrow upper input devices in the drawn ota2).
+
+Wiring
+~~~~~~
+
+Every riser that joins a net's tracks keeps 1.5 um from the others, and the clocks p1 and p2 keep
+3 um, so that no switched net runs beside a summing node for the height of the rows. The CMFB brings
+its ports down at its right side, the clocks among them, so the risers also keep 3 um from that
+side. In the bottom channel each summing node lies between its own top plate and vref, and in the
+top channel vss lies between the clock tracks of the PMOS row and the array's nets. In the CMFB,
+outp and outn lie at the ends of the switched group of tracks, each between its own refresh plate
+and a quiet net, and come down at the two ends of the port group. This took 10 fF off outp and
+raised the loop's unity gain by 3 %. The clock lines couple at most 0.14 fF into any summing node,
+top plate or Cs2 and Cd2 bottom plate in the extracted netlist, about equally on both sides.
+
+Checks
+~~~~~~
+
+``signoff run signoff/int2.toml`` runs the kit's KLayout DRC, LVS with Magic and netgen, a
+capacitance extraction, and int2_loop at three corners and both temperature ends on the extracted
+netlist, against the locked row int2_pm. In signoff/dsm.toml int2 has its layout, so every bench
+that holds it simulates the extracted netlist. The benches tie xp, xn, bsp, bsn and ctl at int2's
+pins. The headroom bench reads ota2's margins from replicas, as it does for ota1, and on the
+schematic the replicas give exactly the figures of ota2's own devices (188.1 mV for the pair and
+208.8 mV for the loads at typical).
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff sim signoff/dsm.toml`` at the typical corner, each bench once
+on the extracted netlists and once with ``--schematic`` (both integrators' schematics, without wire
+loads), except int2_pm, which is from ``signoff run signoff/int2.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Extracted
+     - Schematic
+     - Bench
+   * - int2_pm, worst of the corners
+     - >= 55 deg
+     - 91.3 deg (fast, -20 C)
+     - 91.4 deg (fast, -20 C)
+     - int2_loop (int2.toml)
+   * - Phase margin, -20 and 85 C
+     - >= 55 deg
+     - 92.1 and 92.0 deg
+     - 92.7 and 92.3 deg
+     - int2_loop
+   * - Loop unity gain, -20 and 85 C
+     - reported
+     - 4.8 and 3.7 MHz
+     - 6.5 and 5.1 MHz
+     - int2_loop
+   * - ota2 gain, -20 and 85 C
+     - reported
+     - 45.1 and 41.2 dB
+     - 44.4 and 40.7 dB
+     - int2_loop
+   * - CM phase margin, -20 and 85 C
+     - >= 45 deg
+     - 91.2 and 91.3 deg
+     - 90.7 and 90.7 deg
+     - int2_loop
+   * - Output CM error at .op, -20 and 85 C
+     - <= 20 mV
+     - 2.8 and 8.7 mV
+     - 3.2 and 7.4 mV
+     - int2_loop
+   * - ota2 pair and load margins at the swing peaks
+     - >= 0 mV
+     - 188.9 and 211.7 mV
+     - 188.1 and 208.8 mV
+     - headroom
+   * - In-band input noise (estimate)
+     - <= 60 uV
+     - 35.9 uV
+     - 37.1 uV
+     - noise
+
+The extraction adds 512 fF of wiring capacitance. outp and outn carry about 65 fF each and the
+summing nodes 45 to 53 fF, against about 25 fF on int1's outputs, while ota2 runs on a fifth of
+ota1's current, so the loop's unity gain falls by about 27 %. The phase margin does not move. The
+worst output CM error is 16.9 mV extracted (14.2 mV on the schematic) at slow and 85 C, against
+the 20 mV of int2_loop_cm.
 
 Comparator
 ----------
@@ -372,171 +639,8 @@ of wiring.
 
 The same bench in signoff/dsm.toml at typical gave 5.18 ns and 4.30 uW.
 
-Second integrator
-=================
-
-The second integrator is drawn as one cell, int2, by layout/int2.py on the same device cells and
-helpers as int1. It holds ota2 with its common-mode feedback, sc2's switches and one capacitor
-array for Cs2, Cd2 and Ci2, and its ports are those of circuits/int2.sp, each labelled on its M3
-track in the top cell. As in int1, ota2's outputs (amp_outp, amp_outn) and Ci2's output plates with
-the CMFB sense (outp, outn) are separate pins, which the modulator joins, so that int2_loop opens
-the differential and the common-mode loop at one place on the drawn cell. ``make layout`` writes
-build/gds/int2.gds. The cell is 123.4 um by 102.2 um (12615 um2), and the array sets its width.
-
-Floorplan
----------
-
-The array lies at the top. Below it, three rows of transistors are wired through M3 channels and
-M4 risers exactly as in int1: sc2's NMOS switches at the bottom, ota2's tail and input pair, and
-ota2's loads with sc2's four PMOS switches. The switch row is mirrored about its middle, with the
-devices of the N side on the left, those of the P side on the right, and the devices that join
-both sides (the Cs2 and Cd2 shorts and the output reset) between them. ota2's CMFB is a cell of its
-own, ota2_cmfb, drawn like ota1's at ota2's sizes and placed right of the rows. It is taller than
-the rows, so the top channel runs above it and the array's tracks pass over it.
-
-Capacitor array
----------------
-
-Cs2, Cd2 and Ci2 are built of one unit of 0.125 pF (9.13 um square): Cs2 is two units a side, Cd2
-one and Ci2 four. The fourteen units stand in two rows of seven inside a ring of dummy units, whose
-plates are tied to vss on a Metal5 ring as in int1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - upper
-     - Ci2n
-     - Ci2p
-     - Cs2p
-     - Cd2n
-     - Cs2n
-     - Ci2p
-     - Ci2n
-   * - lower
-     - Ci2n
-     - Ci2p
-     - Cs2n
-     - Cd2p
-     - Cs2p
-     - Ci2p
-     - Ci2n
-
-Each side of Ci2 fills two mirrored columns, and each side of Cs2 two units on a diagonal of the
-three middle columns, so all four have their centroid at the centre of the array. Cd2 is one unit
-a side and cannot be common-centroid. Its two units share the middle column, one above the other,
-and their centroids lie 5.6 um above and below the centre.
-
-A Ci2 column shares one Metal5 bottom plate. Every top plate reaches on TopMetal1 a spine in the
-gap beside its column, as in int1. The xp spines use the outer gaps and the xn spines the next ones.
-Cs2 and Cd2 share their top plates (tp, tn), whose four spines lie in the gaps of the middle columns,
-alternately tn and tp. The six middle units each have their own bottom plate (bsp, bsn, dp, dn) and
-come down on M4 from the lower rim of the plate. The riser of an upper unit passes under the lower
-unit's plate, 2.5 um to the other side of the column's middle.
-
-Input pair and loads
---------------------
-
-The lower input devices, which set the pair's offset, are split in halves of 1 um laid out
-A B B A. The upper devices are single 8 um fingers, one on each side of the lower halves, and the
-loads are single 4 um fingers, all as in the schematic. Drawn as 4 um halves, the upper devices lost
-2 dB of gain in the kit's model (Design failures, section Narrow upper input devices in the drawn ota2).
-
-Wiring
-------
-
-Every riser that joins a net's tracks keeps 1.5 um from the others, and the clocks p1 and p2 keep
-3 um, so that no switched net runs beside a summing node for the height of the rows. The CMFB brings
-its ports down at its right side, the clocks among them, so the risers also keep 3 um from that
-side. In the bottom channel each summing node lies between its own top plate and vref, and in the
-top channel vss lies between the clock tracks of the PMOS row and the array's nets. In the CMFB,
-outp and outn lie at the ends of the switched group of tracks, each between its own refresh plate
-and a quiet net, and come down at the two ends of the port group. This took 10 fF off outp and
-raised the loop's unity gain by 3 %. The clock lines couple at most 0.14 fF into any summing node,
-top plate or Cs2 and Cd2 bottom plate in the extracted netlist, about equally on both sides.
-
-Checks
-------
-
-``signoff run signoff/int2.toml`` runs the kit's KLayout DRC, LVS with Magic and netgen, a
-capacitance extraction, and int2_loop at three corners and both temperature ends on the extracted
-netlist, against the locked row int2_pm. In signoff/dsm.toml int2 has its layout, so every bench
-that holds it simulates the extracted netlist. The benches tie xp, xn, bsp, bsn and ctl at int2's
-pins. The headroom bench reads ota2's margins from replicas, as it does for ota1, and on the
-schematic the replicas give exactly the figures of ota2's own devices (188.1 mV for the pair and
-208.8 mV for the loads at typical).
-
-Extracted figures
------------------
-
-The figures below are from ``signoff sim signoff/dsm.toml`` at the typical corner, each bench once
-on the extracted netlists and once with ``--schematic`` (both integrators' schematics, without wire
-loads), except int2_pm, which is from ``signoff run signoff/int2.toml``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Extracted
-     - Schematic
-     - Bench
-   * - int2_pm, worst of the corners
-     - >= 55 deg
-     - 91.3 deg (fast, -20 C)
-     - 91.4 deg (fast, -20 C)
-     - int2_loop (int2.toml)
-   * - Phase margin, -20 and 85 C
-     - >= 55 deg
-     - 92.1 and 92.0 deg
-     - 92.7 and 92.3 deg
-     - int2_loop
-   * - Loop unity gain, -20 and 85 C
-     - reported
-     - 4.8 and 3.7 MHz
-     - 6.5 and 5.1 MHz
-     - int2_loop
-   * - ota2 gain, -20 and 85 C
-     - reported
-     - 45.1 and 41.2 dB
-     - 44.4 and 40.7 dB
-     - int2_loop
-   * - CM phase margin, -20 and 85 C
-     - >= 45 deg
-     - 91.2 and 91.3 deg
-     - 90.7 and 90.7 deg
-     - int2_loop
-   * - Output CM error at .op, -20 and 85 C
-     - <= 20 mV
-     - 2.8 and 8.7 mV
-     - 3.2 and 7.4 mV
-     - int2_loop
-   * - ota2 pair and load margins at the swing peaks
-     - >= 0 mV
-     - 188.9 and 211.7 mV
-     - 188.1 and 208.8 mV
-     - headroom
-   * - In-band input noise (estimate)
-     - <= 60 uV
-     - 35.9 uV
-     - 37.1 uV
-     - noise
-
-The extraction adds 512 fF of wiring capacitance. outp and outn carry about 65 fF each and the
-summing nodes 45 to 53 fF, against about 25 fF on int1's outputs, while ota2 runs on a fifth of
-ota1's current, so the loop's unity gain falls by about 27 %. The phase margin does not move. The
-worst output CM error is 16.9 mV extracted (14.2 mV on the schematic) at slow and 85 C, against
-the 20 mV of int2_loop_cm.
-
 Bias
-====
+----
 
 The bias is drawn as one cell, bias, by layout/bias.py on the same device cells (nmos, pmos, rppd,
 cmim) and the kit's sg13g2_inv_1 for the five legs' park switches. Its ports are those of
@@ -546,7 +650,7 @@ kick). ``make layout`` writes build/gds/bias.gds. The cell is 121.9 um by 218.9 
 its height is that of the 1.4 MOhm vocm string.
 
 Floorplan
----------
+~~~~~~~~~
 
 The resistor columns fill the right side of the cell from the bottom channel to the top one. Left of
 them, from the bottom, lie the triode array, the NMOS row with every leg's top, foot and park
@@ -562,7 +666,7 @@ either side of xp3 and xp6, which are the same device and sit next to each other
 are beside them in the same orientation.
 
 Triode array
-------------
+~~~~~~~~~~~~
 
 Every triode unit in the bias, the on-level diode's 48 fingers, the fixed degeneration's 24 and the
 legs' 52, is drawn as a 0.15 um wide kit nmos placed one at a time, with neighbours in a row sharing
@@ -588,7 +692,7 @@ The kit's pad Metal1 on a 0.15 um device is under the minimum area, so every pad
 extension downwards.
 
 Resistors
----------
+~~~~~~~~~
 
 The resistors stand in nineteen columns at a 2 um pitch: a dummy column at each end, the fourteen
 vocm segments, and three Rsense columns among them at the fifth, tenth and fifteenth places, so
@@ -601,7 +705,7 @@ so the GDS needs no additions for Magic. vocm rises on Metal4 in the gap between
 resistors, because over the array it coupled into the parked legs (doc/failures.rst).
 
 Checks
-------
+~~~~~~
 
 ``signoff run signoff/bias.toml -j 2`` runs the kit's KLayout DRC, LVS with Magic and netgen,
 a capacitance extraction, and the bias_start row (startup bench) on the extracted netlist at three
@@ -614,7 +718,7 @@ The planted fault triode_gates_at_vdd lands the gate spines on vdd in the drawin
 schematic, so the patched project still passes LVS and its extracted bias fails bias_startup.
 
 Extracted figures
------------------
+~~~~~~~~~~~~~~~~~
 
 The extraction adds 1183 fF of wiring capacitance, of which von carries 271 fF, deg 120 fF, vbp
 53 fF, vocm 34 fF, vbn 31 fF and vsense 11 fF. The start-up figures are from
