@@ -12,7 +12,7 @@
 * Ibias from a replica of the sense string below vsense, carrying vsense. The drawn bias's string
 * keeps neither an inner node nor a device that a deck can name, and Ibias read this way differs
 * from the string's own only by the replica's mismatch.
-brep rep_top 0 v = v(xdut.xbias.vsense)
+brep rep_top 0 v = v(xdut.vsense)
 vrep rep_top rep9 0
 xrep9 rep9 rep8 0 rppd w=0.5u l=44.03u
 xrep8 rep8 rep7 0 rppd w=0.5u l=48.96u
