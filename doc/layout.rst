@@ -259,6 +259,8 @@ the CMFB sense (outp, outn) are separate pins, which the modulator joins, so tha
 the differential and the common-mode loop at one place on the drawn cell. ``make layout`` writes
 build/gds/int2.gds. The cell is 123.4 um by 102.2 um (12615 um2), and the array sets its width.
 
+.. image:: int2.png
+
 Floorplan
 ~~~~~~~~~
 
@@ -419,6 +421,8 @@ standard cells (sg13g2_inv_1 and sg13g2_nor2_1, placed from the kit's GDS). Rows
 wired as in the first integrator (Floorplan, above). ``make layout`` writes build/gds/cmp.gds. The cell is 250.5 um by 52.7 um
 (13204 um2). The loads set its width.
 
+.. image:: cmp.png
+
 Floorplan
 ~~~~~~~~~
 
@@ -568,6 +572,8 @@ The clock generator is drawn as one cell, clkgen, by layout/clkgen.py. Its sixte
 vdd and vss rails, and one Metal3 channel above the row carries a track for each net. ``make layout``
 writes build/gds/clkgen.gds. The cell is 110.4 um by 30.9 um (3413 um2).
 
+.. image:: clkgen.png
+
 The two RC delays sit right of the row. Both resistors (rppd, 32 um and 80 um, straight for the same
 reason as the comparator's loads) lie within the row's height. Their capacitors (cap_cmim, 5.8 um and
 10 um square) stand above the channel and come down on Metal4 to it. The inverters of the delay line
@@ -648,6 +654,8 @@ circuits/bias.sp (code4 to code0, vbn, vbp, vocm, vsense, vdd, vss), each labell
 track in the top cell, and so are the inner nets that the benches probe (deg, von, park, top, lit,
 kick). ``make layout`` writes build/gds/bias.gds. The cell is 121.9 um by 218.9 um (26678 um2), and
 its height is that of the 1.4 MOhm vocm string.
+
+.. image:: bias.png
 
 Floorplan
 ~~~~~~~~~
