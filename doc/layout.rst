@@ -47,7 +47,7 @@ doc/CELL.png from each.
      - layout/dsm.py
      - 845.1 x 254.4 um
      - 214522 um2
-     - 6334 fF
+     - 6051 fF
 
 The area is signoff's figure for each cell's outline, and the wiring is the capacitance that
 Magic's extraction adds. The blocks fill about a third of the assembly's outline. The rest is
@@ -67,8 +67,10 @@ one Metal4 vertical a port runs down to the port's track in the bus.
 
 .. image:: dsm.png
 
-From left to right the blocks are int1, int2, the bias, the comparator and the clock generator.
-The bias sits next to the comparator so that vsense crosses only the bias's own width. The bus
+From left to right the blocks are int1, int2, the clock generator, the comparator and the bias.
+The clock generator sits next to the integrators, which take ten of its eleven outputs, and the
+bias next to the comparator, which reads vsense. With the clock generator at the far end of the
+row instead, every phase ran the whole bus and carried about 370 fF against about 230 fF now. The bus
 holds one Metal3 track a net, ordered from the blocks down:
 
 * a 1 um vss track, vsense, and a second vss track, so that vsense runs between vss shields,
@@ -78,12 +80,12 @@ holds one Metal3 track a net, ordered from the blocks down:
 * clk, strobe, the DAC gates and the eight phases, as far from vsense as the bus allows,
 * a 1 um vss track.
 
-vsense's vertical takes the first column of its gap beside the bias and beside the comparator,
-between two vss verticals, so no other stub crosses it and no vertical of the comparator crosses
-its track. Its source impedance is about 72 kOhm and the comparator reads it 3 ns after a clock
+vsense's vertical takes the column of its gap that faces the other end of its track, the last
+column beside the comparator and the first beside the bias, between two vss verticals, so no
+other vertical crosses its track and no other stub crosses its vertical. Its source impedance is about 72 kOhm and the comparator reads it 3 ns after a clock
 edge, so a clock line beside it would move the trim. In the flat extraction of the assembly
-vsense carries 116 fF of wiring. Its largest coupling is 15 fF to y2p along the comparator's
-input tracks, where int2 is held in reset while vsense is read; against any phase, strobe or
+vsense carries 138 fF of wiring, 100 fF of it to vss. Its largest coupling is 14 fF to y2p along
+the comparator's input tracks, where int2 is held in reset while vsense is read; against any phase, strobe or
 clk it is under 0.1 fF. The summing nodes and Cs1's plates stay inside int1 and int2, between
 their own vss-tied dummy rings and away from the clock risers (First integrator, below).
 

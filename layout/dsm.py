@@ -13,9 +13,9 @@ from draw import CUT, LAYERS, RAIL, TRACK, Sheet, kit_cells, nm  # noqa: E402
 ROOT = os.path.join(HERE, "..")
 OUT = os.path.join(ROOT, "build", "gds")
 
-# Blocks from left to right above the bus. The bias sits between int2 and the comparator, so that
-# vsense crosses only the bias's own width on its way to the comparator's mux.
-ORDER = ["int1", "int2", "bias", "cmp", "clkgen"]
+# Blocks from left to right above the bus. The clock generator sits next to the integrators, which
+# take most of its phases, and the bias next to the comparator, which reads vsense.
+ORDER = ["int1", "int2", "clkgen", "cmp", "bias"]
 
 # The bus, from the blocks down: (net, width). vsense runs between two vss tracks at the top, with the
 # quiet analog nets below it, vdd between them and the logic, and every clock at the bottom, as far from
@@ -153,9 +153,10 @@ def main():
         ports = [port for port, net in nets.items() if net in routed]
         shielded = [port for port in ports if nets[port] == "vsense"]
         others = [port for port in ports if port not in shielded]
-        # vsense takes the gap's first column, so that no other stub crosses its vertical and no
-        # vertical of the comparator crosses its track
-        order = shielded + others
+        # vsense takes the column that faces the other end of its track, so that no vertical of
+        # either gap crosses the track
+        partner = next(cell for _, cell, other in found if cell != name and "vsense" in other.values())
+        order = (others + shielded) if ORDER.index(partner) > ORDER.index(name) else (shielded + others)
         count = len(order) + 2 * len(shielded)
         dx = x + count * PITCH + 2.0 - block.left
         dy = y_blocks - block.bottom
@@ -181,7 +182,7 @@ def main():
 
     # the logic's buffers in one row of kit cells under the bus, their pins rising on M2
     kit = kit_cells(layout, os.environ["PDK_ROOT"], ["sg13g2_buf_1", "sg13g2_inv_1"])
-    start = x_cell = placed["bias"][0] + 10.0
+    start = x_cell = placed["bias"][0] + 10.0  # under the bias, which takes the buffered codes
     for instance, cell, nets in found:
         if cell not in KIT_PORTS:
             continue
