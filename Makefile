@@ -75,8 +75,8 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # Every configuration whole, all at once on the machine's cores. dsm.toml is the longest chain and
-# takes every core but two. The drawn modulator's top is the next longest, so modulator.toml starts
-# with it on one core, and the drawn leaves, a few minutes each, run one after another on the last.
+# takes every core but one. The drawn modulator's top is the next longest, so modulator.toml starts
+# on the last core, and the drawn blocks, a few minutes each, follow it there one after another.
 # A failing configuration does not stop the others, and each one's output is printed once all
 # have ended.
 CORES ?= $(shell nproc)
@@ -85,12 +85,11 @@ ASSEMBLY := signoff/modulator.toml
 LEAVES := $(filter-out $(LONGEST) $(ASSEMBLY),$(CONFIGS))
 signoff: rtl layout venv
 	@mkdir -p $(BUILD)/logs; \
-	jobs=$$(( $(CORES) - 2 )); [ $$jobs -ge 1 ] || jobs=1; \
+	jobs=$$(( $(CORES) - 1 )); [ $$jobs -ge 1 ] || jobs=1; \
 	run() { $(WITH_VENV) signoff run -j $$1 $$2 > $(BUILD)/logs/$$(basename $$2 .toml).log 2>&1; \
 	        echo $$? > $(BUILD)/logs/$$(basename $$2 .toml).status; }; \
 	run $$jobs $(LONGEST) & \
-	run 1 $(ASSEMBLY) & \
-	( for config in $(LEAVES); do run 1 $$config; done ) & \
+	( for config in $(ASSEMBLY) $(LEAVES); do run 1 $$config; done ) & \
 	wait; \
 	status=0; \
 	for config in $(LONGEST) $(ASSEMBLY) $(LEAVES); do \
