@@ -704,3 +704,14 @@ put 4.2 fF on leg 1's top node and 1.4 fF on leg 2's foot. At code 0 every leg i
 weak switches, so vocm's own 1.4 us settling after the code step leaked into park and the bias
 current. Without the capacitors on vocm the same deck gave 5.2e-5. vocm now rises in the gap
 between the array and the resistor columns, and the bench reads 5.8e-5.
+
+Clock power of the first assembly
+---------------------------------
+
+The first assembly placed the clock generator at the right end of the row, after the comparator,
+with the bias between int2 and the comparator. Every phase then ran the whole bus to int1 at the
+left end: p1 and p2 carried 367 and 381 fF in the flat extraction, and the top bench on the whole
+drawing gave 51.3 uW at typical (density error 0.0117, trimmed bias error 0.11 %), against
+32.7 uW for the same blocks with the estimated wiring between them. The clock generator now sits
+between int2 and the comparator, next to the integrators that take ten of its eleven outputs,
+and the bias after the comparator, which brings p1 and p2 down to 228 and 241 fF.

@@ -145,10 +145,12 @@ and prints route_violations, setup_slack_ns and hold_slack_ns:
     make flow
 
 The full check builds the logic and the layout, runs the measurement tests, runs `signoff run`
-whole on every configuration in signoff/ (dsm.toml and int1.toml; the limits files are included
-by them), all at once on the machine's cores, and prints what is still pending, the run time of
-every simulation and the sign-off's wall time. dsm.toml, the longest chain, starts first and
-takes every core that the other configurations leave, one each:
+whole on every configuration in signoff/ (dsm.toml, modulator.toml, int1.toml, int2.toml,
+bias.toml, cmp.toml and clkgen.toml; the limits files are included by them), all at once on the
+machine's cores, and prints what is still pending, the run time of every simulation and the
+sign-off's wall time. dsm.toml, the longest chain, takes every core but one. modulator.toml, whose
+top bench on the whole drawing is the next longest run, starts on the last core at the same time,
+and the five drawn blocks' configurations follow it there one after another:
 
     make check
 
@@ -158,11 +160,13 @@ first on the path, so that the post steps of the benches, which call python3, fi
 They need ngspice, Icarus Verilog, KLayout, Magic, netgen, yosys, OpenROAD with its flow scripts
 in $FLOW_HOME, `signoff` and a python3 with the venv module on the path. CI runs `.ci/run`, which installs make and python3-venv from Debian where
 they are missing, checks for the other tools and calls `make check`. `make layout` writes the
-drawn int1 and bootsw into build/gds/ (never committed), and `make picture` renders doc/int1.png.
+drawn blocks (int1 with bootsw, int2, bias, cmp, clkgen) and then the assembled modulator dsm
+with its LEF into build/gds/ (never committed), and `make picture` renders doc/CELL.png of each.
 
 The project needs `signoff`, its sign-off tool: it runs every bench at the typical, slow and fast
-corners (and DRC, LVS and extraction for the drawn cells) and judges each figure against the
-specification's limits in signoff/dsm.limits.toml and signoff/int1.limits.toml. The last line
+corners (and DRC, LVS, extraction and, for the assembly, a LEF check for the drawn cells) and
+judges each figure against the specification's limits in the signoff/*.limits.toml files, and
+the project's own rows of cmp.toml and clkgen.toml against theirs. The last line
 of its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list. `make check` fails when any configuration ends in
 SIGNOFF FAIL or SIGNOFF ERROR.
@@ -248,8 +252,8 @@ point.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One SPICE subcircuit a block; int1, int2 and dsm are the levels above the leaves |
-| layout/ | The script that draws int1 and bootsw on the kit's KLayout device cells, and its picture |
+| circuits/ | One SPICE subcircuit a block; int1 and int2 gather the integrators' blocks as drawn, and dsm the modulator |
+| layout/ | One script a drawn block on the kit's KLayout device cells, their shared helpers (draw.py), the assembly with its LEF (dsm.py), and the pictures |
 | rtl/ | cal_sar, its d_cosim wrapper, the real-number modulator model, and the trim path model with its generated code table |
 | benches/ | ngspice decks, one a bench, the model's testbench, and the logic bench's testbenches and script |
 | measure/ | Python measurements that the benches' post steps call, the model bench, the flow's report reader and the run-time table |
