@@ -75,21 +75,21 @@ test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 # Every configuration whole, all at once on the machine's cores. dsm.toml is the longest chain and
-# takes every core but one. The drawn modulator's top is the next longest, so modulator.toml starts
-# on the last core, and the drawn blocks, a few minutes each, follow it there one after another.
-# A failing configuration does not stop the others, and each one's output is printed once all
-# have ended.
+# takes every core. Its last runs are the model bench's three, which signoff starts only after the
+# trim samples, so its cores fall idle towards the end. modulator.toml and then the drawn blocks'
+# configurations run one after another at the lowest priority (nice 19), so that they take those
+# idle cores and hold up none of dsm.toml's runs before them. A failing configuration does not stop
+# the others, and each one's output is printed once all have ended.
 CORES ?= $(shell nproc)
 LONGEST := signoff/dsm.toml
 ASSEMBLY := signoff/modulator.toml
 LEAVES := $(filter-out $(LONGEST) $(ASSEMBLY),$(CONFIGS))
 signoff: rtl layout venv
 	@mkdir -p $(BUILD)/logs; \
-	jobs=$$(( $(CORES) - 1 )); [ $$jobs -ge 1 ] || jobs=1; \
-	run() { $(WITH_VENV) signoff run -j $$1 $$2 > $(BUILD)/logs/$$(basename $$2 .toml).log 2>&1; \
+	run() { $(WITH_VENV) $$3 signoff run -j $$1 $$2 > $(BUILD)/logs/$$(basename $$2 .toml).log 2>&1; \
 	        echo $$? > $(BUILD)/logs/$$(basename $$2 .toml).status; }; \
-	run $$jobs $(LONGEST) & \
-	( for config in $(ASSEMBLY) $(LEAVES); do run 1 $$config; done ) & \
+	run $(CORES) $(LONGEST) & \
+	( for config in $(ASSEMBLY) $(LEAVES); do run 1 $$config "nice -n 19"; done ) & \
 	wait; \
 	status=0; \
 	for config in $(LONGEST) $(ASSEMBLY) $(LEAVES); do \
