@@ -715,3 +715,16 @@ drawing gave 51.3 uW at typical (density error 0.0117, trimmed bias error 0.11 %
 32.7 uW for the same blocks with the estimated wiring between them. The clock generator now sits
 between int2 and the comparator, next to the integrators that take ten of its eleven outputs,
 and the bias after the comparator, which brings p1 and p2 down to 228 and 241 fF.
+
+A replica that followed vsense
+------------------------------
+
+Once the bias was drawn, the trim deck could no longer read the sense current from the string's
+bottom resistor, because the extraction renames its devices and drops its inner nodes. Its first
+replacement was a replica of the string below vsense, driven by a behavioural source that copied
+vsense. In the CI run at 59e3445 it stopped one trim sample (slow, sample 2) 7.8 us in with a
+timestep too small on an inner node of one of the replica's own resistors; the modulator's nodes
+were not involved. The replica now sits at a constant 0.5 V, and the deck takes the current as
+vsense over the replica's resistance. The same sample then ran through (trimmed error 0.66 %), and
+sample 1 gave the same figures as in the CI run, so the mismatch draws of the modulator did not
+move.

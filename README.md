@@ -20,59 +20,83 @@ rppd sense resistor with the reference.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone with an empty HOME (commit
-acdab8a), in ngspice and, for the model, Icarus Verilog. The first integrator (int1, with its two
-bootstrapped switches) is drawn, and every bench that holds it simulates its extracted netlist
-(capacitance only): int1_loop, noise, headroom, ota1_settle, int1_offset, trim, top and the model's
-block simulations and transistor run; bootsw_sfdr simulates the extracted bootsw. The other blocks
-are transistor-level schematics. The model rows come from the real-number model fed by block
-simulations of the same corner. Each figure is the worst over the temperatures, ramps and
+Every analog block is drawn (doc/layout.rst), and every figure below comes from the extracted
+netlists (capacitance only). The figures are from one run of `.ci/run` on a clean clone with an
+empty HOME at commit 59e3445, in ngspice and, for the model, Icarus Verilog. In that run
+modulator.toml (the whole drawing, flat), int1.toml, int2.toml, bias.toml, cmp.toml and
+clkgen.toml each ended in SIGNOFF PASS. dsm.toml, where every bench holds the extracted blocks
+inside the level circuits/dsm.sp with an estimate of the wiring between them
+(benches/dsm_wires.inc), did not reach its verdict: a command of ours meant for another folder
+stopped it 74 minutes in, after every bench had run except the model bench's three runs and the
+planted faults. The dsm.toml figures below are read from that run's folders. In one trim sample
+(slow, sample 2) the sense-string replica stopped the run with a timestep too small; the replica
+was then changed (doc/failures.rst), and the slow samples 1 and 2 and the typical run were
+repeated on the change. The model rows come from `signoff sim signoff/dsm.toml model` at the three
+corners at commit bf291d3, outside CI. Each figure is the worst over the temperatures, ramps and
 mismatch samples that its bench runs at that corner, and the last columns name the view and the
-bench. `signoff run signoff/dsm.toml` ended in SIGNOFF PASS, with all 44 row items met and its
-three planted faults caught.
+bench.
 
 | Figure | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
-| Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | 68.5 dB | 68.7 dB | 68.1 dB | model | model |
-| Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | 0.04 % | 0.06 % | 0.07 % | model and extracted int1 | model |
-| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | 0 | 0 | extracted int1 | top |
-| Calibration, clock cycles after reset release | <= 64 | 42 | 42 | 42 | extracted int1 | top |
-| Total power | <= 60 uW (typical) | 31.2 uW | 24.4 uW | 40.6 uW | extracted int1 | top |
-| First-OTA gain, -20 and 85 C | >= 36 dB | 44.3 dB | 43.2 dB | 44.7 dB | extracted int1 | int1_loop |
-| First-integrator phase margin | >= 55 deg | 90.8 deg | 92.1 deg | 90.3 deg | extracted int1 | int1_loop |
-| First-OTA CM phase margin | >= 45 deg | 91.8 deg | 91.8 deg | 91.9 deg | extracted int1 | int1_loop |
-| Second-integrator phase margin | >= 55 deg | 92.3 deg | 95.4 deg | 91.5 deg | schematic | int2_loop |
-| Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.7 deg | 91.2 deg | schematic | int2_loop |
-| Bias error after trim, 12 mismatch samples | <= 6 % | 1.78 % | 1.35 % | 2.29 % | extracted int1 | trim |
-| Bias error before trim, 12 mismatch samples | reported | -1.7 to +8.3 % | +7.5 to +19.3 % | -17.2 to -9.3 % | extracted int1 | trim |
-| Bias current after trim, 12 mismatch samples | reported | 1.99 to 2.03 uA | 1.82 to 1.85 uA | 2.18 to 2.24 uA | extracted int1 | trim |
-| Bias start-up time | <= 5 us | 1.39 us | 1.80 us | 1.07 us | schematic | startup |
-| In-band input noise (estimate) | <= 60 uV | 36.0 uV | 32.7 uV | 39.8 uV | extracted int1 | noise |
+| Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | @S1 | @S2 | @S3 | model from extracted blocks | model |
+| Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | @A1 | @A2 | @A3 | model and extracted | model |
+| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | 0 | 0.0039 | extracted | top |
+| Density error on the whole drawing, +0.25 FS DC | <= 0.02 (typical) | 0 |  |  | extracted dsm, flat | top (modulator.toml) |
+| Calibration, clock cycles after reset release | <= 64 | 42 | 42 | 42 | extracted | top |
+| Total power | <= 60 uW (typical) | 32.7 uW | 25.2 uW | 42.4 uW | extracted | top |
+| Total power on the whole drawing | reported | 42.2 uW |  |  | extracted dsm, flat | top (modulator.toml) |
+| First-OTA gain, -20 and 85 C | >= 36 dB | 44.3 dB | 43.2 dB | 44.7 dB | extracted | int1_loop |
+| First-integrator phase margin | >= 55 deg | 90.8 deg | 92.1 deg | 90.3 deg | extracted | int1_loop |
+| First-OTA CM phase margin | >= 45 deg | 91.8 deg | 91.8 deg | 91.9 deg | extracted | int1_loop |
+| Second-integrator phase margin | >= 55 deg | 92.0 deg | 94.3 deg | 91.3 deg | extracted | int2_loop |
+| Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.6 deg | 91.2 deg | extracted | int2_loop |
+| Bias error after trim, 12 mismatch samples | <= 6 % | 1.04 % | 1.87 % | 1.58 % | extracted | trim |
+| Bias error before trim, 12 mismatch samples | reported | -1.4 to +8.1 % | +7.6 to +19.2 % | -16.8 to -9.4 % | extracted | trim |
+| Bias current after trim, 12 mismatch samples | reported | 1.99 to 2.02 uA | 1.79 to 1.84 uA | 2.18 to 2.23 uA | extracted | trim |
+| Bias start-up time | <= 5 us | 1.93 us | 2.49 us | 1.41 us | extracted | startup |
+| In-band input noise (estimate) | <= 60 uV | 35.9 uV | 32.7 uV | 39.8 uV | extracted | noise |
 | Bootstrapped-switch SFDR | 75 dB (stretch) | 133.5 dB | 123.8 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
-| Failures of the logic bench | 0 | 0 | | | RTL and trim path model | logic |
-| Unknown outputs after reset | 0 | 0 | | | RTL | logic |
-| Routing violations of cal_sar | 0 | 0 | | | stock OpenROAD flow | flow |
-| Setup slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 55.1 ns | | | stock OpenROAD flow | flow |
-| Hold slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 0.116 ns | | | stock OpenROAD flow | flow |
-| Bias error after trim at the end of the top run | <= 6 % | 0.20 % | 1.53 % | 0.07 % | extracted int1 | top |
-| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.011 % | 0.017 % | 0.005 % | extracted int1 | trim |
-| Start-up of the sense tap in the whole modulator, 12 mismatch samples | <= 5 us | 1.36 us | 1.42 us | 1.17 us | extracted int1 | trim |
-| Slowest bias leg alone to 99 % after its code edge | <= 0.5 us | 0.31 us | 0.31 us | 0.36 us | schematic | bias_leg |
-| Largest part of a search step left at its decision | <= 0.25 LSB | 0.014 LSB | 0.010 LSB | 0.021 LSB | schematic | bias_step |
+| Failures of the logic bench | 0 | 0 |  |  | RTL and trim path model | logic |
+| Unknown outputs after reset | 0 | 0 |  |  | RTL | logic |
+| Routing violations of cal_sar | 0 | 0 |  |  | stock OpenROAD flow | flow |
+| Setup slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 55.1 ns |  |  | stock OpenROAD flow | flow |
+| Hold slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 0.116 ns |  |  | stock OpenROAD flow | flow |
+| Bias error after trim at the end of the top run | <= 6 % | 0.27 % | 0.33 % | 0.06 % | extracted | top |
+| The same on the whole drawing | <= 6 % (typical) | 0.29 % |  |  | extracted dsm, flat | top (modulator.toml) |
+| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.001 % | 0.008 % | 0.001 % | extracted | trim |
+| Start-up of the sense tap in the whole modulator, 12 mismatch samples | <= 5 us | 1.69 us | 1.56 us | 1.35 us | extracted | trim |
+| Slowest bias leg alone to 99 % after its code edge | <= 0.5 us | 0.31 us | 0.31 us | 0.36 us | extracted bias, schematic legs | bias_leg |
+| Largest part of a search step left at its decision | <= 0.25 LSB | 0.013 LSB | 0.010 LSB | 0.026 LSB | extracted | bias_step |
 | Worst bootsw terminal voltage | <= 1.6 V | 1.42 V | 1.33 V | 1.49 V | extracted bootsw | bootsw_sfdr |
-| ota1 pair and load margins at the -6 dBFS peaks | >= 0 mV | 138 and 152 mV | 235 and 56 mV | 31 and 245 mV | extracted int1 | headroom |
-| First-integrator offset, nominal | within 10 mV | 0.75 mV | 0.80 mV | 0.80 mV | extracted int1 | int1_offset |
-| First-integrator offset, 3 sigma of 6 samples | within 10 mV | -2.4 to +3.5 mV | | | extracted int1 | int1_offset |
-| Comparator wrong decisions at 1 mV, running and calibrating CM | 0 | 0 | 0 | 0 | schematic | cmp |
-| Comparator offset, 3 sigma of 6 samples, running and calibrating CM | within 4.5 mV | -3.9 to +3.2 mV | | | schematic | cmp |
-| First-integrator settling error, 0.75 V step | reported | 84 uV | 260 uV | 88 uV | extracted int1 | ota1_settle |
+| ota1 pair and load margins at the -6 dBFS peaks | >= 0 mV | 139 and 152 mV | 236 and 56 mV | 32 and 246 mV | extracted | headroom |
+| ota2 pair and load margins at the -6 dBFS peaks | >= 0 mV | 189 and 212 mV | 284 and 117 mV | 86 and 307 mV | extracted | headroom |
+| First-integrator offset, nominal | within 10 mV | 0.77 mV | 0.80 mV | 0.85 mV | extracted | int1_offset |
+| Comparator wrong decisions at 1 mV, running and calibrating CM | 0 | 0 | 0 | 0 | extracted | cmp |
+| Comparator decision time at 1 mV | <= 20 ns | 1.71 ns | 2.32 ns | 1.30 ns | extracted | cmp |
+| Clock non-overlap | >= 3 ns | 5.18 ns | 6.71 ns | 4.20 ns | extracted | clkgen |
+| Clock generator power | <= 8 uW | 4.3 uW | 3.5 uW | 6.1 uW | extracted | clkgen |
+| First-integrator settling error, 0.75 V step | reported | 74 uV | 230 uV | 74 uV | extracted | ota1_settle |
 
 The rows down to the flow's hold slack are the specification's, with its stretch and reported
-rows; the rows below them are the project's own. The flow's figures are the worst of the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners of sg13g2_stdcell, one run; doc/flow.rst has each corner.
-`signoff run signoff/int1.toml` in the same run gave SIGNOFF PASS for the drawn int1: no DRC
-error, an LVS match, capacitance extraction, int1_gain at least 43.2 dB (worst, slow at 85 C)
-against 36 dB, and its planted layout fault caught by LVS. Power at slow and fast is printed by the
+rows (the power of the whole drawing is reported only); the rows below them are the project's own.
+The flow's figures are the worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners of sg13g2_stdcell, one run; doc/flow.rst has each corner. In the same CI run every drawn
+block passed DRC with no error, LVS and capacitance extraction in its own configuration, and its
+rows there: int1_gain at least 43.2 dB (slow, 85 C), int2_pm at least 91.3 deg, bias_start at most
+2.49 us, and the comparator's decisions and the clock's non-overlap as in the table; int1's planted
+layout fault was caught by LVS. The whole drawing passed DRC, LVS against circuits/dsm.sp, the
+extraction and its LEF check, and its top run gave the density and trim rows above.
+
+The specification names the schematic view for the second integrator's phase margin and the noise
+estimate. Both rows are held on the extracted netlists, and the schematic figures were recorded
+once beside them (`signoff sim ... --schematic` at commit bf291d3, outside CI): the second
+integrator's phase margin is 92.3, 95.5 and 91.4 deg on the schematic against 92.0, 94.3 and
+91.3 deg extracted (typical, slow, fast, worst of -20 and 85 C), and the noise estimate is 37.1,
+33.4 and 41.3 uV on the schematic against 35.9, 32.7 and 39.8 uV extracted. The extraction slows
+the second integrator's loop by about a quarter (unity gain 4.8 against 6.6 MHz at typical,
+-20 C) and leaves its phase margin where it was.
+
+Power at slow and fast is printed by the
 same top runs and judged only at typical. The noise figure is an estimate from .noise of the first
 integrator frozen in its integrating phase (the voltage across Cs1, in band directly and 1/OSR of
 its integral above the band), plus kT/C of the sampling phase and the summing-node currents as a
