@@ -38,8 +38,8 @@ bench.
 
 | Figure | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
-| Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | @S1 | @S2 | @S3 | model from extracted blocks | model |
-| Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | @A1 | @A2 | @A3 | model and extracted | model |
+| Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | 68.5 dB | 68.2 dB | 69.1 dB | model from extracted blocks | model |
+| Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | 0.06 % | 0.05 % | 0.04 % | model and extracted | model |
 | Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | 0 | 0.0039 | extracted | top |
 | Density error on the whole drawing, +0.25 FS DC | <= 0.02 (typical) | 0 |  |  | extracted dsm, flat | top (modulator.toml) |
 | Calibration, clock cycles after reset release | <= 64 | 42 | 42 | 42 | extracted | top |
@@ -197,70 +197,83 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the same `.ci/run` (commit acdab8a, on a clean
-clone with an empty HOME), read by measure/runtimes.py from the times at which signoff wrote each
-run's command and its log; `make check` prints this table and the sign-off's wall time. The two
-configurations ran together, dsm.toml on seven of the machine's eight cores and int1.toml on one,
-each run on one thread. The whole `.ci/run` took 3464 s (57.7 minutes) of wall time, 57.3 of them
-from the first simulation's start to the last one's end.
+Each figure is the wall time of one tool run in the `.ci/run` at commit 59e3445 (clean clone,
+empty HOME, eight cores), read by measure/runtimes.py from the times at which signoff wrote each
+run's command and its log; `make check` prints this table and the sign-off's wall time. In that run
+dsm.toml ran on seven cores, and modulator.toml and the five blocks' configurations one after
+another on the eighth. dsm.toml was stopped 74 minutes in by a command of ours, while the model
+bench's three runs were under way, so they show 0 s and the wall time that the run printed
+(60.9 minutes, from the runs that ended) does not cover them, nor dsm.toml's planted faults. The
+modulator's drc line repeats the time of its top run (measure/runtimes.py takes the top run's log
+for the check's, which is not mended yet).
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
-| dsm: bias_leg | 3 | 15 s | 17 s | 16 s | 0.8 min |
-| dsm: bias_step | 3 | 67 s | 63 s | 70 s | 3.3 min |
-| dsm: bootsw_sfdr | 3 | 110 s | 106 s | 104 s | 5.3 min |
+| bias: cells/bias | 1 |  |  |  | 0.0 min |
+| bias: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
+| bias: drc | 1 |  |  |  | 0.7 min |
+| bias: startup | 12 | 20 to 42 s | 23 to 26 s | 18 to 44 s | 5.3 min |
+| clkgen: cells/clkgen | 1 |  |  |  | 0.0 min |
+| clkgen: clkgen | 3 | 11 s | 9 s | 10 s | 0.5 min |
+| clkgen: drc | 1 |  |  |  | 0.4 min |
+| cmp: cells/cmp | 1 |  |  |  | 0.0 min |
+| cmp: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
+| cmp: cells/sg13g2_inv_1 | 1 |  |  |  | 0.0 min |
+| cmp: cmp | 3 | 46 s | 46 s | 18 s | 1.8 min |
+| cmp: drc | 1 |  |  |  | 0.9 min |
+| dsm: bias_leg | 3 | 26 s | 25 s | 25 s | 1.3 min |
+| dsm: bias_step | 3 | 117 s | 114 s | 122 s | 5.9 min |
+| dsm: bootsw_sfdr | 3 | 97 s | 98 s | 98 s | 4.9 min |
+| dsm: cells/bias | 1 |  |  |  | 0.0 min |
 | dsm: cells/bootsw | 1 |  |  |  | 0.0 min |
+| dsm: cells/clkgen | 1 |  |  |  | 0.0 min |
+| dsm: cells/cmp | 1 |  |  |  | 0.0 min |
 | dsm: cells/int1 | 1 |  |  |  | 0.0 min |
-| dsm: clkgen | 3 | 2 s | 3 s | 2 s | 0.1 min |
-| dsm: cmp | 11 | 15 to 19 s | 15 s | 15 to 17 s | 3.0 min |
-| dsm: flow | 1 | 55 s |  |  | 0.9 min |
-| dsm: headroom | 3 | 22 s | 21 s | 22 s | 1.1 min |
-| dsm: int1_loop | 6 | 8 s | 8 s | 8 s | 0.8 min |
-| dsm: int1_offset | 9 | 9 to 10 s | 10 s | 9 s | 1.4 min |
-| dsm: int2_loop | 6 | 5 s | 5 s | 5 to 6 s | 0.5 min |
+| dsm: cells/int2 | 1 |  |  |  | 0.0 min |
+| dsm: clkgen | 3 | 2 s | 2 s | 2 s | 0.1 min |
+| dsm: cmp | 11 | 16 to 18 s | 18 s | 17 s | 3.2 min |
+| dsm: flow | 1 | 54 s |  |  | 0.9 min |
+| dsm: headroom | 3 | 24 s | 22 s | 22 s | 1.1 min |
+| dsm: int1_loop | 6 | 10 to 11 s | 10 s | 10 s | 1.0 min |
+| dsm: int1_offset | 9 | 9 s | 9 s | 9 s | 1.4 min |
+| dsm: int2_loop | 6 | 4 to 5 s | 4 s | 4 s | 0.4 min |
 | dsm: logic | 1 | 0 s |  |  | 0.0 min |
-| dsm: model | 3 | 1456 s | 1466 s | 1408 s | 72.2 min |
-| dsm: noise | 3 | 10 s | 12 s | 10 s | 0.5 min |
-| dsm: ota1_settle | 3 | 15 s | 15 s | 15 s | 0.8 min |
-| dsm: startup | 12 | 5 to 9 s | 4 to 9 s | 4 to 9 s | 1.3 min |
-| dsm: top | 3 | 1324 s | 1335 s | 1274 s | 65.6 min |
-| dsm: trim | 36 | 236 to 259 s | 251 to 260 s | 243 to 277 s | 153.5 min |
-| int1: cells/int1 | 1 |  |  |  | 0.2 min |
+| dsm: model | 3 | 0 s | 0 s | 0 s | 0.0 min |
+| dsm: noise | 3 | 9 s | 9 s | 9 s | 0.5 min |
+| dsm: ota1_settle | 3 | 14 s | 14 s | 14 s | 0.7 min |
+| dsm: startup | 12 | 8 to 17 s | 8 to 18 s | 7 to 17 s | 2.4 min |
+| dsm: top | 3 | 2361 s | 2386 s | 2286 s | 117.2 min |
+| dsm: trim | 36 | 444 to 594 s | 209 to 481 s | 380 to 433 s | 263.4 min |
+| int1: cells/int1 | 1 |  |  |  | 0.1 min |
 | int1: drc | 1 |  |  |  | 0.3 min |
-| int1: int1_loop | 6 | 10 to 18 s | 16 s | 18 to 19 s | 1.6 min |
-| dsm: fault ota1_tail_one_unit | 1 |  |  |  | 0.7 min |
-| dsm: fault sar_bit_cleared_on_low_q | 1 |  |  |  | 0.0 min |
-| dsm: fault sar_bit_cleared_on_low_q: logic | 1 | 0 s |  |  | 0.0 min |
-| dsm: fault triode_gates_at_vdd | 1 |  |  |  | 0.0 min |
-| dsm: fault triode_gates_at_vdd: startup | 12 | 3 to 8 s | 4 to 8 s | 4 to 9 s | 1.2 min |
-| dsm: faults | 1 |  |  |  | 0.6 min |
-| int1: fault ci1_spine_on_wrong_summing_node | 2 |  |  |  | 0.0 min |
-| All runs | 138 |  |  |  | 315.8 min (5.26 h) |
+| int1: int1_loop | 6 | 15 to 32 s | 8 to 16 s | 16 s | 1.7 min |
+| int2: cells/int2 | 1 |  |  |  | 0.0 min |
+| int2: drc | 1 |  |  |  | 0.5 min |
+| int2: int2_loop | 6 | 8 to 20 s | 7 to 15 s | 7 s | 1.0 min |
+| modulator: cells/dsm | 1 |  |  |  | 0.1 min |
+| modulator: cells/sg13g2_buf_2 | 1 |  |  |  | 0.0 min |
+| modulator: drc | 1 |  |  |  | 49.3 min |
+| modulator: top | 1 | 2944 s |  |  | 49.1 min |
+| int1: fault ci1_spine_on_wrong_summing_node | 2 |  |  |  | 0.1 min |
+| All runs | 164 |  |  |  | 516.3 min (8.60 h) |
 
-The sum of every run is 5.26 CPU-hours, and whole-modulator runs make up 92 % of it. top takes
-1274 to 1335 s, a trim sample 236 to 277 s and the model bench 1408 to 1466 s a corner, nearly all
-of it the transistor run of the top deck. The longest of these are 1.2 to 1.3 times those of the CI
-run at 4eef2bd (18 minutes, 231 s and 19 minutes), which ran the earlier simulator set
-(reltol = 5e-4) that a run over mismatch stopped (doc/failures.rst, One simulator set for the whole
-modulator). In the crossings, with eight simulations at once on the eight
-cores, top took up to 1864 s and trim up to 348 s. Each bench's time-out in signoff/dsm.toml is at
-least three times the longest of these (top 100 minutes, the model bench 110, trim 25).
-
-signoff starts the runs of a configuration in the order of its rows, and the locked rows put the
-36 trim samples ahead of the model bench. The model's three runs therefore start only about 33
-minutes in, once most trim samples have run, and end the sign-off about 24 minutes later on their
-own. That puts the wall time at 57 minutes, a little over the 55 minutes that the plan allows. A
-second `.ci/run` on a clean clone of the final commit (0403f02, which changes docs, plots and the
-run-time script's code only) gave the same verdicts in 3814 s, 63.1 minutes of sign-off, with every
-whole-modulator run 6 to 11 % longer (top up to 1442 s, a trim sample up to 302 s, the model bench
-up to 1627 s). A machine that runs every thread 2.2 times slower would take about 127 to 139
-minutes, over CI's 120.
-This is listed as ci-wall-time in signoff/pending. A 2-core machine cannot run this CI within
-120 minutes. The layout scripts, DRC, LVS and extraction took seconds each and the pytest tests
-10 s. The model's planted fault runs its own check (`make model-check`, the block simulations and
-the model at typical, without the transistors) in under a minute. The crossings are outside CI:
-the 168 runs in doc/crossings.rst add up to 9.1 hours of one-thread wall time, and the nine runs of
-top over mismatch took 5200 s of wall time on three cores.
+Every whole-modulator run is about 1.65 times as long as on the schematic blocks. A 16-cycle cut
+of the top deck took 202 s on the extracted blocks against 122 s on the schematics, 165 s with the
+drawn dummies left out of the extracted netlist, and 193 s with every coupling capacitor moved to
+ground, so the drawn devices cost the time, not the wiring: the dummies (68 in the bias's triode
+array, 22 capacitors in each integrator's ring) and the extraction's one transistor a finger
+(the bias's 48-finger diode, for example, becomes 48 transistors). top took up to 2386 s, a trim
+sample up to 594 s and the whole drawing's top 2944 s, and the runs that ended summed to 8.6
+CPU-hours. signoff starts the model bench's runs, about 55 minutes each, only after the 36 trim
+samples, which in that run was 55 minutes in, so the sign-off needs about 110 minutes of wall
+time on eight cores, twice the plan's 55, and a machine 2.2 times slower cannot run it within
+CI's 120 minutes. This is listed as ci-wall-time in signoff/pending. `make signoff` now gives
+dsm.toml every core and runs the other configurations at the lowest priority (nice 19), so that
+they take only the cores that dsm.toml leaves idle while the model bench runs; that schedule has
+not yet run in CI. Each time-out is at least three times the longest run recorded for its bench
+(top 140 minutes, trim 35, the model bench 180, the whole drawing's top 180). The crossings are
+outside CI: the 140 block-bench runs on the drawn blocks in doc/crossings.rst (commit 1111c2c) took
+about 30 minutes on four cores, and every row was met.
 
 The bias is read before trim 3.1 us after reset release (6.75 us from the start of the ramp). The
 trim rows check in every sample that it drifts under 0.1 % a cycle where it is read (0.017 % at
