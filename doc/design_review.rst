@@ -232,6 +232,9 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
      - Each trim sample and top were to come down once no leg floats. The sets that were faster
        stopped at a clock edge (R12, R29). The budget is now held on wall time (R24): CI took
        57.3 minutes of sign-off at acdab8a and 63.1 at 0403f02 against about 55, which is listed.
+       With every block drawn and extracted each whole-modulator run is about 1.65 times as long
+       (the drawn dummies and one transistor a finger), which puts the sign-off near 110 minutes
+       (README, Run times).
      - the README's run-time table; ci-wall-time in signoff/pending.
    * - R14
      - A settling rule relative to the step passes a bias that fails the trim: a bias leaving a
