@@ -306,9 +306,48 @@ def model(folder):
     }
 
 
+def subcircuit_texts(text):
+    """Each .subckt block of a netlist, by its lowered name."""
+    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)
+    bodies = re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b[^\n]*", text)
+    return {name.lower(): body for name, body in zip(blocks, bodies)}
+
+
+def same_run(top_folder, header, netlist):
+    """Whether the top bench's run in top_folder simulated this corner's header and these cells,
+    and ended: its deck holds the same header, its cells every subcircuit of ours unchanged, and
+    its post step has read the record."""
+    paths = [os.path.join(top_folder, name) for name in ("run.sp", "cells.spice", "post.log", "top.txt")]
+    if not all(os.path.isfile(path) and os.path.getsize(path) > 0 for path in paths):
+        return False
+    with open(paths[0]) as handle:
+        deck = handle.read().split("\n", 1)[-1]
+    with open(header) as handle:
+        ours = handle.read().split("\n", 1)[-1]
+    if not ours.strip() or not deck.startswith(ours):
+        return False
+    with open(paths[1]) as handle:
+        theirs = subcircuit_texts(handle.read())
+    with open(netlist) as handle:
+        wanted = subcircuit_texts(handle.read())
+    return bool(wanted) and all(theirs.get(name) == body for name, body in wanted.items())
+
+
 def transistors(header, netlist, kit_path, folder, vdd):
-    work, _ = simulate("top", compose("benches/top.sp", header, netlist, kit_path), folder)
-    data = read_columns(os.path.join(work, "top.txt"), top.COLUMNS)
+    """The transistor modulator's density on the +0.25 FS record. The deck is top's, so where the
+    sign-off's top bench has already run it on this corner's header and these cells, in
+    ../../top/CORNER beside this folder, its record is read; otherwise the deck runs here. Each
+    whole-modulator run takes about half an hour on the extracted blocks."""
+    shared = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(folder))), "top",
+                          os.path.basename(os.path.abspath(folder)))
+    if same_run(shared, header, netlist):
+        record = os.path.join(shared, "top.txt")
+        print(f"transistor record: the top bench's run in {shared}")
+    else:
+        work, _ = simulate("top", compose("benches/top.sp", header, netlist, kit_path), folder)
+        record = os.path.join(work, "top.txt")
+        print(f"transistor record: run here in {work}")
+    data = read_columns(record, top.COLUMNS)
     figures = top.analyse_table(data, vdd)
     return {"transistor_density_sinc2": figures["density_sinc2"],
             "transistor_cal_cycles": figures["cal_cycles"]}

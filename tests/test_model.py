@@ -230,3 +230,47 @@ def test_model_refuses_missing_parameter(compiled, tmp_path):
     result = run_model(compiled, params, tmp_path / "x.bits", "+cycles=16")
     assert result.returncode != 0
     assert "lacks" in result.stdout + result.stderr
+
+
+# The top bench's record, read in place of a second run of the same deck
+
+def top_folder(root, header_body, cells):
+    folder = root / "spec" / "top" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at typical\n" + header_body + ".include cells.spice\n.tran 1n 1u\n")
+    (folder / "cells.spice").write_text("* The cells of bench top\n" + cells)
+    (folder / "post.log").write_text("density_err = 0\n")
+    (folder / "top.txt").write_text("time v(clk)\n0 0\n")
+    return folder
+
+
+CELL_A = ".subckt int1 a b\nX0 a b vss vss sg13_lv_nmos w=1u l=1u m=2\n.ends int1\n"
+CELL_B = ".subckt cmp a b\nC0 a b 1f\n.ends cmp\n"
+KIT = ".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n"
+HEADER = ".option seed=1\n.temp 27\n.param vdd=1.2\n"
+
+
+def own_files(tmp_path, header_body=HEADER, cells=CELL_A + CELL_B):
+    (tmp_path / "header.spice").write_text("* typical\n" + header_body)
+    (tmp_path / "model.spice").write_text("* The cells of bench model\n" + cells)
+    return str(tmp_path / "header.spice"), str(tmp_path / "model.spice")
+
+
+def test_same_run_found(tmp_path):
+    folder = top_folder(tmp_path, HEADER, CELL_B + KIT + CELL_A)
+    assert model.same_run(str(folder), *own_files(tmp_path))
+
+
+@pytest.mark.parametrize("change", ["header", "cell", "missing_cell", "not_ended"])
+def test_same_run_refused(tmp_path, change):
+    folder = top_folder(tmp_path, HEADER, CELL_A + CELL_B)
+    header, cells = HEADER, CELL_A + CELL_B
+    if change == "header":
+        header = HEADER.replace(".temp 27", ".temp 85")
+    elif change == "cell":
+        cells = CELL_A.replace("m=2", "m=3") + CELL_B
+    elif change == "missing_cell":
+        (folder / "cells.spice").write_text("* The cells of bench top\n" + CELL_A)
+    else:
+        (folder / "post.log").unlink()
+    assert not model.same_run(str(folder), *own_files(tmp_path, header, cells))
