@@ -728,3 +728,23 @@ were not involved. The replica now sits at a constant 0.5 V, and the deck takes 
 vsense over the replica's resistance. The same sample then ran through (trimmed error 0.66 %), and
 sample 1 gave the same figures as in the CI run, so the mismatch draws of the modulator did not
 move.
+
+The whole modulator on the extracted blocks
+-------------------------------------------
+
+The CI run of the drawing at 7858522 did not end within CI's 120 minutes: with every block
+extracted, each whole-modulator run took 1.3 to 1.7 times as long as with only int1 drawn (top up
+to 2386 s a corner against 31 minutes, a trim sample up to 594 s against 5.8 minutes, the model
+bench's transistor run about 55 minutes), and the model bench's three runs began only after the 36 trim samples. Magic's
+netlists hold one transistor a finger and every shorted dummy: 432 kit transistors against some
+260 devices of the schematics, 235 of them in the bias (48 fingers of the on-level diode, the
+fixed degeneration, the legs, and 66 dummies of the triode array). The same 40-cycle top deck at
+typical, run alone, took 558 s on Magic's netlists, 470 s with the shorted dummies dropped and
+346 s with the parallel fingers merged as well, with the same decisions and codes and the sense
+voltage 40 uV apart; int1_loop gave the same figures to the fifth digit. The benches of dsm.toml
+and modulator.toml now simulate the reduced netlists (layout/reduce.py, make netlists): the
+reductions are those that LVS makes before it compares, every wiring capacitor stays, and signoff
+matches each reduced netlist against its schematic and Magic's capacitance before it simulates
+it. The model bench also ran the same deck as top at the same corner; it now reads top's record
+where top's run in the same sign-off used the same header and cells, and runs the deck itself
+otherwise.

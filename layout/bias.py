@@ -6,9 +6,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import CUT, Cap, Channel, Device, Sheet, pcell, riser, tap_strip, tie  # noqa: E402
+from draw import CUT, Cap, Channel, Device, Sheet, new_layout, pcell, riser, tap_strip, tie, write  # noqa: E402
 
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
 UNIT = 7.5        # triode unit length; every unit is 0.15 um wide
@@ -395,12 +394,9 @@ def bias(layout):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     bias(layout)
-    layout.write(os.path.join(OUT, "bias.gds"))
+    write(layout, "bias")
 
 
 main()

@@ -6,9 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import RAIL, Cap, Channel, Sheet, kit_cells, kit_row, resistor, riser, tie  # noqa: E402
-
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+from draw import RAIL, Cap, Channel, Sheet, kit_cells, kit_row, new_layout, resistor, riser, tie, write  # noqa: E402
 
 PHASES = ["p1", "p1_b", "p1d", "p1d_b", "p2", "p2_b", "p2d", "p2d_b", "strobe", "dac_p", "dac_n"]
 
@@ -84,12 +82,9 @@ def clkgen(layout, cells):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     clkgen(layout, kit_cells(layout, os.environ["PDK_ROOT"], [INV, NAND, NOR]))
-    layout.write(os.path.join(OUT, "clkgen.gds"))
+    write(layout, "clkgen")
 
 
 main()

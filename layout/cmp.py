@@ -6,9 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import RAIL, Channel, Sheet, join, kit_cells, kit_row, resistor, riser, row, tap_strip, tie  # noqa: E402
-
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+from draw import RAIL, Channel, Sheet, join, kit_cells, kit_row, new_layout, resistor, riser, row, tap_strip, tie, write  # noqa: E402
 
 SEGMENT = 244.8   # one rppd load segment, 125 kOhm
 ROW_PITCH = 1.5
@@ -168,12 +166,9 @@ def cmp(layout, cells):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     cmp(layout, kit_cells(layout, os.environ["PDK_ROOT"], ["sg13g2_inv_1", "sg13g2_nor2_1"]))
-    layout.write(os.path.join(OUT, "cmp.gds"))
+    write(layout, "cmp")
 
 
 main()

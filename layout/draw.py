@@ -1,6 +1,24 @@
 """Drawing helpers shared by the block scripts"""
 
+import os
+
 import pya
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+
+
+def new_layout():
+    """An empty layout in the kit's units, where each block script draws."""
+    os.makedirs(OUT, exist_ok=True)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def write(layout, name):
+    """build/gds/NAME.gds; the layout's cells are written as drawn so far."""
+    layout.write(os.path.join(OUT, f"{name}.gds"))
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -232,16 +250,67 @@ class Cap:
 CLOCKS = {"p1", "p2"}
 
 
-def join(sheet, channels, nets):
-    """Joins each net's tracks with one M4 riser, near the middle of what the net serves; clocks keep 3 um clear."""
+def join(sheet, channels, nets, clear=0.35):
+    """Joins each net's tracks with one M4 riser, near the middle of what the net serves, kept clear
+    of the other risers by clear; clocks keep 3 um clear."""
     for net in nets:
         served = [channel for channel in channels if channel.tracks(net)]
         if len(served) < 2:
             continue
         xs = sorted(x for channel in served for (name, _), reach in channel.reach.items() if name == net for x in reach)
         ys = [y for channel in served for y in channel.tracks(net)]
-        clear = 3.0 if net in CLOCKS else 0.35
-        riser(sheet, sheet.free(xs[len(xs) // 2], min(ys), max(ys), clear), net, served)
+        riser(sheet, sheet.free(xs[len(xs) // 2], min(ys), max(ys), 3.0 if net in CLOCKS else clear), net, served)
+
+
+def cmfb(layout, name, plan):
+    """An OTA's switched-capacitor common-mode feedback: its reference, switches and capacitors,
+    ports down on M4 to the cell's lower edge. plan holds what differs between ota1's and ota2's:
+    the reference devices' (w, l), the three channels' tracks, the sense and refresh capacitors'
+    sides, the plates' via offset, the ports' order and the risers' clearance.
+
+    Each refresh capacitor's top plate (rcp, rcn) lies next to its own bottom plate (rop, ron),
+    because every other capacitance on them scales the output common-mode error up. The switches
+    of each plate sit side by side, p1's to the reference and vocm, p2's to the outputs and ctl."""
+    sheet = Sheet(layout, name)
+    (n_w, n_l), (p_w, p_l) = plan["ref_n"], plan["ref_p"]
+    switches = [("rop", "p1", "vocm"), ("rop", "p2", "outp"), ("rcp", "p1", "ref"), ("rcp", "p2", "ctl"),
+                ("rcn", "p2", "ctl"), ("rcn", "p1", "ref"), ("ron", "p2", "outn"), ("ron", "p1", "vocm")]
+    bottom = Channel(sheet, 0.5, [], plan["bottom"])
+    y_n = bottom.top + 1.6
+    nrow = row(sheet, "nmos", 0.6, y_n, [(n_w, n_l, 1, "ref", "vbn", "vss")]
+               + [(1.0, 0.13, 1, a, gate, b) for a, gate, b in switches])
+    y_tap = tap_strip(sheet, "p", 0.3, nrow[-1].right + 0.45, y_n)
+    middle = Channel(sheet, y_n + n_w + 1.2, *plan["middle"])
+    y_p = middle.top + 1.6
+    prow = row(sheet, "pmos", 0.9, y_p, [(p_w, p_l, 1, "ref", "ref", "vdd")]
+               + [(1.0, 0.13, 1, a, gate + "_b", b) for a, gate, b in switches])
+    sheet.rect("nwell", 0.0, y_p - 1.0, prow[-1].right + 0.9, y_p + p_w + 0.31)
+    y_ntap = tap_strip(sheet, "n", 0.3, prow[-1].right + 0.6, y_p)
+    upper = Channel(sheet, y_p + p_w + 1.2, *plan["upper"])
+    channels = (bottom, middle, upper)
+    for device in nrow:
+        device.wire(bottom, middle)
+    for device in prow:
+        device.wire(middle, upper)
+    tie(sheet, bottom, "vss", nrow[0].right + 0.375, y_tap)
+    tie(sheet, middle, "vdd", prow[0].right + 0.375, y_ntap)
+
+    # sense capacitors on the outer sides, refresh capacitors between them
+    sense, refresh = plan["caps"]
+    y_cap, x = upper.top + 3.0, 0.6
+    for w, top, plate in ((sense, "ctl", "outp"), (refresh, "rcp", "rop"), (refresh, "rcn", "ron"), (sense, "ctl", "outn")):
+        cap = Cap(sheet, w, w, x, y_cap)
+        x_top, y_top = cap.top_down(2.0)
+        riser(sheet, x_top, top, [upper], [y_top])
+        x_plate, y_plate = cap.bottom_via(cap.x0 + plan["plate_via"])
+        riser(sheet, x_plate, plate, [upper], [y_plate])
+        x = cap.x1 + 3.0
+
+    ports = bring_down(sheet, max(x, prow[-1].right, nrow[-1].right) + 0.5, plan["ports"], channels)
+    join(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"], plan["clear"])
+    for channel in channels:
+        channel.finish(set())
+    return sheet, ports
 
 
 # Via1 spots on the kit cells' M1 pins, from the cell's origin. On the NOR the output is taken low,

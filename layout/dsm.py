@@ -8,10 +8,9 @@ import pya
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from draw import CUT, LAYERS, RAIL, TRACK, Sheet, kit_cells, nm  # noqa: E402
+from draw import CUT, LAYERS, OUT, RAIL, TRACK, Sheet, kit_cells, new_layout, nm, write  # noqa: E402
 
 ROOT = os.path.join(HERE, "..")
-OUT = os.path.join(ROOT, "build", "gds")
 
 # Blocks from left to right above the bus. The clock generator sits next to the integrators, which
 # take most of its phases, and the bias next to the comparator, which reads vsense.
@@ -99,10 +98,7 @@ class Block:
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     sheet = Sheet(layout, "dsm")
     blocks = {name: Block(layout, name) for name in ORDER}
     found = instances()
@@ -227,7 +223,7 @@ def main():
     for (net, y_track), xs in reach.items():
         sheet.horizontal("m3", y_track, min(xs), max(xs), widths[net])
 
-    layout.write(os.path.join(OUT, "dsm.gds"))
+    write(layout, "dsm")
     lef(sheet, layout)
 
 

@@ -6,9 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (Cap, Channel, Sheet, bring_down, join, landing, row, riser, tap_strip, tie)  # noqa: E402
-
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+from draw import (Cap, Channel, Sheet, bring_down, cmfb, join, landing, new_layout, row, riser, tap_strip, tie, write)  # noqa: E402
 
 
 def bootsw(layout):
@@ -79,66 +77,16 @@ COLUMN_GAP = 5.0
 ROW_GAP = 2.0
 
 
-def cmfb(layout):
-    """ota1's common-mode feedback: its reference, switches and capacitors, ports down on M4 as in bootsw."""
-    sheet = Sheet(layout, "ota1_cmfb")
-
-    # The refresh capacitors' top plates (rcp, rcn) lie next to their own bottom plates (rop, ron), because
-    # every other capacitance on them scales the output common-mode error up.
-    bottom = Channel(sheet, 0.5, [], ["vss", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
-    y_n = bottom.top + 1.6
-    nrow = row(sheet, "nmos", 0.6, y_n, [
-        (2.0, 2.0, 1, "ref", "vbn", "vss"),
-        (1.0, 0.13, 1, "rop", "p1", "vocm"),
-        (1.0, 0.13, 1, "rop", "p2", "outp"),
-        (1.0, 0.13, 1, "rcp", "p1", "ref"),
-        (1.0, 0.13, 1, "rcp", "p2", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p2", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p1", "ref"),
-        (1.0, 0.13, 1, "ron", "p2", "outn"),
-        (1.0, 0.13, 1, "ron", "p1", "vocm"),
-    ])
-    y_tap = tap_strip(sheet, "p", 0.3, nrow[-1].right + 0.45, y_n)
-    middle = Channel(sheet, y_n + 2.0 + 1.2, ["vbn", "p1", "p2"], ["vdd", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
-    y_p = middle.top + 1.6
-    prow = row(sheet, "pmos", 0.9, y_p, [
-        (8.0, 4.0, 1, "ref", "ref", "vdd"),
-        (1.0, 0.13, 1, "rop", "p1_b", "vocm"),
-        (1.0, 0.13, 1, "rop", "p2_b", "outp"),
-        (1.0, 0.13, 1, "rcp", "p1_b", "ref"),
-        (1.0, 0.13, 1, "rcp", "p2_b", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p2_b", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p1_b", "ref"),
-        (1.0, 0.13, 1, "ron", "p2_b", "outn"),
-        (1.0, 0.13, 1, "ron", "p1_b", "vocm"),
-    ])
-    sheet.rect("nwell", 0.0, y_p - 1.0, prow[-1].right + 0.9, y_p + 8.0 + 0.31)
-    y_ntap = tap_strip(sheet, "n", 0.3, prow[-1].right + 0.6, y_p)
-    upper = Channel(sheet, y_p + 8.0 + 1.2, ["ref", "p1_b", "p2_b"], ["ctl", "outp", "rop", "rcp", "rcn", "ron", "outn"])
-    channels = (bottom, middle, upper)
-    for device in nrow:
-        device.wire(bottom, middle)
-    for device in prow:
-        device.wire(middle, upper)
-    tie(sheet, bottom, "vss", nrow[0].right + 0.375, y_tap)
-    tie(sheet, middle, "vdd", prow[0].right + 0.375, y_ntap)
-
-    # sense capacitors on the outer sides, refresh capacitors between them
-    y_cap, x = upper.top + 3.0, 0.6
-    for w, top, plate in ((8.16, "ctl", "outp"), (5.77, "rcp", "rop"), (5.77, "rcn", "ron"), (8.16, "ctl", "outn")):
-        cap = Cap(sheet, w, w, x, y_cap)
-        x_top, y_top = cap.top_down(2.0)
-        riser(sheet, x_top, top, [upper], [y_top])
-        x_plate, y_plate = cap.bottom_via(cap.x0 + 0.6)
-        riser(sheet, x_plate, plate, [upper], [y_plate])
-        x = cap.x1 + 3.0
-
-    ports = bring_down(sheet, max(x, prow[-1].right, nrow[-1].right) + 0.5,
-                       ["vss", "vbn", "p1", "p2", "vocm", "outp", "outn", "ctl", "vdd", "p1_b", "p2_b"], channels)
-    join(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"])
-    for channel in channels:
-        channel.finish(set())
-    return sheet, ports
+# ota1's common-mode feedback: a 2 um by 2 um reference current sink and an 8 um by 4 um diode
+CMFB = {
+    "ref_n": (2.0, 2.0), "ref_p": (8.0, 4.0),
+    "bottom": ["vss", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"],
+    "middle": (["vbn", "p1", "p2"], ["vdd", "ref", "vocm", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"]),
+    "upper": (["ref", "p1_b", "p2_b"], ["ctl", "outp", "rop", "rcp", "rcn", "ron", "outn"]),
+    "caps": (8.16, 5.77), "plate_via": 0.6,
+    "ports": ["vss", "vbn", "p1", "p2", "vocm", "outp", "outn", "ctl", "vdd", "p1_b", "p2_b"],
+    "clear": 0.35,
+}
 
 
 def array(sheet, x, y):
@@ -294,15 +242,12 @@ def int1(layout, blocks):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     switch, ports = bootsw(layout)
-    layout.write(os.path.join(OUT, "bootsw.gds"))
-    feedback, taps = cmfb(layout)
+    write(layout, "bootsw")
+    feedback, taps = cmfb(layout, "ota1_cmfb", CMFB)
     int1(layout, {"bootsw": (switch.cell, ports), "cmfb": (feedback.cell, taps)})
-    layout.write(os.path.join(OUT, "int1.gds"))
+    write(layout, "int1")
 
 
 main()

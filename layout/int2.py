@@ -6,9 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (CLOCKS, Cap, Channel, Sheet, bring_down, landing, row, riser, tap_strip, tie)  # noqa: E402
-
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+from draw import (Cap, Channel, Sheet, bring_down, cmfb, join, landing, new_layout, row, riser, tap_strip, tie, write)  # noqa: E402
 
 UNIT = 9.13       # 0.125 pF
 DUMMY = 4.86
@@ -16,81 +14,21 @@ COLUMN_GAP = 5.0
 ROW_GAP = 2.0
 
 
-def spread(sheet, channels, nets, clear=1.5):
-    """As join, with every riser kept clear of the others. At join's spacing a 48 um dn riser ran
-    beside xp's and put 8 fF from the DAC plate on one summing node alone."""
-    for net in nets:
-        served = [channel for channel in channels if channel.tracks(net)]
-        if len(served) < 2:
-            continue
-        xs = sorted(x for channel in served for (name, _), reach in channel.reach.items() if name == net for x in reach)
-        ys = [y for channel in served for y in channel.tracks(net)]
-        at = sheet.free(xs[len(xs) // 2], min(ys), max(ys), 3.0 if net in CLOCKS else clear)
-        riser(sheet, at, net, served)
-
-
-def cmfb(layout):
-    """ota2's common-mode feedback, drawn as ota1's at ota2's sizes; ports down on M4 to its lower edge."""
-    sheet = Sheet(layout, "ota2_cmfb")
-
-    # Each refresh capacitor's plates lie next to each other, as in ota1's, and the outputs at the ends
-    # of the switched group, each between its own plate and a quiet net.
-    bottom = Channel(sheet, 0.5, [], ["vss", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn", "ref", "vocm"])
-    y_n = bottom.top + 1.6
-    nrow = row(sheet, "nmos", 0.6, y_n, [
-        (1.0, 2.0, 1, "ref", "vbn", "vss"),
-        (1.0, 0.13, 1, "rop", "p1", "vocm"),
-        (1.0, 0.13, 1, "rop", "p2", "outp"),
-        (1.0, 0.13, 1, "rcp", "p1", "ref"),
-        (1.0, 0.13, 1, "rcp", "p2", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p2", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p1", "ref"),
-        (1.0, 0.13, 1, "ron", "p2", "outn"),
-        (1.0, 0.13, 1, "ron", "p1", "vocm"),
-    ])
-    y_tap = tap_strip(sheet, "p", 0.3, nrow[-1].right + 0.45, y_n)
-    middle = Channel(sheet, y_n + 1.0 + 1.2, ["p1", "p2", "vbn"], ["vdd", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn", "ref", "vocm"])
-    y_p = middle.top + 1.6
-    prow = row(sheet, "pmos", 0.9, y_p, [
-        (5.0, 4.0, 1, "ref", "ref", "vdd"),
-        (1.0, 0.13, 1, "rop", "p1_b", "vocm"),
-        (1.0, 0.13, 1, "rop", "p2_b", "outp"),
-        (1.0, 0.13, 1, "rcp", "p1_b", "ref"),
-        (1.0, 0.13, 1, "rcp", "p2_b", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p2_b", "ctl"),
-        (1.0, 0.13, 1, "rcn", "p1_b", "ref"),
-        (1.0, 0.13, 1, "ron", "p2_b", "outn"),
-        (1.0, 0.13, 1, "ron", "p1_b", "vocm"),
-    ])
-    sheet.rect("nwell", 0.0, y_p - 1.0, prow[-1].right + 0.9, y_p + 5.0 + 0.31)
-    y_ntap = tap_strip(sheet, "n", 0.3, prow[-1].right + 0.6, y_p)
-    upper = Channel(sheet, y_p + 5.0 + 1.2, ["p1_b", "p2_b", "ref"], ["outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"])
-    channels = (bottom, middle, upper)
-    for device in nrow:
-        device.wire(bottom, middle)
-    for device in prow:
-        device.wire(middle, upper)
-    tie(sheet, bottom, "vss", nrow[0].right + 0.375, y_tap)
-    tie(sheet, middle, "vdd", prow[0].right + 0.375, y_ntap)
-
-    # sense capacitors on the outer sides, refresh capacitors between them
-    y_cap, x = upper.top + 3.0, 0.6
-    for w, top, plate in ((4.47, "ctl", "outp"), (3.16, "rcp", "rop"), (3.16, "rcn", "ron"), (4.47, "ctl", "outn")):
-        cap = Cap(sheet, w, w, x, y_cap)
-        x_top, y_top = cap.top_down(2.0)
-        riser(sheet, x_top, top, [upper], [y_top])
-        x_plate, y_plate = cap.bottom_via(cap.x0 + 0.5)
-        riser(sheet, x_plate, plate, [upper], [y_plate])
-        x = cap.x1 + 3.0
-
-    # outp and outn at the two ends, because these risers run the cell's whole height
-    ports = bring_down(sheet, max(x, prow[-1].right, nrow[-1].right) + 0.5,
-                       ["outp", "vss", "p1", "p2", "p1_b", "p2_b", "vdd", "vbn", "vocm", "ctl", "outn"], channels)
-    # Cr is 15 fF here, so every femtofarad on a refresh plate counts three times what it does in ota1
-    spread(sheet, channels, ["ref", "rop", "ron", "rcp", "rcn"])
-    for channel in channels:
-        channel.finish(set())
-    return sheet, ports
+# ota2's common-mode feedback, drawn as ota1's at ota2's sizes. The outputs take the ends of the
+# switched group, each between its own plate and a quiet net, and come down at the two ends, because
+# their risers run the cell's whole height. Cr is 15 fF here, so every femtofarad on a refresh plate
+# counts three times what it does in ota1, and its risers keep 1.5 um clear of each other: at 0.35 um
+# a 48 um dn riser of int2 ran beside xp's and put 8 fF from the DAC plate on one summing node alone.
+CMFB = {
+    "ref_n": (1.0, 2.0), "ref_p": (5.0, 4.0),
+    "bottom": ["vss", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn", "ref", "vocm"],
+    "middle": (["p1", "p2", "vbn"], ["vdd", "outp", "rop", "rcp", "ctl", "rcn", "ron", "outn", "ref", "vocm"]),
+    "upper": (["p1_b", "p2_b", "ref"], ["outp", "rop", "rcp", "ctl", "rcn", "ron", "outn"]),
+    "caps": (4.47, 3.16), "plate_via": 0.5,
+    "ports": ["outp", "vss", "p1", "p2", "p1_b", "p2_b", "vdd", "vbn", "vocm", "ctl", "outn"],
+    "clear": 1.5,
+}
+SPREAD = 1.5      # risers' clearance in int2 as in its CMFB
 
 
 def array(sheet, x, y):
@@ -248,8 +186,8 @@ def int2(layout, feedback):
         ys = channel.tap(net, px)
         sheet.vertical("m4", px, min(ys + [py]), max(ys + [py]))
 
-    spread(sheet, channels, ["xp", "xn", "tp", "tn", "dp", "dn", "bsp", "bsn", "outp", "outn", "inp", "inn", "vss", "vdd",
-                           "ctl", "vbn", "amp_outn", "amp_outp", "p1", "p2"])
+    join(sheet, channels, ["xp", "xn", "tp", "tn", "dp", "dn", "bsp", "bsn", "outp", "outn", "inp", "inn", "vss", "vdd",
+                           "ctl", "vbn", "amp_outn", "amp_outp", "p1", "p2"], SPREAD)
 
     names = {"inp", "inn", "outp", "outn", "amp_outp", "amp_outn", "xp", "xn", "bsp", "bsn", "ctl", "vref", "vocm", "vbn",
              "p1", "p1_b", "p1d", "p1d_b", "p2", "p2_b", "p2d", "p2d_b", "dac_p", "dac_n", "cal", "cal_b", "vdd", "vss"}
@@ -260,13 +198,10 @@ def int2(layout, feedback):
 
 
 def main():
-    os.makedirs(OUT, exist_ok=True)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    feedback, taps = cmfb(layout)
+    layout = new_layout()
+    feedback, taps = cmfb(layout, "ota2_cmfb", CMFB)
     int2(layout, (feedback.cell, taps))
-    layout.write(os.path.join(OUT, "int2.gds"))
+    write(layout, "int2")
 
 
 main()

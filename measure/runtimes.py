@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -12,23 +13,44 @@ CORNERS = ("typical", "slow", "fast")
 NESTED = re.compile(r"\bsignoff\s+run\b")
 
 
+def births(paths):
+    """{path: creation time} where the file system keeps one (stat's %W; 0 where it does not)."""
+    if not paths:
+        return {}
+    done = subprocess.run(["stat", "-c", "%W", *map(str, paths)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"stat failed: {done.stderr.strip()[:200]}")
+    found = done.stdout.split()
+    if len(found) != len(paths):
+        raise MeasureError(f"stat gave {len(found)} birth times for {len(paths)} files")
+    return {path: float(value) for path, value in zip(paths, found)}
+
+
 def tool_runs(folder):
     """(log, seconds) of every tool run under folder.
 
-    signoff writes LOG.cmd as it starts a tool and the tool writes LOG until it ends, so the
-    time between the two is the run's wall time. A fault reruns signoff itself, whose own log
-    is left out because the runs inside it are counted.
+    signoff writes LOG.cmd as it queues a tool and the tool writes LOG from its start until it
+    ends. A run that waited for a free core was queued long before it started (the drawn
+    modulator's DRC waited 49 minutes behind its top run), so a run starts when its LOG was
+    created, where the file system keeps that time and it lies between the two; otherwise at
+    LOG.cmd. A fault reruns signoff itself, whose own log is left out because the runs inside it
+    are counted.
     """
+    pairs = []
     for command in sorted(Path(folder).rglob("*.log.cmd")):
         log = command.with_suffix("")
         if not log.exists():
             raise MeasureError(f"{log}: missing, so its run never finished")
         if NESTED.search(command.read_text(errors="replace")):
             continue
-        seconds = log.stat().st_mtime - command.stat().st_mtime
-        if seconds < 0:
+        pairs.append((command, log))
+    born = births([log for _, log in pairs])
+    for command, log in pairs:
+        queued, ended = command.stat().st_mtime, log.stat().st_mtime
+        if ended < queued:
             raise MeasureError(f"{log}: written before its command")
-        yield log, seconds
+        started = born[log] if queued <= born[log] <= ended else queued
+        yield log, ended - started
 
 
 def corner_of(point):

@@ -2,11 +2,12 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from measure.runtimes import collect, table, wall_time
+from measure.runtimes import collect, table, tool_runs, wall_time
 from measure.table import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -105,3 +106,21 @@ def test_wall_time_spans_the_runs(finished):
 def test_wall_time_of_an_empty_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         wall_time(tmp_path)
+
+
+def test_run_that_waited_for_a_core_starts_at_its_log(tmp_path):
+    # signoff queued the command an hour before a core took it; the log was created when it began.
+    # The file system must keep birth times (stat's %W), as this machine's does.
+    folder = tmp_path / "signoff" / "modulator"
+    (folder / ".signoff").mkdir(parents=True)
+    run = folder / "drc"
+    run.mkdir()
+    command = run / "back.log.cmd"
+    command.write_text("klayout -b -r deck.drc\n")
+    now = time.time()
+    os.utime(command, (now - 3600, now - 3600))
+    log = run / "back.log"
+    log.write_text("done\n")
+    os.utime(log, (now + 100, now + 100))
+    seconds = [s for _, s in tool_runs(folder)]
+    assert seconds == [pytest.approx(100, abs=5)]
