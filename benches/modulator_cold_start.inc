@@ -15,8 +15,10 @@
 * that ngspice sets for XSPICE devices keep the tries at the edges short, and reltol = 1e-4
 * carried the run over mismatch that still stopped at 5e-4. The set was chosen on the fourteen
 * crossings, the three corners and runs over mismatch together (doc/crossings.rst). The decks
-* cap the step at 3 ns.
-.options method = gear reltol = 1e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
+* cap the step at 3 ns. KLU, ngspice's other linear solver, solves the same equations as its
+* default and took 0.86 of the time on the extracted blocks with the same time points to 0.1 %
+* (doc/failures.rst, The whole modulator on the extracted blocks).
+.options klu method = gear reltol = 1e-4 abstol = 1e-10 itl4 = 100 cshunt = 1e-15
 
 * supply: 1 us ramp from cold, bench drivers on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})

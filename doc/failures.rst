@@ -748,3 +748,11 @@ matches each reduced netlist against its schematic and Magic's capacitance befor
 it. The model bench also ran the same deck as top at the same corner; it now reads top's record
 where top's run in the same sign-off used the same header and cells, and runs the deck itself
 otherwise.
+
+In the CI run at d915701, the first with the reduced netlists, the whole-modulator runs ran under
+full load only 0.8 to 0.85 of their earlier times (top 1994 to 2168 s a corner, trim samples 333
+to 461 s, the whole drawing's top 2231 s), so the sign-off still took about an hour. The same
+40-cycle deck on the reduced netlists then took 356 s with ngspice's default linear solver and 307
+s with KLU, its other one, which solves the same equations: the decisions and codes were the same
+and the sense voltage 40 nV apart. top, trim and the model's transistor run now use KLU; the
+crossings were not rerun with it.
