@@ -197,83 +197,83 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the `.ci/run` at commit 59e3445 (clean clone,
-empty HOME, eight cores), read by measure/runtimes.py from the times at which signoff wrote each
-run's command and its log; `make check` prints this table and the sign-off's wall time. In that run
-dsm.toml ran on seven cores, and modulator.toml and the five blocks' configurations one after
-another on the eighth. dsm.toml was stopped 74 minutes in by a command of ours, while the model
-bench's three runs were under way, so they show 0 s and the wall time that the run printed
-(60.9 minutes, from the runs that ended) does not cover them, nor dsm.toml's planted faults. The
-modulator's drc line repeats the time of its top run (measure/runtimes.py takes the top run's log
-for the check's, which is not mended yet).
+Each figure is the wall time of one tool run in the `.ci/run` at commit d915701 (clean clone,
+empty HOME, eight cores), read by measure/runtimes.py: a run starts when its log was created and
+ends at the log's last write (signoff writes the command file when it queues a run, which for a
+run that waits for a core is long before it starts). `make check` prints this table and the
+sign-off's wall time. In that run dsm.toml ran on seven cores, and modulator.toml and the five
+blocks' configurations one after another on the eighth; a 14-minute pytest run and a rebuild of
+the layouts at nice 19 and two 6-minute ngspice runs of ours ran beside it for part of the time.
+The whole `.ci/run` took 57.4 minutes, the sign-off 56.4 minutes of it.
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
-| bias: cells/bias | 1 |  |  |  | 0.0 min |
+| bias: cells/bias | 1 |  |  |  | 0.1 min |
 | bias: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
-| bias: drc | 1 |  |  |  | 0.7 min |
-| bias: startup | 12 | 20 to 42 s | 23 to 26 s | 18 to 44 s | 5.3 min |
-| clkgen: cells/clkgen | 1 |  |  |  | 0.0 min |
-| clkgen: clkgen | 3 | 11 s | 9 s | 10 s | 0.5 min |
-| clkgen: drc | 1 |  |  |  | 0.4 min |
+| bias: drc | 1 |  |  |  | 0.5 min |
+| bias: startup | 12 | 10 to 67 s | 11 to 59 s | 45 to 92 s | 9.7 min |
+| clkgen: cells/clkgen | 1 |  |  |  | 0.2 min |
+| clkgen: clkgen | 3 | 38 s | 27 s | 5 s | 1.2 min |
+| clkgen: drc | 1 |  |  |  | 0.8 min |
 | cmp: cells/cmp | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_inv_1 | 1 |  |  |  | 0.0 min |
-| cmp: cmp | 3 | 46 s | 46 s | 18 s | 1.8 min |
-| cmp: drc | 1 |  |  |  | 0.9 min |
-| dsm: bias_leg | 3 | 26 s | 25 s | 25 s | 1.3 min |
-| dsm: bias_step | 3 | 117 s | 114 s | 122 s | 5.9 min |
-| dsm: bootsw_sfdr | 3 | 97 s | 98 s | 98 s | 4.9 min |
-| dsm: cells/bias | 1 |  |  |  | 0.0 min |
-| dsm: cells/bootsw | 1 |  |  |  | 0.0 min |
-| dsm: cells/clkgen | 1 |  |  |  | 0.0 min |
-| dsm: cells/cmp | 1 |  |  |  | 0.0 min |
-| dsm: cells/int1 | 1 |  |  |  | 0.0 min |
-| dsm: cells/int2 | 1 |  |  |  | 0.0 min |
-| dsm: clkgen | 3 | 2 s | 2 s | 2 s | 0.1 min |
-| dsm: cmp | 11 | 16 to 18 s | 18 s | 17 s | 3.2 min |
-| dsm: flow | 1 | 54 s |  |  | 0.9 min |
-| dsm: headroom | 3 | 24 s | 22 s | 22 s | 1.1 min |
-| dsm: int1_loop | 6 | 10 to 11 s | 10 s | 10 s | 1.0 min |
-| dsm: int1_offset | 9 | 9 s | 9 s | 9 s | 1.4 min |
-| dsm: int2_loop | 6 | 4 to 5 s | 4 s | 4 s | 0.4 min |
+| cmp: cmp | 3 | 116 s | 73 s | 43 s | 3.9 min |
+| cmp: drc | 1 |  |  |  | 2.9 min |
+| dsm: bias_leg | 3 | 19 s | 19 s | 18 s | 0.9 min |
+| dsm: bias_step | 3 | 96 s | 85 s | 87 s | 4.5 min |
+| dsm: bootsw_sfdr | 3 | 108 s | 106 s | 102 s | 5.3 min |
+| dsm: cells/bias | 2 |  |  |  | 0.0 min |
+| dsm: cells/bootsw | 2 |  |  |  | 0.0 min |
+| dsm: cells/clkgen | 2 |  |  |  | 0.0 min |
+| dsm: cells/cmp | 2 |  |  |  | 0.0 min |
+| dsm: cells/int1 | 2 |  |  |  | 0.0 min |
+| dsm: cells/int2 | 2 |  |  |  | 0.0 min |
+| dsm: clkgen | 3 | 3 s | 3 s | 2 s | 0.1 min |
+| dsm: cmp | 11 | 17 to 19 s | 17 s | 17 to 23 s | 3.3 min |
+| dsm: flow | 1 | 64 s |  |  | 1.1 min |
+| dsm: headroom | 3 | 22 s | 24 s | 23 s | 1.2 min |
+| dsm: int1_loop | 6 | 13 to 14 s | 10 s | 11 to 13 s | 1.2 min |
+| dsm: int1_offset | 9 | 9 to 11 s | 10 s | 9 s | 1.4 min |
+| dsm: int2_loop | 6 | 5 to 6 s | 5 to 6 s | 5 to 6 s | 0.5 min |
 | dsm: logic | 1 | 0 s |  |  | 0.0 min |
-| dsm: model | 3 | 0 s | 0 s | 0 s | 0.0 min |
-| dsm: noise | 3 | 9 s | 9 s | 9 s | 0.5 min |
-| dsm: ota1_settle | 3 | 14 s | 14 s | 14 s | 0.7 min |
-| dsm: startup | 12 | 8 to 17 s | 8 to 18 s | 7 to 17 s | 2.4 min |
-| dsm: top | 3 | 2361 s | 2386 s | 2286 s | 117.2 min |
-| dsm: trim | 36 | 444 to 594 s | 209 to 481 s | 380 to 433 s | 263.4 min |
-| int1: cells/int1 | 1 |  |  |  | 0.1 min |
-| int1: drc | 1 |  |  |  | 0.3 min |
-| int1: int1_loop | 6 | 15 to 32 s | 8 to 16 s | 16 s | 1.7 min |
+| dsm: model | 3 | 41 s | 44 s | 41 s | 2.1 min |
+| dsm: noise | 3 | 10 s | 10 s | 9 s | 0.5 min |
+| dsm: ota1_settle | 3 | 15 s | 14 s | 14 s | 0.7 min |
+| dsm: startup | 12 | 7 to 17 s | 7 to 12 s | 5 to 10 s | 1.8 min |
+| dsm: top | 3 | 1997 s | 2031 s | 2171 s | 103.3 min |
+| dsm: trim | 36 | 382 to 429 s | 334 to 477 s | 320 to 489 s | 248.6 min |
+| int1: cells/int1 | 1 |  |  |  | 0.0 min |
+| int1: drc | 1 |  |  |  | 0.9 min |
+| int1: int1_loop | 6 | 23 to 36 s | 37 to 38 s | 24 to 28 s | 3.1 min |
 | int2: cells/int2 | 1 |  |  |  | 0.0 min |
 | int2: drc | 1 |  |  |  | 0.5 min |
-| int2: int2_loop | 6 | 8 to 20 s | 7 to 15 s | 7 s | 1.0 min |
-| modulator: cells/dsm | 1 |  |  |  | 0.1 min |
+| int2: int2_loop | 6 | 11 to 15 s | 9 to 17 s | 4 to 11 s | 1.1 min |
+| modulator: cells/dsm | 2 |  |  |  | 0.3 min |
 | modulator: cells/sg13g2_buf_2 | 1 |  |  |  | 0.0 min |
-| modulator: drc | 1 |  |  |  | 49.3 min |
-| modulator: top | 1 | 2944 s |  |  | 49.1 min |
+| modulator: drc | 1 |  |  |  | 0.5 min |
+| modulator: top | 1 | 2235 s |  |  | 37.3 min |
+| dsm: fault ota1_tail_one_unit | 1 |  |  |  | 0.9 min |
+| dsm: fault sar_bit_cleared_on_low_q | 1 |  |  |  | 0.0 min |
+| dsm: fault sar_bit_cleared_on_low_q: logic | 1 | 0 s |  |  | 0.0 min |
+| dsm: fault triode_gates_at_vdd | 3 |  |  |  | 0.2 min |
+| dsm: fault triode_gates_at_vdd: startup | 12 | 4 to 10 s | 4 to 9 s | 4 to 9 s | 1.4 min |
+| dsm: faults | 1 |  |  |  | 0.8 min |
 | int1: fault ci1_spine_on_wrong_summing_node | 2 |  |  |  | 0.1 min |
-| All runs | 164 |  |  |  | 516.3 min (8.60 h) |
+| All runs | 190 |  |  |  | 442.9 min (7.38 h) |
 
-Every whole-modulator run is about 1.65 times as long as on the schematic blocks. A 16-cycle cut
-of the top deck took 202 s on the extracted blocks against 122 s on the schematics, 165 s with the
-drawn dummies left out of the extracted netlist, and 193 s with every coupling capacitor moved to
-ground, so the drawn devices cost the time, not the wiring: the dummies (68 in the bias's triode
-array, 22 capacitors in each integrator's ring) and the extraction's one transistor a finger
-(the bias's 48-finger diode, for example, becomes 48 transistors). top took up to 2386 s, a trim
-sample up to 594 s and the whole drawing's top 2944 s, and the runs that ended summed to 8.6
-CPU-hours. signoff starts the model bench's runs, about 55 minutes each, only after the 36 trim
-samples, which in that run was 55 minutes in, so the sign-off needs about 110 minutes of wall
-time on eight cores, twice the plan's 55, and a machine 2.2 times slower cannot run it within
-CI's 120 minutes. This is listed as ci-wall-time in signoff/pending. `make signoff` now gives
-dsm.toml every core and runs the other configurations at the lowest priority (nice 19), so that
-they take only the cores that dsm.toml leaves idle while the model bench runs; that schedule has
-not yet run in CI. Each time-out is at least three times the longest run recorded for its bench
-(top 140 minutes, trim 35, the model bench 180, the whole drawing's top 180). The crossings are
-outside CI: the 140 block-bench runs on the drawn blocks in doc/crossings.rst (commit 1111c2c) took
-about 30 minutes on four cores, and every row was met.
+Each whole-modulator run is longer on the extracted blocks than it was with only int1 drawn (top
+31 minutes, a trim sample 5.8): Magic's netlists hold one transistor a finger and every shorted
+dummy (432 kit transistors, 235 of them in the bias). The benches of dsm.toml and modulator.toml
+simulate those netlists with parallel fingers merged and shorted dummies dropped
+(layout/reduce.py, `make netlists`; doc/failures.rst, The whole modulator on the extracted
+blocks), and the model bench reads top's record of the same deck instead of running it again, so
+its three runs take under a minute each. The commits after d915701 add ngspice's KLU solver to
+top, trim and the model's transistor run, which took 0.86 of the time on a 40-cycle cut of top
+with the same decisions. Each time-out is at least three times the longest run recorded for its
+bench (top 140 minutes, trim 35, the model bench 180, the whole drawing's top 180). The crossings
+are outside CI: the 140 block-bench runs on the drawn blocks in doc/crossings.rst (commit 1111c2c)
+took about 30 minutes on four cores, and every row was met.
 
 The bias is read before trim 3.1 us after reset release (6.75 us from the start of the ramp). The
 trim rows check in every sample that it drifts under 0.1 % a cycle where it is read (0.017 % at
