@@ -171,8 +171,8 @@ the failing cases are from those decks in ngspice at the commit that the review 
      - The trim deck releases reset at 5.5 us, once the bias has settled, and ends 47 cycles after
        release; its measurement reads the bias over whole clock periods and reports how far it
        still drifts. The README records every run's time and the sum. The per-part lines were
-       later replaced by a budget on wall time (R24), which is listed (ci-wall-time in
-       signoff/pending).
+       later replaced by a budget on wall time (R24), which CI met at fc7ffb7 (44.3 minutes of
+       sign-off on eight cores).
      - the README's run-time table, printed by make check (measure/runtimes.py, tests in
        tests/test_runtimes.py); the trim_settled_before row.
    * - R10
@@ -232,10 +232,13 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
      - Each trim sample and top were to come down once no leg floats. The sets that were faster
        stopped at a clock edge (R12, R29). The budget is now held on wall time (R24): CI took
        57.3 minutes of sign-off at acdab8a and 63.1 at 0403f02 against about 55, which is listed.
-       With every block drawn and extracted each whole-modulator run is about 1.65 times as long
-       (the drawn dummies and one transistor a finger), which puts the sign-off near 110 minutes
-       (README, Run times).
-     - the README's run-time table; ci-wall-time in signoff/pending.
+       With every block drawn and extracted each whole-modulator run grew 1.3 to 1.7 times (the
+       drawn dummies and one transistor a finger), and the CI run at 7858522 ran past 120
+       minutes. The benches now simulate the extracted netlists with parallel fingers merged and
+       shorted dummies dropped, the model bench reads top's record instead of running the same
+       deck again, and the long decks use ngspice's KLU solver: CI took 45.4 minutes at fc7ffb7,
+       44.3 of them sign-off (README, Run times).
+     - the README's run-time table and CI's wall time.
    * - R14
      - A settling rule relative to the step passes a bias that fails the trim: a bias leaving a
        quarter of every step clears bit 3 on a target of 9.4 LSB and ends 2.4 LSB low.

@@ -756,3 +756,7 @@ to 461 s, the whole drawing's top 2231 s), so the sign-off still took about an h
 s with KLU, its other one, which solves the same equations: the decisions and codes were the same
 and the sense voltage 40 nV apart. top, trim and the model's transistor run now use KLU; the
 crossings were not rerun with it.
+
+The CI run at fc7ffb7, with KLU, gave the same top figures as the run at d915701 and took 45.4
+minutes in all (top 1525 to 1595 s a corner, trim samples 274 to 340 s, the whole drawing's top
+1750 s).

@@ -21,24 +21,21 @@ rppd sense resistor with the reference.
 ## Results
 
 Every analog block is drawn (doc/layout.rst), and every figure below comes from the extracted
-netlists (capacitance only). The figures are from one run of `.ci/run` on a clean clone with an
-empty HOME at commit 59e3445, in ngspice and, for the model, Icarus Verilog. In that run
-modulator.toml (the whole drawing, flat), int1.toml, int2.toml, bias.toml, cmp.toml and
-clkgen.toml each ended in SIGNOFF PASS. dsm.toml, where every bench holds the extracted blocks
+netlists (capacitance only): in dsm.toml and modulator.toml Magic's netlists with parallel fingers
+merged and shorted dummies dropped (layout/reduce.py). The figures are from one run of `.ci/run` on
+a clean clone with an empty HOME at commit fc7ffb7, in ngspice and, for the model, Icarus Verilog.
+In that run modulator.toml (the whole drawing, flat), int1.toml, int2.toml, bias.toml, cmp.toml and
+clkgen.toml each ended in SIGNOFF PASS, and dsm.toml, where every bench holds the extracted blocks
 inside the level circuits/dsm.sp with an estimate of the wiring between them
-(benches/dsm_wires.inc), did not reach its verdict: a command of ours meant for another folder
-stopped it 74 minutes in, after every bench had run except the model bench's three runs and the
-planted faults. The dsm.toml figures below are read from that run's folders. In one trim sample
-(slow, sample 2) the sense-string replica stopped the run with a timestep too small; the replica
-was then changed (doc/failures.rst), and the slow samples 1 and 2 and the typical run were
-repeated on the change. The model rows come from `signoff sim signoff/dsm.toml model` at the three
-corners at commit bf291d3, outside CI. Each figure is the worst over the temperatures, ramps and
-mismatch samples that its bench runs at that corner, and the last columns name the view and the
+(benches/dsm_wires.inc), ended in SIGNOFF OPEN: every row and planted fault passed except the
+comparator's two offset rows over mismatch (5.16 and 5.26 mV at 3 sigma of six samples against
+4.5 mV), which are listed in signoff/pending. Each figure is the worst over the temperatures, ramps
+and mismatch samples that its bench runs at that corner, and the last columns name the view and the
 bench.
 
 | Figure | Limit | Typical | Slow | Fast | View | Bench |
 |---|---|---|---|---|---|---|
-| Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | 68.5 dB | 68.2 dB | 69.1 dB | model from extracted blocks | model |
+| Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | 68.6 dB | 68.0 dB | 67.7 dB | model from extracted blocks | model |
 | Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | 0.06 % | 0.05 % | 0.04 % | model and extracted | model |
 | Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | 0 | 0.0039 | extracted | top |
 | Density error on the whole drawing, +0.25 FS DC | <= 0.02 (typical) | 0 |  |  | extracted dsm, flat | top (modulator.toml) |
@@ -50,12 +47,12 @@ bench.
 | First-OTA CM phase margin | >= 45 deg | 91.8 deg | 91.8 deg | 91.9 deg | extracted | int1_loop |
 | Second-integrator phase margin | >= 55 deg | 92.0 deg | 94.3 deg | 91.3 deg | extracted | int2_loop |
 | Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.6 deg | 91.2 deg | extracted | int2_loop |
-| Bias error after trim, 12 mismatch samples | <= 6 % | 1.04 % | 1.87 % | 1.58 % | extracted | trim |
-| Bias error before trim, 12 mismatch samples | reported | -1.4 to +8.1 % | +7.6 to +19.2 % | -16.8 to -9.4 % | extracted | trim |
-| Bias current after trim, 12 mismatch samples | reported | 1.99 to 2.02 uA | 1.79 to 1.84 uA | 2.18 to 2.23 uA | extracted | trim |
+| Bias error after trim, 12 mismatch samples | <= 6 % | 1.02 % | 1.15 % | 1.55 % | extracted | trim |
+| Bias error before trim, 12 mismatch samples | reported | -6.5 to +4.6 % | -1.7 to +14.9 % | -18.8 to -12.3 % | extracted | trim |
+| Bias current after trim, 12 mismatch samples | reported | 1.98 to 2.01 uA | 1.81 to 1.85 uA | 2.16 to 2.21 uA | extracted | trim |
 | Bias start-up time | <= 5 us | 1.93 us | 2.49 us | 1.41 us | extracted | startup |
 | In-band input noise (estimate) | <= 60 uV | 35.9 uV | 32.7 uV | 39.8 uV | extracted | noise |
-| Bootstrapped-switch SFDR | 75 dB (stretch) | 133.5 dB | 123.8 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
+| Bootstrapped-switch SFDR | 75 dB (stretch) | 133.6 dB | 123.8 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
 | Failures of the logic bench | 0 | 0 |  |  | RTL and trim path model | logic |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL | logic |
 | Routing violations of cal_sar | 0 | 0 |  |  | stock OpenROAD flow | flow |
@@ -149,9 +146,10 @@ checks the trim against the 6 % of the trim row:
 
 The model bench (`signoff sim signoff/dsm.toml model --corner typical`) runs the block
 simulations of one corner, writes the real-number model's parameters from them, runs the model in
-Icarus Verilog on a -6 dBFS sine (65536 points) and on the +0.25 FS DC record, and then reruns the
-transistor modulator of top for the density that the model is compared with; about 12 minutes a
-corner. Without the transistor run, and held to 60 dB, it is
+Icarus Verilog on a -6 dBFS sine (65536 points) and on the +0.25 FS DC record, and compares it
+with the transistor modulator's density on the same record: it reads the record of top's run at
+the same corner in the same sign-off where that run used the same header and cells, and runs top's
+deck itself otherwise (about 26 minutes a corner on the extracted blocks, under a minute without). Without the transistor run, and held to 60 dB, it is
 
     make model-check
 
@@ -197,70 +195,71 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the `.ci/run` at commit d915701 (clean clone,
-empty HOME, eight cores), read by measure/runtimes.py: a run starts when its log was created and
-ends at the log's last write (signoff writes the command file when it queues a run, which for a
-run that waits for a core is long before it starts). `make check` prints this table and the
-sign-off's wall time. In that run dsm.toml ran on seven cores, and modulator.toml and the five
-blocks' configurations one after another on the eighth; a 14-minute pytest run and a rebuild of
-the layouts at nice 19 and two 6-minute ngspice runs of ours ran beside it for part of the time.
-The whole `.ci/run` took 57.4 minutes, the sign-off 56.4 minutes of it.
+Each figure is the wall time of one tool run in the `.ci/run` at commit fc7ffb7 (clean clone,
+empty HOME, eight cores, nothing else running), read by measure/runtimes.py: a run starts when its
+log was created and ends at the log's last write (signoff writes the command file when it queues a
+run, which for a run that waits for a core is long before it starts). `make check` prints this
+table and the sign-off's wall time. dsm.toml ran on seven cores, and modulator.toml and the five
+blocks' configurations one after another on the eighth. The whole `.ci/run` took 45.4 minutes,
+the sign-off 44.3 minutes of it, within the plan's 55; at the 2.2 times slower speed seen on one CI
+machine it would take about 100 minutes. The run before it, at d915701 without KLU, took 57.4
+minutes (sign-off 56.4, top up to 2171 s, trim samples up to 489 s, the whole drawing's top 2235 s).
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
-| bias: cells/bias | 1 |  |  |  | 0.1 min |
+| bias: cells/bias | 1 |  |  |  | 0.0 min |
 | bias: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
-| bias: drc | 1 |  |  |  | 0.5 min |
-| bias: startup | 12 | 10 to 67 s | 11 to 59 s | 45 to 92 s | 9.7 min |
-| clkgen: cells/clkgen | 1 |  |  |  | 0.2 min |
-| clkgen: clkgen | 3 | 38 s | 27 s | 5 s | 1.2 min |
-| clkgen: drc | 1 |  |  |  | 0.8 min |
+| bias: drc | 1 |  |  |  | 0.3 min |
+| bias: startup | 12 | 10 to 21 s | 9 to 22 s | 9 to 24 s | 3.3 min |
+| clkgen: cells/clkgen | 1 |  |  |  | 0.0 min |
+| clkgen: clkgen | 3 | 3 s | 3 s | 4 s | 0.2 min |
+| clkgen: drc | 1 |  |  |  | 0.2 min |
 | cmp: cells/cmp | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_inv_1 | 1 |  |  |  | 0.0 min |
-| cmp: cmp | 3 | 116 s | 73 s | 43 s | 3.9 min |
-| cmp: drc | 1 |  |  |  | 2.9 min |
-| dsm: bias_leg | 3 | 19 s | 19 s | 18 s | 0.9 min |
-| dsm: bias_step | 3 | 96 s | 85 s | 87 s | 4.5 min |
-| dsm: bootsw_sfdr | 3 | 108 s | 106 s | 102 s | 5.3 min |
+| cmp: cmp | 3 | 24 s | 22 s | 21 s | 1.1 min |
+| cmp: drc | 1 |  |  |  | 0.2 min |
+| dsm: bias_leg | 3 | 18 s | 22 s | 19 s | 1.0 min |
+| dsm: bias_step | 3 | 89 s | 79 s | 95 s | 4.4 min |
+| dsm: bootsw_sfdr | 3 | 130 s | 123 s | 118 s | 6.2 min |
 | dsm: cells/bias | 2 |  |  |  | 0.0 min |
 | dsm: cells/bootsw | 2 |  |  |  | 0.0 min |
 | dsm: cells/clkgen | 2 |  |  |  | 0.0 min |
 | dsm: cells/cmp | 2 |  |  |  | 0.0 min |
 | dsm: cells/int1 | 2 |  |  |  | 0.0 min |
 | dsm: cells/int2 | 2 |  |  |  | 0.0 min |
-| dsm: clkgen | 3 | 3 s | 3 s | 2 s | 0.1 min |
-| dsm: cmp | 11 | 17 to 19 s | 17 s | 17 to 23 s | 3.3 min |
-| dsm: flow | 1 | 64 s |  |  | 1.1 min |
-| dsm: headroom | 3 | 22 s | 24 s | 23 s | 1.2 min |
-| dsm: int1_loop | 6 | 13 to 14 s | 10 s | 11 to 13 s | 1.2 min |
-| dsm: int1_offset | 9 | 9 to 11 s | 10 s | 9 s | 1.4 min |
-| dsm: int2_loop | 6 | 5 to 6 s | 5 to 6 s | 5 to 6 s | 0.5 min |
+| dsm: clkgen | 3 | 3 s | 5 s | 4 s | 0.2 min |
+| dsm: cmp | 11 | 19 to 29 s | 25 s | 21 s | 4.1 min |
+| dsm: flow | 1 | 79 s |  |  | 1.3 min |
+| dsm: headroom | 3 | 25 s | 37 s | 33 s | 1.6 min |
+| dsm: int1_loop | 6 | 14 to 18 s | 12 to 13 s | 10 to 11 s | 1.3 min |
+| dsm: int1_offset | 9 | 11 to 16 s | 10 s | 15 s | 1.8 min |
+| dsm: int2_loop | 6 | 4 s | 5 s | 5 to 6 s | 0.5 min |
 | dsm: logic | 1 | 0 s |  |  | 0.0 min |
-| dsm: model | 3 | 41 s | 44 s | 41 s | 2.1 min |
-| dsm: noise | 3 | 10 s | 10 s | 9 s | 0.5 min |
-| dsm: ota1_settle | 3 | 15 s | 14 s | 14 s | 0.7 min |
-| dsm: startup | 12 | 7 to 17 s | 7 to 12 s | 5 to 10 s | 1.8 min |
-| dsm: top | 3 | 1997 s | 2031 s | 2171 s | 103.3 min |
-| dsm: trim | 36 | 382 to 429 s | 334 to 477 s | 320 to 489 s | 248.6 min |
+| dsm: model | 3 | 48 s | 50 s | 53 s | 2.5 min |
+| dsm: noise | 3 | 10 s | 10 s | 8 s | 0.5 min |
+| dsm: ota1_settle | 3 | 19 s | 22 s | 21 s | 1.1 min |
+| dsm: startup | 12 | 5 to 10 s | 4 to 11 s | 4 to 10 s | 1.5 min |
+| dsm: top | 3 | 1553 s | 1595 s | 1525 s | 77.9 min |
+| dsm: trim | 36 | 306 to 338 s | 274 to 298 s | 283 to 340 s | 185.2 min |
 | int1: cells/int1 | 1 |  |  |  | 0.0 min |
-| int1: drc | 1 |  |  |  | 0.9 min |
-| int1: int1_loop | 6 | 23 to 36 s | 37 to 38 s | 24 to 28 s | 3.1 min |
+| int1: drc | 1 |  |  |  | 0.3 min |
+| int1: int1_loop | 6 | 10 to 11 s | 11 to 13 s | 9 to 13 s | 1.1 min |
 | int2: cells/int2 | 1 |  |  |  | 0.0 min |
-| int2: drc | 1 |  |  |  | 0.5 min |
-| int2: int2_loop | 6 | 11 to 15 s | 9 to 17 s | 4 to 11 s | 1.1 min |
-| modulator: cells/dsm | 2 |  |  |  | 0.3 min |
+| int2: drc | 1 |  |  |  | 0.2 min |
+| int2: int2_loop | 6 | 4 to 5 s | 4 s | 6 to 7 s | 0.5 min |
+| modulator: cells/dsm | 2 |  |  |  | 0.0 min |
 | modulator: cells/sg13g2_buf_2 | 1 |  |  |  | 0.0 min |
-| modulator: drc | 1 |  |  |  | 0.5 min |
-| modulator: top | 1 | 2235 s |  |  | 37.3 min |
-| dsm: fault ota1_tail_one_unit | 1 |  |  |  | 0.9 min |
+| modulator: drc | 1 |  |  |  | 0.3 min |
+| modulator: top | 1 | 1750 s |  |  | 29.2 min |
+| dsm: fault ota1_tail_one_unit | 1 |  |  |  | 1.0 min |
 | dsm: fault sar_bit_cleared_on_low_q | 1 |  |  |  | 0.0 min |
 | dsm: fault sar_bit_cleared_on_low_q: logic | 1 | 0 s |  |  | 0.0 min |
 | dsm: fault triode_gates_at_vdd | 3 |  |  |  | 0.2 min |
-| dsm: fault triode_gates_at_vdd: startup | 12 | 4 to 10 s | 4 to 9 s | 4 to 9 s | 1.4 min |
-| dsm: faults | 1 |  |  |  | 0.8 min |
+| dsm: fault triode_gates_at_vdd: startup | 12 | 4 to 13 s | 4 to 9 s | 4 to 9 s | 1.4 min |
+| dsm: faults | 1 |  |  |  | 0.9 min |
 | int1: fault ci1_spine_on_wrong_summing_node | 2 |  |  |  | 0.1 min |
-| All runs | 190 |  |  |  | 442.9 min (7.38 h) |
+| All runs | 190 |  |  |  | 331.8 min (5.53 h) |
 
 Each whole-modulator run is longer on the extracted blocks than it was with only int1 drawn (top
 31 minutes, a trim sample 5.8): Magic's netlists hold one transistor a finger and every shorted
@@ -268,9 +267,9 @@ dummy (432 kit transistors, 235 of them in the bias). The benches of dsm.toml an
 simulate those netlists with parallel fingers merged and shorted dummies dropped
 (layout/reduce.py, `make netlists`; doc/failures.rst, The whole modulator on the extracted
 blocks), and the model bench reads top's record of the same deck instead of running it again, so
-its three runs take under a minute each. The commits after d915701 add ngspice's KLU solver to
-top, trim and the model's transistor run, which took 0.86 of the time on a 40-cycle cut of top
-with the same decisions. Each time-out is at least three times the longest run recorded for its
+its three runs take under a minute each. top, trim and the model's transistor run use ngspice's
+KLU solver, which took 0.86 of the time on a 40-cycle cut of top with the same decisions, and gave
+the same top figures as the run at d915701 without it. Each time-out is at least three times the longest run recorded for its
 bench (top 140 minutes, trim 35, the model bench 180, the whole drawing's top 180). The crossings
 are outside CI: the 140 block-bench runs on the drawn blocks in doc/crossings.rst (commit 1111c2c)
 took about 30 minutes on four cores, and every row was met.
