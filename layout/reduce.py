@@ -10,13 +10,14 @@ the ones that LVS makes before it compares a layout with its schematic:
   mismatch draw scales with 1/sqrt(m w l), so one draw of the merged device has the spread of the
   fingers' average. ad, as, pd and ps are the fingers' totals on each channel end divided by m,
   since the kit multiplies them by m.
-- Shorted dummies, a transistor with all four terminals on one net or a capacitor or resistor
-  with its ends on one net, carry no current and are dropped.
+- Shorted dummies, a transistor, capacitor or resistor with all its terminals on one net, carry
+  no current and are dropped.
 
 Every wiring capacitor, resistor and tie is kept as Magic wrote it. Each whole-modulator run
 simulates some 430 kit transistors one finger at a time, over half of them in the bias's triode
-array and its dummies; the reduced netlists give the same waveforms in about 0.62 of the time
-(doc/failures.rst, The whole modulator on the extracted blocks).
+array and its dummies; the reduced netlists give the same waveforms in about 0.62 of the time on
+an idle machine and 0.8 to 0.85 under CI's full load (doc/failures.rst, The whole modulator on the
+extracted blocks).
 """
 import re
 import sys

@@ -289,7 +289,7 @@ point.
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block; int1 and int2 gather the integrators' blocks as drawn, and dsm the modulator |
-| layout/ | One script a drawn block on the kit's KLayout device cells, their shared helpers (draw.py), the assembly with its LEF (dsm.py), and the pictures |
+| layout/ | One script a drawn block on the kit's KLayout device cells, their shared helpers (draw.py), the assembly with its LEF (dsm.py), the reduction of the extracted netlists that the benches simulate (reduce.py), and the pictures |
 | rtl/ | cal_sar, its d_cosim wrapper, the real-number modulator model, and the trim path model with its generated code table |
 | benches/ | ngspice decks, one a bench, the model's testbench, and the logic bench's testbenches and script |
 | measure/ | Python measurements that the benches' post steps call, the model bench, the flow's report reader and the run-time table |
