@@ -308,9 +308,8 @@ def model(folder):
 
 def subcircuit_texts(text):
     """Each .subckt block of a netlist, by its lowered name."""
-    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)
-    bodies = re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b[^\n]*", text)
-    return {name.lower(): body for name, body in zip(blocks, bodies)}
+    found = re.findall(r"(?ims)^(\.subckt\s+(\S+).*?^\.ends\b[^\n]*)", text)
+    return {name.lower(): body for body, name in found}
 
 
 def same_run(top_folder, header, netlist):
