@@ -1,7 +1,7 @@
 * Bias code table: the sense string settled at every code, after a cold start at code 10000
 
 .param start = 10u
-.param hold = 5u
+.param hold = 8u
 
 * supply of the bias alone, and of its code buffers
 vsup vdd 0 pwl(0 0 1u {vdd})

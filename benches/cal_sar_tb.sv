@@ -152,7 +152,9 @@ module cal_sar_tb;
 
         for (int tau = 0; tau <= 2; tau++)
             for (int offset = -1; offset <= 1; offset++)
-                for (int percent = -27; percent <= 33; percent += 2)
+                // past both ends of the code range: the table spans about -38 to +50 % at typical,
+                // so a bias from -33 % to +61 % before trim can be trimmed
+                for (int percent = -41; percent <= 65; percent += 2)
                     run_case(0.01 * percent, OFFSET_3SIGMA_MV * offset, TAU_BUDGET_NS * tau);
 
         $display("cases = %0d", cases);

@@ -14,7 +14,7 @@
 * sits at a constant 0.5 V, since one that followed vsense stopped a run over mismatch with a
 * timestep too small in its own resistor, and it differs from the string only by its mismatch.
 vrep rep9 0 0.5
-xrep9 rep9 rep8 0 rppd w=0.5u l=44.03u
+xrep9 rep9 rep8 0 rppd w=0.5u l=41.58u
 xrep8 rep8 rep7 0 rppd w=0.5u l=48.96u
 xrep7 rep7 rep6 0 rppd w=0.5u l=48.96u
 xrep6 rep6 rep5 0 rppd w=0.5u l=48.96u

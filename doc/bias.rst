@@ -5,11 +5,12 @@ The bias (circuits/bias.sp) is a self-referenced beta multiplier. xp3 and xm1 ca
 current and set vbn, which every 2u/2u NMOS load of the modulator copies. xm2, sixteen times
 xm1's W/L in each finger, runs at a much lower current density, so its source (deg) sits about
 0.22 V below vbn's level, and that voltage drives the current through a triode-MOS degeneration.
-The triode gates sit at von, which a diode built from the triode unit sets on top of deg, so the
-triodes' overdrive (near 0.15 V) follows their own threshold over process and temperature and the
-supply drops out. The 5-bit code switches binary legs of the degeneration in and out, which moves
-the current by about -28 % to +33 % around code 16. cal_sar trims the code after reset
-(doc/cal_sar.rst).
+The triode gates sit at von, which a diode of units as narrow as the triodes sets on top of deg,
+so the triodes' overdrive (near 0.15 V) follows their own threshold over process and temperature.
+The 5-bit code switches binary legs of the degeneration in and out, which moves the current by
+about -38 % to +50 % around code 16 at typical. cal_sar trims the code after reset
+(doc/cal_sar.rst). With the code held, the current still follows the supply and the temperature,
+so the trim holds for those at which the search ran.
 
 Ports
 -----
@@ -34,7 +35,7 @@ Ports
      - OTA output common mode, 1.4 vref after trim (0.70 V), 1 pF decoupling
    * - vsense
      - out
-     - Sense tap, half a code step below Ibias Rsense, compared with vref during calibration
+     - Sense tap, 1.45 % below Ibias Rsense (half a typical code step), compared with vref during calibration
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
@@ -42,11 +43,13 @@ Ports
 Degeneration
 ------------
 
-Every triode unit is 0.15 um wide and 7.5 um long. A leg that is on runs from deg to vss through
+Every triode unit is 0.15 um wide. A switched leg's units are 5 um long, the fixed strings' two
+devices 7.365 and 9 um, and the diode's 7.5 um. A leg that is on runs from deg to vss through
 a top and a foot switch. A leg that is off opens both switches and has both ends held on park, a
 tap of the fixed degeneration, through two weak switches. Its channel stays on, so none of its
-inner nodes floats, and it draws no current. The fixed degeneration is twelve strings of two units
-whose upper half is the shorter (6.75 um against 8.25 um), so park sits at 0.36 to 0.37 of deg.
+inner nodes floats, and it draws no current. The fixed degeneration is twelve strings of two devices
+whose upper half is the shorter (7.365 um against 9 um, 0.45 of the string), so park sits near
+0.36 of deg.
 That is close to the mean channel voltage of a leg that is on, so a leg that turns on starts near
 the charge it will settle to, and its slowest mode is hardly excited. With park at the plain
 midpoint of two equal units (0.33 of deg) leg 0 took twice as long to settle.
@@ -56,11 +59,11 @@ midpoint of two equal units (0.33 of deg) leg 0 took twice as long to settle.
 
    * - Leg
      - Units
-     - Conductance (units)
+     - Conductance (leg 4 = 1)
      - Longest string
    * - fixed
-     - 12 strings of 2
-     - 6
+     - 12 strings of 2 (7.365 and 9 um)
+     - 11/3
      - 2 units
    * - 4
      - 4 strings of 4
@@ -89,9 +92,9 @@ code transitions. Each leg is a subcircuit of its own (bias_leg0 to bias_leg4), 
 the leg deck both instantiate. Each leg inverts its code bit with a kit inverter for the park
 switches.
 
-A string's slowest time constant grows with the square of its length, so the units are half as
-long as in the first bias (15 um), and the degenerated branch, the on-level diode and the
-degeneration carry twice the current at the same 0.22 V drop. xp4, xm2 and xp5 are scaled by whole
+A string's slowest time constant grows with the square of its length, so the leg units are a
+third as long as in the first bias (15 um), and the degenerated branch, the on-level diode and the
+degeneration carry twice its current at the same 0.22 V drop. xp4, xm2 and xp5 are scaled by whole
 fingers (two of the old 0.8 um, 32 um and 0.75 um fingers), because the kit's current density
 changes with finger width. A first try at a third of the length with three times the current met
 the settling by a wide margin but drew 6.9 uA at code 16. Scaled by width in place of fingers,
@@ -110,13 +113,163 @@ Start-up
 --------
 
 A beta multiplier also rests with no current at all, so a start-up circuit pulls vbp down and
-feeds xm1 (xinj) while kick is high. kick is the inverse of lit, the drain of xdp, a PMOS an eighth
-of xp6 on vbp, against xpd, a long NMOS that sinks some 50 nA. lit rises once the mirror carries
-about a fifth of its running current, and then kick falls and xinj is off at every code. The
+feeds xm1 (xinj) while kick is high. kick is the inverse of lit, the drain of xdp, a PMOS half of
+xp6 on vbp, against xpd, a long NMOS that sinks some 50 nA at typical and more in the cold and at
+1.32 V, since its gate is on vdd. lit rises once the mirror carries a small part of its running
+current, and then kick falls and xinj is off at every code: every step of the code table is at
+least 1.2 % in every sample of the trim range sweep below. With an eighth of xp6 the injector came on again
+below about 0.75 of the code-16 current at -20 C and 1.32 V and held the low codes there. The
 detector reads a copy of the mirror current rather than vocm, because in the whole modulator the
 CMFB refresh capacitors pump vocm up from the cold OTA outputs, and a detector on vocm held the
 injector off for 4 us (doc/failures.rst). The trim bench prints the start-up time of the sense tap
 in the whole modulator as well (start_us, row trim_start).
+
+Trim range
+----------
+
+The trimmed current must lie within 6 % of vref / Rsense at every corner, over mismatch, and every
+corner takes in each crossing of the supply and temperature ranges. Before trim the current lies
+lowest against vref / Rsense with fast transistors and the bcs passives at 1.08 V, where Rsense is
+about 10.5 % low and so raises the target, and highest with slow transistors and the wcs passives
+at 1.32 V and -20 C. With the code held the current follows the supply: at each process it is
+higher at 1.32 V than at 1.08 V by 9 to 11 % of the mean (table below).
+
+The bias_range bench (benches/bias_range.sp, measure/bias_range.py) drives the bias through kit
+sg13g2_buf_1 buffers, finds the operating point at each of the 32 codes, and reads
+Ibias Rsense / vref - 1 as the voltage at the top of Rsense against vref = 0.5 V. It then runs
+cal_sar's search (as rtl/cal_sar.sv makes it) on the table of vsense with the comparator's offset
+at +5 mV and at -5 mV, beyond the offset row's 4.5 mV, and prints the worse trimmed error
+(trim_err_pct), the error at code 0 and at code 31, and the largest and smallest steps. Four rows
+of signoff/dsm.toml run it over 60 mismatch samples on the drawn bias: every sample's trimmed error
+within 6 % and code 31 within 6 % at the mean less 3 sigma, with fast transistors and the bcs
+passives at 1.08 V, -20 and 85 C; every sample's trimmed error and code 0 at the mean plus 3
+sigma, with slow transistors and the wcs passives at 1.32 V and -20 C. A run whose operating point
+fails at any code voids the row.
+
+Every crossing, 60 samples each, drawn bias as dsm.toml simulates it (``signoff sim
+signoff/dsm.toml bias_range --corner typical,slow,fast --at vdd=1.08,1.32 --at temp=-20,85
+--samples 60``, run once outside CI on the commit that closes the fault, 9.2 minutes on 8
+threads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply, temperature
+     - Runs
+     - Code 16, mean and sigma
+     - Code 31, mean - 3 sigma
+     - Code 0, mean + 3 sigma
+     - Worst trimmed error
+     - Steps
+   * - ff, 1.08 V, -20 C
+     - 60
+     - -19.3 %, 4.7 %
+     - +2.8 %
+     - -42.3 %
+     - 2.54 %
+     - 1.33 to 4.53 %
+   * - ff, 1.08 V, 85 C
+     - 60
+     - -19.9 %, 3.7 %
+     - +4.9 %
+     - -44.0 %
+     - 2.44 %
+     - 1.72 to 4.11 %
+   * - ff, 1.32 V, -20 C
+     - 60
+     - -11.8 %, 5.1 %
+     - +13.3 %
+     - -37.5 %
+     - 2.54 %
+     - 1.45 to 4.61 %
+   * - ff, 1.32 V, 85 C
+     - 60
+     - -13.0 %, 4.0 %
+     - +14.9 %
+     - -39.6 %
+     - 2.54 %
+     - 1.83 to 4.20 %
+   * - tt, 1.08 V, -20 C
+     - 60
+     - -0.3 %, 5.9 %
+     - +24.0 %
+     - -26.5 %
+     - 2.42 %
+     - 1.27 to 4.51 %
+   * - tt, 1.08 V, 85 C
+     - 60
+     - -4.7 %, 4.6 %
+     - +22.4 %
+     - -31.8 %
+     - 2.53 %
+     - 1.65 to 4.19 %
+   * - tt, 1.32 V, -20 C
+     - 59
+     - +9.5 %, 6.4 %
+     - +37.4 %
+     - -20.1 %
+     - 2.89 %
+     - 1.38 to 4.59 %
+   * - tt, 1.32 V, 85 C
+     - 60
+     - +4.2 %, 5.0 %
+     - +34.9 %
+     - -26.0 %
+     - 3.04 %
+     - 1.75 to 4.27 %
+   * - ss, 1.08 V, -20 C
+     - 47
+     - +13.4 %, 7.2 %
+     - +38.2 %
+     - -13.4 %
+     - 2.49 %
+     - 1.21 to 3.88 %
+   * - ss, 1.08 V, 85 C
+     - 60
+     - +7.4 %, 5.7 %
+     - +34.7 %
+     - -20.7 %
+     - 2.49 %
+     - 1.52 to 4.23 %
+   * - ss, 1.32 V, -20 C
+     - 60
+     - +26.1 %, 8.1 %
+     - +53.0 %
+     - -4.7 %
+     - 2.54 %
+     - 1.33 to 4.64 %
+   * - ss, 1.32 V, 85 C
+     - 60
+     - +18.2 %, 6.3 %
+     - +49.1 %
+     - -13.5 %
+     - 2.54 %
+     - 1.59 to 4.32 %
+
+At ss, 1.08 V, -20 C (the slow corner itself) 13 of the 60 runs, and at tt, 1.32 V, -20 C one,
+stopped because the operating point at one code (a different code in each) did not converge, even
+after gmin stepping, source stepping and a transient op; those samples are left out of their rows
+above. The trim bench runs the slow corner over 12 samples in the whole modulator by transient,
+where the question does not arise. The three crossings that the rows hold all went through.
+
+The mismatch here is wider than on the schematic. The reduced netlist merges the diode's 48
+fingers, and the 12 of each fixed half, into one device each with m, and the kit draws one width
+error (4 nm) a device, so merged fingers share one draw of 2.7 % of a 0.15 um finger. At ss,
+1.32 V, -20 C, on this bias with its sense tap still 0.95 % below top, the sigma at code 16 was
+7.6 % over 60 samples on the reduced netlist, 5.5 % over the 15 samples that finished on Magic's
+netlist (a draw a finger), and 3.9 % over 58 on the schematic (one draw on a multi-finger device's
+whole width). The rows run on the reduced netlist, the widest of the three.
+
+Known answer
+~~~~~~~~~~~~
+
+tests/cases/bias_range/known_bias.sp stands in for the bias with top = 0.403 V + 10 mV a code and
+vsense 5 mV below it. By hand, code 0 reads -19.4 %, code 16 +12.6 % and code 31 +42.6 %; with
++5 mV of offset the comparator calls vsense low up to code 9 (-1.4 %), with -5 mV up to code 10
+(+0.6 %), so trim_err_pct is 1.4 at code 9. The deck with the stand-in in place of the bias, run
+once outside CI in ngspice with the kit's tt models and standard cells, printed exactly those
+figures. tests/test_bias_range.py holds the same search to a brute-force scan of rising tables
+and to this worked case.
 
 Layout
 ------
@@ -124,9 +277,8 @@ Layout
 The bias is drawn (layout/bias.py, doc/layout.rst). All 124 triode units, the diode's and the fixed
 degeneration's included, stand in one array with their dummies, and Rsense is interleaved with the
 vocm string. Every bench of signoff/dsm.toml simulates the extracted netlist, except that bias_leg
-takes the legs alone from the schematic, since the drawn bias is flat. The extraction adds 1183 fF
-of wiring, 271 fF of it on von, which makes the start-up about 0.5 us slower than on the schematic
-(1.93 against 1.39 us at typical).
+takes the legs alone from the schematic, since the drawn bias is flat. The extraction adds 1162 fF
+of wiring, 250 fF of it on von, which makes the start-up slower than on the schematic (doc/layout.rst).
 
 Settling
 --------

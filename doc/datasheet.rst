@@ -4,7 +4,7 @@ atacama-loop datasheet
 atacama-loop is a second-order, single-bit switched-capacitor delta-sigma modulator on IHP
 SG13G2, for the readout of a wireless sensor node. It converts a 25 kHz band at a 3.2 MHz clock
 (OSR 64) from a 1.08 to 1.32 V supply, with a 0.5 V reference and 1 V peak-to-peak differential
-full scale, for about 30 uW.
+full scale, for about 42 uW at typical.
 
 Two delaying integrators in the Boser-Wooley arrangement (a1 = 0.25, a2 = 0.5, c = 0.5) feed a
 latched comparator. The noise transfer function is (1 - z^-1)^2, and the bitstream density
@@ -153,13 +153,13 @@ at that corner.
      - 42
      - extracted int1
      - top
-   * - Total power
+   * - Total power: the whole drawing at typical; the blocks with estimated wiring at slow and fast, without the assembly's wiring (9.5 uW at typical)
      - at most 60 uW at typical
-     - 31.2 uW
-     - 24.4 uW
-     - 40.6 uW
-     - extracted int1
-     - top
+     - 42.2 uW
+     - 25.2 uW
+     - 42.4 uW
+     - extracted dsm, flat (typical); extracted blocks (slow, fast)
+     - top (modulator.toml at typical, dsm.toml at slow and fast)
    * - First-OTA DC gain, -20 and 85 C
      - at least 36 dB
      - 44.3 dB
@@ -353,8 +353,9 @@ to synchronise the release and then tests one code bit every eight cycles, MSB f
 cleared when the comparator finds the sense tap above vref, which means the current is too high.
 The sense tap sits half a code step below the top of Rsense, so the truncating search ends within
 about half a step (1 %) of vref / Rsense. cal falls 42 cycles after the release, within the limit
-of 64, and the code holds until the next reset. doc/cal_sar.rst gives the logic, its ports and
-registers, a worked example and its testbenches.
+of 64, and the code holds until the next reset. The trimmed current holds for the supply and
+temperature at which the search ran: after either has moved, rst_n must be asserted again.
+doc/cal_sar.rst gives the logic, its ports and registers, a worked example and its testbenches.
 
 .. image:: trim.png
 

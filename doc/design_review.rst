@@ -345,3 +345,29 @@ mismatch after the bias redesign.
        runs of top over mismatch together. Its longest runs in CI are 1.2 to 1.3 times those of the earlier set.
      - doc/crossings.rst (top and trim at every crossing, top over mismatch); top, trim and the
        model bench in every CI run.
+
+After the drawing
+-----------------
+
+Two faults were found after every block was drawn, one by runs over mismatch at the crossings and
+one by reading the documents against the project's own records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - Trim range -28 to +33 % against an untrimmed spread to -32 %: ff, bcs, 1.08 V sample ended at code 31, -7.2 %.
+     - bias_trim
+     - Wider range, larger start-up detector, tap at half a step.
+     - bias_range rows, signoff/dsm.toml.
+   * - R31
+     - Documents gave the blocks' 32.7 uW as the IP's power and said the trimmed current ignores the supply.
+     - datasheet
+     - The whole drawing's power; trim holds where the search ran.
+     - README, datasheet, doc/cal_sar.rst.

@@ -760,3 +760,38 @@ crossings were not rerun with it.
 The CI run at fc7ffb7, with KLU, gave the same top figures as the run at d915701 and took 45.4
 minutes in all (top 1525 to 1595 s a corner, trim samples 274 to 340 s, the whole drawing's top
 1750 s).
+
+The trim range at fast transistors and 1.08 V
+---------------------------------------------
+
+The trim bench runs over mismatch only at the three corners, where fast is 1.32 V and 85 C, and the
+crossings ran once without mismatch, so no run put the untrimmed current near an end of the code
+range. The bias_range bench (operating point at each code, cal_sar's search on the table, 60
+mismatch samples, drawn bias as dsm.toml simulates it) showed the fault on the bias of 849ada0:
+with fast transistors and the bcs passives at 1.08 V and -20 C, code 16 read -31.5 to -8.1 %
+(sigma 4.4 %), code 31 reached only -8.2 % at the mean less 3 sigma, and one sample's search ended
+at code 31 at -7.2 %, against 6 %. The 5-bit range spanned about -28 to +33 % around code 16, while
+the untrimmed current over the crossings and the drawn bias's mismatch spans about -32 to +44 %.
+
+Three changes, each checked on that bench at the two ends:
+
+- The switched legs' units are 5 um long in place of 7.5 um, one and a half times the conductance,
+  and the fixed strings are longer (7.365 and 9 um in place of 6.75 and 8.25 um), 11/3 of leg 4's
+  conductance in place of 6, so that code 16 stays near its old current. The range is now about
+  -38 to +50 % at typical, in steps of 2.6 to 3.3 %.
+- With the wider range the lowest codes met the start-up detector. At -20 C and 1.32 V (tt and ss)
+  and at ff, 1.08 V and -20 C, codes 0 to 6 all read about 0.75 of the code-16 current: xpd, whose
+  gate is on vdd, sinks more in the cold and at the higher supply, lit fell to the inverter's
+  threshold and the injector held the current up. xdp is now half of xp6 in place of an eighth, and in the sweep of every crossing
+  (doc/bias.rst, Trim range) every step is at least 1.2 %. The start-up at slow, 85 C, 1 us ramp, is 3.29 us against 2.49 us
+  before (startup bench, bias alone, extracted), within the 5 us.
+- The sense tap sat 0.95 % below top, half of the old step. It is now 1.45 % below, half of a
+  typical new step (xr10 7.1 um, xr9 41.58 um, Rsense unchanged), so the trimmed error is centred.
+
+The bias_range bench also showed that the reduced netlists overstate width mismatch where fingers
+are merged: the kit draws one width error of 4 nm a device, so the 48 fingers of the diode and the
+12 of each fixed half, merged into one device with m, share one draw of 2.7 % of a 0.15 um finger.
+At ss, wcs, 1.32 V and -20 C the code-16 sigma of the new bias was 7.6 % over 60 samples on the
+reduced netlist, 5.5 % over the 15 samples that finished on Magic's netlist (one draw a finger), and
+3.9 % over 58 on the schematic (one draw on the whole width of a multi-finger device). The rows run
+on the reduced netlist, the widest of the three; reduce.py was not changed in this work.

@@ -42,7 +42,7 @@ doc/CELL.png from each.
      - layout/bias.py
      - 121.9 x 218.9 um
      - 26678 um2
-     - 1183 fF
+     - 1162 fF
    * - dsm, the assembled modulator
      - layout/dsm.py
      - 845.1 x 254.4 um
@@ -730,8 +730,8 @@ schematic, so the patched project still passes LVS and its extracted bias fails 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-The extraction adds 1183 fF of wiring capacitance, of which von carries 271 fF, deg 120 fF, vbp
-53 fF, vocm 34 fF, vbn 31 fF and vsense 11 fF. The start-up figures are from
+The extraction adds 1162 fF of wiring capacitance, of which von carries 250 fF, deg 119 fF, vbp
+54 fF, vocm 34 fF, vbn 31 fF and vsense 11 fF. The start-up figures are from
 ``signoff run signoff/bias.toml -j 2`` (the worst of both ramps and both temperature ends at each
 corner, all of them on the 1 us ramp and at 85 C), the others from one ``signoff sim`` run of
 signoff/dsm.toml at the typical corner, all at commit a0bf7f1. The schematic column is the same bench

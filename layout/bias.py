@@ -10,7 +10,8 @@ from draw import CUT, Cap, Channel, Device, Sheet, new_layout, pcell, riser, tap
 
 STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
-UNIT = 7.5        # triode unit length; every unit is 0.15 um wide
+UNIT = 7.5        # the on-level diode's unit length; every triode unit is 0.15 um wide
+LEG = 5.0         # a switched leg's unit length
 NARROW = 0.15
 PAD = 0.3         # a narrow device's contact pad, square
 RES = 0.5         # rppd width
@@ -124,12 +125,12 @@ def diode_row():
 
 def fix_row(upper):
     if upper:
-        return (6.75, ["deg", "park"] * 3 + ["deg"], "von")
-    return (8.25, ["park", "vss"] * 3 + ["park"], "von")
+        return (7.365, ["deg", "park"] * 3 + ["deg"], "von")
+    return (9.0, ["park", "vss"] * 3 + ["park"], "von")
 
 
 def leg_row(a, b):
-    return (UNIT, [a, None, None, None, b], "von")
+    return (LEG, [a, None, None, None, b], "von")
 
 
 DUMMY_ROW = (UNIT, ["vss"] * 9, None)
@@ -221,7 +222,7 @@ COLUMNS = (
     [[(VOCM, "vss", "vss")]] + [vocm_column(k) for k in (0, 1, 2)]
     + [[(RSENSE, "vss", None), (RSENSE, None, None), (RSENSE, None, None), (RSENSE, None, "r4")]]
     + [vocm_column(k) for k in (3, 4, 5, 6)]
-    + [[(RSENSE, "r8", None), (44.03, None, "vsense"), (4.65, "vsense", "top")]]
+    + [[(RSENSE, "r8", None), (41.58, None, "vsense"), (7.1, "vsense", "top")]]
     + [vocm_column(k) for k in (7, 8, 9, 10)]
     + [[(RSENSE, "r8", None), (RSENSE, None, None), (RSENSE, None, None), (RSENSE, None, "r4")]]
     + [vocm_column(k) for k in (11, 12, 13)] + [[(VOCM, "vss", "vss")]]
@@ -327,7 +328,7 @@ def bias(layout):
     # PMOS row: xp4 split either side of xp3 and xp6, the other mirrors beside them
     prow = [(8.0, 16.0, 1, "vocm", "vbp", "vdd"), (1.5, 2.0, 2, "von", "vbp", "vdd"), (0.8, 2.0, 1, "vbp", "vbp", "vdd"),
             (8.0, 4.0, 1, "vbn", "vbp", "vdd"), (8.0, 4.0, 1, "top", "vbp", "vdd"), (0.8, 2.0, 1, "vbp", "vbp", "vdd"),
-            (1.0, 4.0, 1, "lit", "vbp", "vdd"), (0.5, 1.0, 1, "kick", "lit", "vdd")]
+            (4.0, 4.0, 1, "lit", "vbp", "vdd"), (0.5, 1.0, 1, "kick", "lit", "vdd")]
     p_sides, p_gates = nets_of(prow)
 
     # xpd, 100 um long, has a row of its own along the bottom edge

@@ -90,7 +90,7 @@ def figures(ratios):
     return steps, int(np.count_nonzero(steps <= 0)), 100 * (ratios[0] - 1), 100 * (ratios[-1] - 1)
 
 
-def render(ratios, tap, source="circuits/bias.sp"):
+def render(ratios, tap, source="the drawn bias as signoff/dsm.toml simulates it"):
     if len(ratios) != CODES:
         raise MeasureError(f"{len(ratios)} ratios, {CODES} needed")
     lines = [

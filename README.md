@@ -40,8 +40,7 @@ bench.
 | Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | 0 | 0.0039 | extracted | top |
 | Density error on the whole drawing, +0.25 FS DC | <= 0.02 (typical) | 0 |  |  | extracted dsm, flat | top (modulator.toml) |
 | Calibration, clock cycles after reset release | <= 64 | 42 | 42 | 42 | extracted | top |
-| Total power | <= 60 uW (typical) | 32.7 uW | 25.2 uW | 42.4 uW | extracted | top |
-| Total power on the whole drawing | reported | 42.2 uW |  |  | extracted dsm, flat | top (modulator.toml) |
+| Total power: the whole drawing at typical; the blocks with estimated wiring at slow and fast, without the assembly's wiring (9.5 uW at typical) | <= 60 uW (typical) | 42.2 uW | 25.2 uW | 42.4 uW | extracted dsm, flat (typical); extracted blocks (slow, fast) | top (modulator.toml at typical, dsm.toml at slow and fast) |
 | First-OTA gain, -20 and 85 C | >= 36 dB | 44.3 dB | 43.2 dB | 44.7 dB | extracted | int1_loop |
 | First-integrator phase margin | >= 55 deg | 90.8 deg | 92.1 deg | 90.3 deg | extracted | int1_loop |
 | First-OTA CM phase margin | >= 45 deg | 91.8 deg | 91.8 deg | 91.9 deg | extracted | int1_loop |
@@ -75,7 +74,7 @@ bench.
 | First-integrator settling error, 0.75 V step | reported | 74 uV | 230 uV | 74 uV | extracted | ota1_settle |
 
 The rows down to the flow's hold slack are the specification's, with its stretch and reported
-rows (the power of the whole drawing is reported only); the rows below them are the project's own.
+rows; the rows below them are the project's own.
 The flow's figures are the worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners of sg13g2_stdcell, one run; doc/flow.rst has each corner. In the same CI run every drawn
 block passed DRC with no error, LVS and capacitance extraction in its own configuration, and its
@@ -109,8 +108,11 @@ stock OpenROAD flow doc/flow.rst.
 These figures were run over mismatch, with fixed seeds: the trim rows (12 samples at each
 corner: bias error after trim, bias error before trim, bias current, how far the bias still
 drifts when it is read, and the sense tap's start-up), the first integrator's input-referred
-offset (6 samples at typical, judged at 3 sigma about the mean) and the comparator's offset at the
-running and the calibrating input common mode (6 samples at typical, 3 sigma). In CI all other
+offset (6 samples at typical, judged at 3 sigma about the mean), the comparator's offset at the
+running and the calibrating input common mode (6 samples at typical, 3 sigma), and the bias's trim
+range (bias_range, 60 samples at ff with the bcs passives at 1.08 V, -20 and 85 C, and at ss with
+the wcs passives at 1.32 V, -20 C: the search's trimmed error in every sample, and code 31 and
+code 0 at 3 sigma, doc/bias.rst). In CI all other
 figures (top's density, calibration, power and trim error, the loops, noise, headroom, settling,
 SFDR, start-up, the bias legs and steps, the clock and the comparator's decisions and timing) are
 run on nominal devices only. Outside CI, top was also run over two mismatch samples at each corner
@@ -130,7 +132,9 @@ its loads were mended, and that case is a row of signoff/dsm.toml. The top deck 
 timestep too small at 7 of the crossings with earlier simulator sets (doc/failures.rst); top, trim
 and the model's transistor run now share the set that carried every crossing, every corner and
 every run over mismatch (gear integration, reltol = 1e-4, 1 fF on every node, a 3 ns cap).
-`make model-sweep` runs the model's block simulations at the same crossings and the three corners,
+The trim range bench ran once outside CI at all twelve crossings of process, supply and
+temperature over 60 mismatch samples each: the search's trimmed error was at most 3.04 %
+everywhere (doc/bias.rst, Trim range). `make model-sweep` runs the model's block simulations at the same crossings and the three corners,
 and the model at fifteen input levels from each: the peak SNDR lies between 68.0 and 69.7 dB
 everywhere, and -6 dBFS gives at least 67.3 dB (doc/model_sweep.rst).
 
