@@ -117,8 +117,7 @@ feeds xm1 (xinj) while kick is high. kick is the inverse of lit, the drain of xd
 xp6 on vbp, against xpd, a long NMOS that sinks some 50 nA at typical and more in the cold and at
 1.32 V, since its gate is on vdd. lit rises once the mirror carries a small part of its running
 current, and then kick falls and xinj is off at every code: every step of the code table is at
-least 1.2 % in every sample of the trim range sweep below. With an eighth of xp6 the injector came on again
-below about 0.75 of the code-16 current at -20 C and 1.32 V and held the low codes there. The
+least 1.2 % in every sample of the trim range sweep below. The
 detector reads a copy of the mirror current rather than vocm, because in the whole modulator the
 CMFB refresh capacitors pump vocm up from the cold OTA outputs, and a detector on vocm held the
 injector off for 4 us (doc/failures.rst). The trim bench prints the start-up time of the sense tap
@@ -251,6 +250,12 @@ stopped because the operating point at one code (a different code in each) did n
 after gmin stepping, source stepping and a transient op; those samples are left out of their rows
 above. The trim bench runs the slow corner over 12 samples in the whole modulator by transient,
 where the question does not arise. The three crossings that the rows hold all went through.
+signoff notes that some operating points of the bench converged only through ngspice's transient
+fallback. The bias has a second DC solution: a .dc sweep of the codes, tried as a faster bench on
+ss, 1.08 V, -20 C, sample 13, found one 15 % below the op's at every code. A cold-start transient
+of that sample at code 0 settled to the op's value (0.40656 V at top against 0.40657 V), and one
+started from the sweep's node levels went there within 1 us, so the sweep's solution is not a
+state the bias rests in, and the bench keeps one op a code.
 
 The mismatch here is wider than on the schematic. The reduced netlist merges the diode's 48
 fingers, and the 12 of each fixed half, into one device each with m, and the kit draws one width
@@ -327,8 +332,8 @@ The run (typical, schematic, commit 84a2884, run once outside CI) printed 1.732 
 Results
 -------
 
-From the CI run at acdab8a (schematic, ``.ci/run`` on a clean clone), apart from the supply
-current, which is from the bias_table bench at afd0b1d (the bias has not changed since):
+From the CI run at 86aa334 (``.ci/run`` on a clean clone, the drawn bias as extracted), apart from
+the supply current, which is from ``make bias-table`` at the same commit:
 
 .. list-table::
    :header-rows: 1
@@ -341,56 +346,56 @@ current, which is from the bias_table bench at afd0b1d (the bias has not changed
      - Bench
    * - Slowest leg alone to 1 % (leg 0, on)
      - 0.5 us
-     - 0.315 us
-     - 0.306 us
-     - 0.356 us
+     - 0.132 us
+     - 0.123 us
+     - 0.262 us
      - bias_leg
    * - Largest part of a search step left at its decision
      - 0.25 LSB
      - 0.014 LSB
-     - 0.010 LSB
-     - 0.021 LSB
+     - 0.022 LSB
+     - 0.023 LSB
      - bias_step
    * - Supply current of the bias at code 16
      - 7 uA (typical)
-     - 6.55 uA
-     - 6.54 uA
-     - 6.14 uA
+     - 6.76 uA
+     - 6.69 uA
+     - 6.39 uA
      - bias_table
    * - Start-up, both ramps, -20 and 85 C
      - 5 us
-     - 1.39 us
-     - 1.80 us
-     - 1.07 us
+     - 2.40 us
+     - 3.29 us
+     - 2.05 us
      - startup
    * - Start-up of the sense tap in the whole modulator, 12 mismatch samples
      - 5 us
-     - 1.36 us
-     - 1.42 us
-     - 1.17 us
+     - 1.99 us
+     - 2.67 us
+     - 1.30 us
      - trim
    * - Bias error after trim, 12 mismatch samples
      - 6 %
-     - 1.78 %
-     - 1.35 %
-     - 2.29 %
+     - 1.85 %
+     - 1.29 %
+     - 1.81 %
      - trim
 
 The start-up times are the worst over both ramps and temperatures, and all of them come on the
-1 us ramp. On the 100 us ramp the current is within its band at the supply's 90 % point at
-typical and fast, and 0.39 us (-20 C) and 0.08 us (85 C) after it at slow. Over the twelve mismatch samples at typical the bias's supply
-current at code 16 lies between 6.26 and 6.70 uA (bias_table, afd0b1d). The worst trimmed error,
-2.29 %, is within the 3.05 % of the trim budget. At the fourteen crossings (doc/crossings.rst,
-commit d477871) the leg settled within 0.38 us, the steps left at most 0.027 LSB and the start-up
-took 1.79 us at most.
+1 us ramp. Over the twelve mismatch samples at typical the bias's supply current at code 16 lies
+between 6.07 and 7.45 uA (bias_table, make bias-table at 86aa334). The block benches of the bias
+(bias_leg, bias_step, startup) were not rerun at the fourteen crossings after the trim range was
+widened; the crossings of doc/crossings.rst hold the bias before it. The trim range bench ran at
+every crossing of process, supply and temperature (Trim range, above).
 
-Each bias_step run takes about 65 s on one thread, bias_leg about 16 s and bias_table about 13 s.
+In that CI run each bias_step run took 74 to 78 s on one thread, bias_leg 16 to 18 s and a
+bias_range run 2 to 13 s; a bias_table run took 24 s alone.
 
 Planted fault
 -------------
 
 tests/faults/triode_gates_at_vdd.patch ties the gates of the fixed degeneration and of every leg
-to vdd in place of von, so the current follows the supply. On a patched copy of commit 45fa150 the
-startup bench missed bias_startup on the 100 us ramp at every corner: 6.66 and 6.77 us at typical,
-7.95 and 7.79 us at slow and 5.49 and 5.61 us at fast (-20 and 85 C), against 5 us. On the 1 us ramp
-it started within 0.41 to 0.64 us.
+to vdd in place of von, so the current follows the supply. In the CI run at 86aa334 the patched
+copy missed bias_startup on the 100 us ramp at every corner: 6.67 and 6.77 us at typical,
+7.95 and 7.79 us at slow and 5.52 and 5.66 us at fast (-20 and 85 C), against 5 us. On the 1 us ramp
+it started within 0.28 to 0.63 us.

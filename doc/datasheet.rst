@@ -108,12 +108,15 @@ and the clock through a kit buffer.
 Specification
 -------------
 
-Every figure below is from one run of ``.ci/run`` on a clean clone (commit acdab8a), in ngspice
-and, for the model, Icarus Verilog. The view says what was simulated: the schematic of the leaf blocks
-with estimated wire loads, the extracted netlist of the drawn first integrator (capacitance only)
-with the other blocks as schematics, or the real-number model fed by block simulations of the same
+Every figure below is from one run of ``.ci/run`` on a clean clone with an empty HOME (commit
+86aa334), in ngspice and, for the model, Icarus Verilog. Every analog block is drawn, and the view
+says what was simulated: Magic's extraction of each drawn block (capacitance only) with parallel
+fingers merged, inside the level circuits/dsm.sp with an estimate of the wiring between the blocks,
+or the whole drawing extracted flat, or the real-number model fed by block simulations of the same
 corner. A figure is the worst over the temperatures, ramps and mismatch samples that its row runs
-at that corner.
+at that corner. In that run every configuration ended in SIGNOFF PASS except signoff/dsm.toml,
+which ended in SIGNOFF OPEN on the comparator's two offset rows over mismatch (5.16 and 5.26 mV at
+3 sigma against 4.5 mV), listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -127,36 +130,43 @@ at that corner.
      - Bench
    * - Peak SNDR at -6 dBFS in 25 kHz
      - at least 60 dB
-     - 68.5 dB
-     - 68.7 dB
-     - 68.1 dB
-     - model
+     - 68.6 dB
+     - 68.0 dB
+     - 67.7 dB
+     - model from extracted blocks
      - model
    * - Model against transistors, sinc-squared density over 256 cycles
      - at most 2 % FS
-     - 0.04 %
      - 0.06 %
-     - 0.07 %
-     - model, extracted int1
+     - 0.05 %
+     - 0.04 %
+     - model and extracted
      - model
    * - Density error at +0.25 FS DC, 256 cycles after calibration
      - at most 0.02
+     - 0.0039
      - 0
      - 0
-     - 0
-     - extracted int1
+     - extracted
      - top
+   * - Density error on the whole drawing, +0.25 FS DC
+     - at most 0.02 at typical
+     - 0.0039
+     -
+     -
+     - extracted dsm, flat
+     - top (modulator.toml)
    * - Calibration, clock cycles after reset release
      - at most 64
      - 42
      - 42
      - 42
-     - extracted int1
+     - extracted
      - top
-   * - Total power: the whole drawing at typical; the blocks with estimated wiring at slow and fast, without the assembly's wiring (9.5 uW at typical)
+   * - Total power: the whole drawing at typical; the blocks with estimated wiring at slow and fast, without the assembly's wiring (9.6 uW at typical)
      - at most 60 uW at typical
-     - 42.2 uW
-     - 25.2 uW
+     - 42.4 uW
+     - 25.0 uW
      - 42.4 uW
      - extracted dsm, flat (typical); extracted blocks (slow, fast)
      - top (modulator.toml at typical, dsm.toml at slow and fast)
@@ -165,88 +175,95 @@ at that corner.
      - 44.3 dB
      - 43.2 dB
      - 44.7 dB
-     - extracted int1
+     - extracted
      - int1_loop
    * - First-integrator phase margin, -20 and 85 C
      - at least 55 deg
      - 90.8 deg
      - 92.1 deg
      - 90.3 deg
-     - extracted int1
+     - extracted
      - int1_loop
    * - Second-integrator phase margin, -20 and 85 C
      - at least 55 deg
-     - 92.3 deg
-     - 95.4 deg
-     - 91.5 deg
-     - schematic
+     - 92.0 deg
+     - 94.3 deg
+     - 91.3 deg
+     - extracted
      - int2_loop
    * - CM loop phase margins, both OTAs
      - at least 45 deg
      - 91.2 deg
-     - 91.7 deg
+     - 91.6 deg
      - 91.2 deg
-     - extracted int1, schematic
+     - extracted
      - int1_loop, int2_loop
    * - Bias current after trim against vref / Rsense, 12 mismatch samples
      - within 6 %
-     - 1.78 %
-     - 1.35 %
-     - 2.29 %
-     - extracted int1
+     - 1.85 %
+     - 1.29 %
+     - 1.81 %
+     - extracted
      - trim
    * - Bias error before trim, 12 mismatch samples
      - reported
-     - -1.7 to +8.3 %
-     - +7.5 to +19.3 %
-     - -17.2 to -9.3 %
-     - extracted int1
+     - -10.5 to +14.2 %
+     - -5.8 to +25.6 %
+     - -22.2 to -4.4 %
+     - extracted
      - trim
    * - Bias current after trim, 12 mismatch samples
      - reported
-     - 1.99 to 2.03 uA
-     - 1.82 to 1.85 uA
-     - 2.18 to 2.24 uA
-     - extracted int1
+     - 1.96 to 2.03 uA
+     - 1.81 to 1.85 uA
+     - 2.16 to 2.23 uA
+     - extracted
      - trim
    * - Bias start-up, 1 us and 100 us ramps, -20 and 85 C
      - at most 5 us
-     - 1.39 us
-     - 1.80 us
-     - 1.07 us
-     - schematic
+     - 2.40 us
+     - 3.29 us
+     - 2.05 us
+     - extracted
      - startup
    * - Bias error after trim at the end of the top run (own row)
      - within 6 %
-     - 0.20 %
-     - 1.53 %
-     - 0.07 %
-     - extracted int1
+     - 0.34 %
+     - 0.98 %
+     - 0.23 %
+     - extracted
      - top
+   * - Trimmed bias error of the search on the DC code table, 60 mismatch samples: ff and bcs at 1.08 V, -20 and 85 C; ss and wcs at 1.32 V, -20 C (own row)
+     - within 6 %
+     -
+     - 2.54 %
+     - 2.54 %
+     - extracted
+     - bias_range
    * - Largest part of a bias search step left at its decision (own row)
      - at most 0.25 LSB
      - 0.014 LSB
-     - 0.010 LSB
-     - 0.021 LSB
-     - schematic
+     - 0.022 LSB
+     - 0.023 LSB
+     - extracted
      - bias_step
    * - In-band input-referred noise (estimate from .noise and kT/C)
      - at most 60 uV
-     - 36.0 uV
+     - 35.9 uV
      - 32.7 uV
      - 39.8 uV
-     - extracted int1
+     - extracted
      - noise
    * - Bootstrapped-switch SFDR, 21.9 kHz (stretch)
      - 75 dB
-     - 133.5 dB
-     - 123.8 dB
+     - 133.6 dB
+     - 123.7 dB
      - 114.1 dB
      - extracted bootsw
      - bootsw_sfdr
    * - Logic bench failures
      - 0
-     - 0 of 279 cases (3 stress misses, counted apart)
+     - 0 of 486 cases (3 stress misses, counted apart)
      -
      -
      - RTL and trim path model
@@ -256,7 +273,7 @@ at that corner.
      - 0
      -
      -
-     - RTL in Icarus
+     - RTL
      - logic
    * - Routing violations of cal_sar
      - 0
@@ -275,14 +292,13 @@ at that corner.
 
 Planted faults check the benches in every CI run. Each is a patch applied to a copy of the
 project: the triode gates of the bias tied to vdd (caught by bias_startup), ota1's tail drawn and
-netlisted as one unit instead of five (the model's own check, make model-check, finds 16.5 dB),
+netlisted as one unit instead of five (the model's own check, make model-check, finds the model under 60 dB),
 Ci1's output spine on the wrong summing node in the drawn int1 (caught by LVS), and cal_sar
 clearing the bit under test on the wrong comparator level (caught by the logic bench).
 
-The whole sign-off of that run (both configurations at the three corners, with the planted
-faults) took 57 minutes on eight cores, 5.3 CPU-hours in all. The whole-modulator runs take 21 to
-24 minutes for top and the model's transistor run and about 4 minutes for a trim sample on one
-thread (README, Run times).
+The whole sign-off of that run (every configuration, with the planted faults) took 41.7 minutes
+on eight cores, 5.27 CPU-hours in all. The whole-modulator runs take 24 to 27 minutes for top and
+4.3 to 5.3 minutes for a trim sample on one thread (README, Run times).
 
 Curves
 ------
@@ -302,7 +318,7 @@ loop overloads.
 .. image:: sndr_level.png
 
 Bias start-up from a 1 us supply ramp, at each corner and both ends of the temperature range
-(startup bench, CI run at acdab8a):
+(startup bench, CI run at 86aa334):
 
 .. image:: startup.png
 
@@ -351,8 +367,8 @@ While rst_n is low the bias runs at code 10000, cal is high, both integrators ar
 the comparator reads the sense tap against vref. After rst_n rises, cal_sar takes two falling edges
 to synchronise the release and then tests one code bit every eight cycles, MSB first. A bit is
 cleared when the comparator finds the sense tap above vref, which means the current is too high.
-The sense tap sits half a code step below the top of Rsense, so the truncating search ends within
-about half a step (1 %) of vref / Rsense. cal falls 42 cycles after the release, within the limit
+The sense tap sits 1.45 % below the top of Rsense, half of a typical code step, so the truncating
+search ends within about half a step (1.5 %) of vref / Rsense. cal falls 42 cycles after the release, within the limit
 of 64, and the code holds until the next reset. The trimmed current holds for the supply and
 temperature at which the search ran: after either has moved, rst_n must be asserted again.
 doc/cal_sar.rst gives the logic, its ports and registers, a worked example and its testbenches.
@@ -360,12 +376,12 @@ doc/cal_sar.rst gives the logic, its ports and registers, a worked example and i
 .. image:: trim.png
 
 The plot shows the current, as Ibias Rsense / vref averaged over each cycle, through the search at
-each corner (trim bench, mismatch sample 1, CI run at acdab8a). The bias leaves at most 0.021 LSB
+each corner (trim bench, mismatch sample 1, CI run at 86aa334). The bias leaves at most 0.023 LSB
 of any search step at its decision (bias_step bench, same run, doc/bias.rst), so each trial level
 is flat when its bit is decided.
 
 After calibration the bitstream follows the input. With +0.25 FS of DC input, the running density
-of the 256 cycles after calibration settles at 0.625 (top bench, CI run at acdab8a):
+of the 256 cycles after calibration settles at 0.625 (top bench, CI run at 86aa334):
 
 .. image:: top.png
 

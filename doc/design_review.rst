@@ -250,7 +250,8 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
      - A range of -35 to +35 % and a step of 2.5 % cannot both hold, since the current goes about
        as the 2.1st power of the conductance over the code.
      - the trim budget's quantisation line
-     - Range -27 to +33 % and a step of at most 2.3 % at the worst code.
+     - Range -27 to +33 % and a step of at most 2.3 % at the worst code; R30 widened it to about
+       -38 to +50 % in steps of 2.6 to 3.3 % at typical.
      - the code table at every corner and over 12 mismatch samples at each (make bias-table,
        doc/cal_sar.rst); the trim rows over mismatch.
    * - R16

@@ -784,7 +784,7 @@ Three changes, each checked on that bench at the two ends:
   gate is on vdd, sinks more in the cold and at the higher supply, lit fell to the inverter's
   threshold and the injector held the current up. xdp is now half of xp6 in place of an eighth, and in the sweep of every crossing
   (doc/bias.rst, Trim range) every step is at least 1.2 %. The start-up at slow, 85 C, 1 us ramp, is 3.29 us against 2.49 us
-  before (startup bench, bias alone, extracted), within the 5 us.
+  before (startup bench, bias alone, extracted, CI run at 86aa334), within the 5 us.
 - The sense tap sat 0.95 % below top, half of the old step. It is now 1.45 % below, half of a
   typical new step (xr10 7.1 um, xr9 41.58 um, Rsense unchanged), so the trimmed error is centred.
 
@@ -795,3 +795,10 @@ At ss, wcs, 1.32 V and -20 C the code-16 sigma of the new bias was 7.6 % over 60
 reduced netlist, 5.5 % over the 15 samples that finished on Magic's netlist (one draw a finger), and
 3.9 % over 58 on the schematic (one draw on the whole width of a multi-finger device). The rows run
 on the reduced netlist, the widest of the three; reduce.py was not changed in this work.
+
+The bench's operating points were first found by a .dc sweep of the codes, which needed gmin
+stepping at nearly every point; one op a code took a seventh of the time but missed a code in a
+few samples, so every op now starts with gmin stepping and the transient op that ngspice tries
+last integrates with gear (doc/bias.rst, Trim range). At ss, 1.08 V, -20 C 13 of 60 runs still
+missed a code. In the CI run at 86aa334 the four rows passed on all 180 runs (2 to 13 s each), with
+the comparator's offset rows as the only items of dsm.toml open.

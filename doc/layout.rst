@@ -731,11 +731,11 @@ Extracted figures
 ~~~~~~~~~~~~~~~~~
 
 The extraction adds 1162 fF of wiring capacitance, of which von carries 250 fF, deg 119 fF, vbp
-54 fF, vocm 34 fF, vbn 31 fF and vsense 11 fF. The start-up figures are from
-``signoff run signoff/bias.toml -j 2`` (the worst of both ramps and both temperature ends at each
-corner, all of them on the 1 us ramp and at 85 C), the others from one ``signoff sim`` run of
-signoff/dsm.toml at the typical corner, all at commit a0bf7f1. The schematic column is the same bench
-with ``--schematic`` at typical.
+54 fF, vocm 34 fF, vbn 31 fF and vsense 11 fF. The extracted figures are from the ``.ci/run`` at
+commit 86aa334 (bias.toml for the start-up, the worst of both ramps and both temperature ends at
+each corner, all on the 1 us ramp; dsm.toml for the legs and steps), the code table from ``make
+bias-table`` at the same commit. The schematic column is the same bench with ``--schematic`` at
+typical, run once outside CI on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -747,52 +747,51 @@ with ``--schematic`` at typical.
      - Bench
    * - start_us, typical
      - 5 us
-     - 1.93 us
-     - 1.39 us
+     - 2.40 us
+     - 1.88 us
      - startup
    * - start_us, slow
      - 5 us
-     - 2.49 us
+     - 3.29 us
      -
      - startup
    * - start_us, fast
      - 5 us
-     - 1.41 us
+     - 2.05 us
      -
      - startup
    * - leg_us (leg 0, on)
      - 0.5 us
-     - 0.315 us (schematic legs)
-     - 0.315 us
+     - 0.132 us (schematic legs)
+     - 0.132 us
      - bias_leg
-   * - left_lsb (step 16 to 8)
+   * - left_lsb, worst step
      - 0.25 LSB
-     - 0.0128 LSB
-     - 0.0136 LSB
+     - 0.0140 LSB
+     - 0.0162 LSB
      - bias_step
    * - Largest and smallest step
-     - 2.3 %
-     - 2.19 and 1.85 %
-     - 2.19 and 1.85 %
+     - none (doc/bias.rst, Trim range)
+     - 3.26 and 2.60 %
+     - 3.26 and 2.60 %
      - bias_table
    * - Range about code 16
-     - -27 to +33 %
-     - -28.2 to +32.9 %
-     - -28.2 to +32.9 %
+     - covers the untrimmed current (bias_range)
+     - -38.2 to +49.7 %
+     - -38.2 to +49.7 %
      - bias_table
    * - Supply current at code 16
      - 7 uA
-     - 6.80 uA
-     - 6.80 uA
+     - 6.76 uA
+     - 6.76 uA
      - bias_table
 
 The wiring leaves the DC figures as they were and barely moves the search steps. What it costs is
-start-up time, mostly through von (doc/failures.rst). On a patched copy of commit a0bf7f1 the planted
-fault passed DRC and LVS, and ``signoff run signoff/dsm.toml --only spec --items bias_startup``
-missed the row at every corner on the 100 us ramp (6.66 and 6.77 us at typical, 7.95 and 7.79 us at
-slow, 5.50 and 5.62 us at fast, at -20 and 85 C, against 5 us). The same run of the clean project
-passes, at 2.49 us at worst.
+start-up time, mostly through von (doc/failures.rst). In the same CI run the planted fault
+triode_gates_at_vdd passed DRC and LVS on its patched copy and missed bias_startup at every corner
+on the 100 us ramp (6.67 and 6.77 us at typical, 7.95 and 7.79 us at slow, 5.52 and 5.66 us at
+fast, at -20 and 85 C, against 5 us), where the clean project gives 3.29 us at worst.
 
-At slow and fast (one ``signoff sim`` run each, same commit) leg_us is 0.306 and 0.356 us,
-left_lsb 0.0102 and 0.0263 LSB, the largest step 2.14 and 2.20 %, the range -27.6 to +31.9 % and
--28.5 to +33.7 %, and the supply current 6.74 and 6.42 uA.
+At slow and fast (same CI run and ``make bias-table``) leg_us is 0.123 and 0.262 us, left_lsb
+0.0223 and 0.0228 LSB, the largest step 3.08 and 3.33 %, the range -36.6 to +46.5 % and
+-39.1 to +52.0 %, and the supply current 6.69 and 6.39 uA.

@@ -23,7 +23,7 @@ rppd sense resistor with the reference.
 Every analog block is drawn (doc/layout.rst), and every figure below comes from the extracted
 netlists (capacitance only): in dsm.toml and modulator.toml Magic's netlists with parallel fingers
 merged and shorted dummies dropped (layout/reduce.py). The figures are from one run of `.ci/run` on
-a clean clone with an empty HOME at commit fc7ffb7, in ngspice and, for the model, Icarus Verilog.
+a clean clone with an empty HOME at commit 86aa334, in ngspice and, for the model, Icarus Verilog.
 In that run modulator.toml (the whole drawing, flat), int1.toml, int2.toml, bias.toml, cmp.toml and
 clkgen.toml each ended in SIGNOFF PASS, and dsm.toml, where every bench holds the extracted blocks
 inside the level circuits/dsm.sp with an estimate of the wiring between them
@@ -37,19 +37,19 @@ bench.
 |---|---|---|---|---|---|---|
 | Peak SNDR at -6 dBFS, 25 kHz, 65536 points | >= 60 dB | 68.6 dB | 68.0 dB | 67.7 dB | model from extracted blocks | model |
 | Model against transistors, sinc-squared density of 256 cycles | <= 2 % FS | 0.06 % | 0.05 % | 0.04 % | model and extracted | model |
-| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0 | 0 | 0.0039 | extracted | top |
-| Density error on the whole drawing, +0.25 FS DC | <= 0.02 (typical) | 0 |  |  | extracted dsm, flat | top (modulator.toml) |
+| Density error, +0.25 FS DC, 256 cycles | <= 0.02 | 0.0039 | 0 | 0 | extracted | top |
+| Density error on the whole drawing, +0.25 FS DC | <= 0.02 (typical) | 0.0039 |  |  | extracted dsm, flat | top (modulator.toml) |
 | Calibration, clock cycles after reset release | <= 64 | 42 | 42 | 42 | extracted | top |
-| Total power: the whole drawing at typical; the blocks with estimated wiring at slow and fast, without the assembly's wiring (9.5 uW at typical) | <= 60 uW (typical) | 42.2 uW | 25.2 uW | 42.4 uW | extracted dsm, flat (typical); extracted blocks (slow, fast) | top (modulator.toml at typical, dsm.toml at slow and fast) |
+| Total power: the whole drawing at typical; the blocks with estimated wiring at slow and fast, without the assembly's wiring (9.6 uW at typical) | <= 60 uW (typical) | 42.4 uW | 25.0 uW | 42.4 uW | extracted dsm, flat (typical); extracted blocks (slow, fast) | top (modulator.toml at typical, dsm.toml at slow and fast) |
 | First-OTA gain, -20 and 85 C | >= 36 dB | 44.3 dB | 43.2 dB | 44.7 dB | extracted | int1_loop |
 | First-integrator phase margin | >= 55 deg | 90.8 deg | 92.1 deg | 90.3 deg | extracted | int1_loop |
 | First-OTA CM phase margin | >= 45 deg | 91.8 deg | 91.8 deg | 91.9 deg | extracted | int1_loop |
 | Second-integrator phase margin | >= 55 deg | 92.0 deg | 94.3 deg | 91.3 deg | extracted | int2_loop |
 | Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.6 deg | 91.2 deg | extracted | int2_loop |
-| Bias error after trim, 12 mismatch samples | <= 6 % | 1.02 % | 1.15 % | 1.55 % | extracted | trim |
-| Bias error before trim, 12 mismatch samples | reported | -6.5 to +4.6 % | -1.7 to +14.9 % | -18.8 to -12.3 % | extracted | trim |
-| Bias current after trim, 12 mismatch samples | reported | 1.98 to 2.01 uA | 1.81 to 1.85 uA | 2.16 to 2.21 uA | extracted | trim |
-| Bias start-up time | <= 5 us | 1.93 us | 2.49 us | 1.41 us | extracted | startup |
+| Bias error after trim, 12 mismatch samples | <= 6 % | 1.85 % | 1.29 % | 1.81 % | extracted | trim |
+| Bias error before trim, 12 mismatch samples | reported | -10.5 to +14.2 % | -5.8 to +25.6 % | -22.2 to -4.4 % | extracted | trim |
+| Bias current after trim, 12 mismatch samples | reported | 1.96 to 2.03 uA | 1.81 to 1.85 uA | 2.16 to 2.23 uA | extracted | trim |
+| Bias start-up time | <= 5 us | 2.40 us | 3.29 us | 2.05 us | extracted | startup |
 | In-band input noise (estimate) | <= 60 uV | 35.9 uV | 32.7 uV | 39.8 uV | extracted | noise |
 | Bootstrapped-switch SFDR | 75 dB (stretch) | 133.6 dB | 123.8 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
 | Failures of the logic bench | 0 | 0 |  |  | RTL and trim path model | logic |
@@ -57,18 +57,20 @@ bench.
 | Routing violations of cal_sar | 0 | 0 |  |  | stock OpenROAD flow | flow |
 | Setup slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 55.1 ns |  |  | stock OpenROAD flow | flow |
 | Hold slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 0.116 ns |  |  | stock OpenROAD flow | flow |
-| Bias error after trim at the end of the top run | <= 6 % | 0.27 % | 0.33 % | 0.06 % | extracted | top |
-| The same on the whole drawing | <= 6 % (typical) | 0.29 % |  |  | extracted dsm, flat | top (modulator.toml) |
-| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.001 % | 0.008 % | 0.001 % | extracted | trim |
-| Start-up of the sense tap in the whole modulator, 12 mismatch samples | <= 5 us | 1.69 us | 1.56 us | 1.35 us | extracted | trim |
-| Slowest bias leg alone to 99 % after its code edge | <= 0.5 us | 0.31 us | 0.31 us | 0.36 us | extracted bias, schematic legs | bias_leg |
-| Largest part of a search step left at its decision | <= 0.25 LSB | 0.013 LSB | 0.010 LSB | 0.026 LSB | extracted | bias_step |
+| Bias error after trim at the end of the top run | <= 6 % | 0.34 % | 0.98 % | 0.23 % | extracted | top |
+| The same on the whole drawing | <= 6 % (typical) | 0.34 % |  |  | extracted dsm, flat | top (modulator.toml) |
+| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.002 % | 0.010 % | 0.0002 % | extracted | trim |
+| Start-up of the sense tap in the whole modulator, 12 mismatch samples | <= 5 us | 1.99 us | 2.67 us | 1.30 us | extracted | trim |
+| Trimmed bias error of cal_sar's search on the DC code table, comparator offset -+5 mV, 60 mismatch samples (ff and bcs at 1.08 V, -20 and 85 C; ss and wcs at 1.32 V, -20 C) | <= 6 % |  | 2.54 % | 2.54 % | extracted | bias_range |
+| Code 31 at mean - 3 sigma (ff, bcs, 1.08 V) and code 0 at mean + 3 sigma (ss, wcs, 1.32 V, -20 C), 60 samples | >= -6 % and <= 6 % |  | -4.7 % (code 0) | +2.8 % (code 31) | extracted | bias_range |
+| Slowest bias leg alone to 99 % after its code edge | <= 0.5 us | 0.13 us | 0.12 us | 0.26 us | extracted bias, schematic legs | bias_leg |
+| Largest part of a search step left at its decision | <= 0.25 LSB | 0.014 LSB | 0.022 LSB | 0.023 LSB | extracted | bias_step |
 | Worst bootsw terminal voltage | <= 1.6 V | 1.42 V | 1.33 V | 1.49 V | extracted bootsw | bootsw_sfdr |
 | ota1 pair and load margins at the -6 dBFS peaks | >= 0 mV | 139 and 152 mV | 236 and 56 mV | 32 and 246 mV | extracted | headroom |
 | ota2 pair and load margins at the -6 dBFS peaks | >= 0 mV | 189 and 212 mV | 284 and 117 mV | 86 and 307 mV | extracted | headroom |
 | First-integrator offset, nominal | within 10 mV | 0.77 mV | 0.80 mV | 0.85 mV | extracted | int1_offset |
 | Comparator wrong decisions at 1 mV, running and calibrating CM | 0 | 0 | 0 | 0 | extracted | cmp |
-| Comparator decision time at 1 mV | <= 20 ns | 1.71 ns | 2.32 ns | 1.30 ns | extracted | cmp |
+| Comparator decision time at 1 mV | <= 20 ns | 1.26 ns | 2.32 ns | 0.87 ns | extracted | cmp |
 | Clock non-overlap | >= 3 ns | 5.18 ns | 6.71 ns | 4.20 ns | extracted | clkgen |
 | Clock generator power | <= 8 uW | 4.3 uW | 3.5 uW | 6.1 uW | extracted | clkgen |
 | First-integrator settling error, 0.75 V step | reported | 74 uV | 230 uV | 74 uV | extracted | ota1_settle |
@@ -79,7 +81,7 @@ The flow's figures are the worst of the slow (1.08 V, 125 C) and fast (1.32 V, -
 corners of sg13g2_stdcell, one run; doc/flow.rst has each corner. In the same CI run every drawn
 block passed DRC with no error, LVS and capacitance extraction in its own configuration, and its
 rows there: int1_gain at least 43.2 dB (slow, 85 C), int2_pm at least 91.3 deg, bias_start at most
-2.49 us, and the comparator's decisions and the clock's non-overlap as in the table; int1's planted
+3.29 us, and the comparator's decisions and the clock's non-overlap as in the table; int1's planted
 layout fault was caught by LVS. The whole drawing passed DRC, LVS against circuits/dsm.sp, the
 extraction and its LEF check, and its top run gave the density and trim rows above.
 
@@ -199,71 +201,72 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the `.ci/run` at commit fc7ffb7 (clean clone,
+Each figure is the wall time of one tool run in the `.ci/run` at commit 86aa334 (clean clone,
 empty HOME, eight cores, nothing else running), read by measure/runtimes.py: a run starts when its
 log was created and ends at the log's last write (signoff writes the command file when it queues a
 run, which for a run that waits for a core is long before it starts). `make check` prints this
 table and the sign-off's wall time. dsm.toml ran on seven cores, and modulator.toml and the five
-blocks' configurations one after another on the eighth. The whole `.ci/run` took 45.4 minutes,
-the sign-off 44.3 minutes of it, within the plan's 55; at the 2.2 times slower speed seen on one CI
-machine it would take about 100 minutes. The run before it, at d915701 without KLU, took 57.4
-minutes (sign-off 56.4, top up to 2171 s, trim samples up to 489 s, the whole drawing's top 2235 s).
+blocks' configurations one after another on the eighth. The whole `.ci/run` took 42.7 minutes,
+the sign-off 41.7 minutes of it, within the plan's 55; at the 2.2 times slower speed seen on one CI
+machine it would take about 92 minutes. The run before it, at fc7ffb7 before the bias's trim range
+was widened and the bias_range rows added, took 45.4 minutes (sign-off 44.3).
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
 | bias: cells/bias | 1 |  |  |  | 0.0 min |
 | bias: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
 | bias: drc | 1 |  |  |  | 0.3 min |
-| bias: startup | 12 | 10 to 21 s | 9 to 22 s | 9 to 24 s | 3.3 min |
+| bias: startup | 12 | 10 to 19 s | 9 to 23 s | 10 to 25 s | 3.1 min |
 | clkgen: cells/clkgen | 1 |  |  |  | 0.0 min |
-| clkgen: clkgen | 3 | 3 s | 3 s | 4 s | 0.2 min |
+| clkgen: clkgen | 3 | 3 s | 4 s | 4 s | 0.2 min |
 | clkgen: drc | 1 |  |  |  | 0.2 min |
 | cmp: cells/cmp | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_inv_1 | 1 |  |  |  | 0.0 min |
-| cmp: cmp | 3 | 24 s | 22 s | 21 s | 1.1 min |
+| cmp: cmp | 3 | 20 s | 23 s | 21 s | 1.1 min |
 | cmp: drc | 1 |  |  |  | 0.2 min |
-| dsm: bias_leg | 3 | 18 s | 22 s | 19 s | 1.0 min |
-| dsm: bias_step | 3 | 89 s | 79 s | 95 s | 4.4 min |
-| dsm: bootsw_sfdr | 3 | 130 s | 123 s | 118 s | 6.2 min |
+| dsm: bias_leg | 3 | 16 s | 18 s | 16 s | 0.8 min |
+| dsm: bias_range | 180 |  | 2 to 13 s | 2 to 5 s | 8.6 min |
+| dsm: bias_step | 3 | 78 s | 74 s | 75 s | 3.8 min |
+| dsm: bootsw_sfdr | 3 | 111 s | 111 s | 107 s | 5.5 min |
 | dsm: cells/bias | 2 |  |  |  | 0.0 min |
 | dsm: cells/bootsw | 2 |  |  |  | 0.0 min |
 | dsm: cells/clkgen | 2 |  |  |  | 0.0 min |
 | dsm: cells/cmp | 2 |  |  |  | 0.0 min |
 | dsm: cells/int1 | 2 |  |  |  | 0.0 min |
 | dsm: cells/int2 | 2 |  |  |  | 0.0 min |
-| dsm: clkgen | 3 | 3 s | 5 s | 4 s | 0.2 min |
-| dsm: cmp | 11 | 19 to 29 s | 25 s | 21 s | 4.1 min |
-| dsm: flow | 1 | 79 s |  |  | 1.3 min |
-| dsm: headroom | 3 | 25 s | 37 s | 33 s | 1.6 min |
-| dsm: int1_loop | 6 | 14 to 18 s | 12 to 13 s | 10 to 11 s | 1.3 min |
-| dsm: int1_offset | 9 | 11 to 16 s | 10 s | 15 s | 1.8 min |
-| dsm: int2_loop | 6 | 4 s | 5 s | 5 to 6 s | 0.5 min |
-| dsm: logic | 1 | 0 s |  |  | 0.0 min |
-| dsm: model | 3 | 48 s | 50 s | 53 s | 2.5 min |
-| dsm: noise | 3 | 10 s | 10 s | 8 s | 0.5 min |
-| dsm: ota1_settle | 3 | 19 s | 22 s | 21 s | 1.1 min |
-| dsm: startup | 12 | 5 to 10 s | 4 to 11 s | 4 to 10 s | 1.5 min |
-| dsm: top | 3 | 1553 s | 1595 s | 1525 s | 77.9 min |
-| dsm: trim | 36 | 306 to 338 s | 274 to 298 s | 283 to 340 s | 185.2 min |
+| dsm: clkgen | 3 | 5 s | 3 s | 3 s | 0.2 min |
+| dsm: cmp | 11 | 16 to 19 s | 18 s | 18 to 19 s | 3.3 min |
+| dsm: flow | 1 | 67 s |  |  | 1.1 min |
+| dsm: headroom | 3 | 23 s | 27 s | 25 s | 1.3 min |
+| dsm: int1_loop | 6 | 9 to 12 s | 9 to 10 s | 9 s | 0.9 min |
+| dsm: int1_offset | 9 | 9 to 12 s | 12 s | 10 s | 1.5 min |
+| dsm: int2_loop | 6 | 4 to 5 s | 3 to 4 s | 4 s | 0.4 min |
+| dsm: logic | 1 | 1 s |  |  | 0.0 min |
+| dsm: model | 3 | 42 s | 43 s | 44 s | 2.1 min |
+| dsm: noise | 3 | 9 s | 9 s | 9 s | 0.5 min |
+| dsm: ota1_settle | 3 | 15 s | 15 s | 17 s | 0.8 min |
+| dsm: startup | 12 | 4 to 11 s | 5 to 11 s | 4 to 10 s | 1.5 min |
+| dsm: top | 3 | 1494 s | 1519 s | 1444 s | 74.3 min |
+| dsm: trim | 36 | 271 to 310 s | 255 to 316 s | 258 to 304 s | 171.4 min |
 | int1: cells/int1 | 1 |  |  |  | 0.0 min |
-| int1: drc | 1 |  |  |  | 0.3 min |
-| int1: int1_loop | 6 | 10 to 11 s | 11 to 13 s | 9 to 13 s | 1.1 min |
+| int1: drc | 1 |  |  |  | 0.2 min |
+| int1: int1_loop | 6 | 11 s | 10 to 12 s | 9 to 10 s | 1.0 min |
 | int2: cells/int2 | 1 |  |  |  | 0.0 min |
-| int2: drc | 1 |  |  |  | 0.2 min |
-| int2: int2_loop | 6 | 4 to 5 s | 4 s | 6 to 7 s | 0.5 min |
+| int2: drc | 1 |  |  |  | 0.3 min |
+| int2: int2_loop | 6 | 4 to 5 s | 5 s | 4 to 5 s | 0.4 min |
 | modulator: cells/dsm | 2 |  |  |  | 0.0 min |
 | modulator: cells/sg13g2_buf_2 | 1 |  |  |  | 0.0 min |
 | modulator: drc | 1 |  |  |  | 0.3 min |
-| modulator: top | 1 | 1750 s |  |  | 29.2 min |
+| modulator: top | 1 | 1644 s |  |  | 27.4 min |
 | dsm: fault ota1_tail_one_unit | 1 |  |  |  | 1.0 min |
 | dsm: fault sar_bit_cleared_on_low_q | 1 |  |  |  | 0.0 min |
 | dsm: fault sar_bit_cleared_on_low_q: logic | 1 | 0 s |  |  | 0.0 min |
 | dsm: fault triode_gates_at_vdd | 3 |  |  |  | 0.2 min |
-| dsm: fault triode_gates_at_vdd: startup | 12 | 4 to 13 s | 4 to 9 s | 4 to 9 s | 1.4 min |
-| dsm: faults | 1 |  |  |  | 0.9 min |
+| dsm: fault triode_gates_at_vdd: startup | 12 | 4 to 9 s | 4 to 9 s | 5 to 10 s | 1.4 min |
+| dsm: faults | 1 |  |  |  | 0.8 min |
 | int1: fault ci1_spine_on_wrong_summing_node | 2 |  |  |  | 0.1 min |
-| All runs | 190 |  |  |  | 331.8 min (5.53 h) |
+| All runs | 370 |  |  |  | 316.3 min (5.27 h) |
 
 Each whole-modulator run is longer on the extracted blocks than it was with only int1 drawn (top
 31 minutes, a trim sample 5.8): Magic's netlists hold one transistor a finger and every shorted
@@ -274,13 +277,14 @@ blocks), and the model bench reads top's record of the same deck instead of runn
 its three runs take under a minute each. top, trim and the model's transistor run use ngspice's
 KLU solver, which took 0.86 of the time on a 40-cycle cut of top with the same decisions, and gave
 the same top figures as the run at d915701 without it. Each time-out is at least three times the longest run recorded for its
-bench (top 140 minutes, trim 35, the model bench 180, the whole drawing's top 180). The crossings
+bench (top 140 minutes, trim 35, the model bench 180, the whole drawing's top 180, bias_range 30
+against 13 s at most). The crossings
 are outside CI: the 140 block-bench runs on the drawn blocks in doc/crossings.rst (commit 1111c2c)
 took about 30 minutes on four cores, and every row was met.
 
 The bias is read before trim 3.1 us after reset release (6.75 us from the start of the ramp). The
-trim rows check in every sample that it drifts under 0.1 % a cycle where it is read (0.017 % at
-most in the run above), and that the sense tap is within 5 % of that reading 1.42 us after the
+trim rows check in every sample that it drifts under 0.1 % a cycle where it is read (0.010 % at
+most in the run above), and that the sense tap is within 5 % of that reading 2.67 us after the
 supply's 90 % point at most.
 
 The top, trim and bootsw_sfdr decks start from a supply at 0 V, and signoff notes that their
