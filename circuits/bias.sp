@@ -83,9 +83,9 @@ xcv vocm vss cap_cmim w=25.8u l=25.8u $ 1 pF, 1.4M x 1p = 1.4 us
 .ends bias
 
 * Switched legs
-* Every unit is 0.15u by 5u, a third of the fixed strings' length for one and a half times their
-* conductance a unit, and leg 0, the longest string, reaches 99 % of its current in well under
-* 0.5 us. A leg that is on runs from deg to vss. A leg that is off has both ends on park,
+* Every unit is 0.15u by 5u, about a third of a fixed string's length, so leg 4's sixteen units
+* give 3/11 of the fixed conductance, and leg 0, the longest string, reaches 99 % of its current
+* in well under 0.5 us. A leg that is on runs from deg to vss. A leg that is off has both ends on park,
 * its channel stays on and holds every inner node, and it starts its next turn-on close to the
 * channel voltage that it will settle to. The park switches are weak, so the overlap through the
 * inverter's delay moves almost no charge between deg and park.

@@ -50,7 +50,7 @@ def read_record(path):
 
 
 def figures(top, sense):
-    """(error at code 0, error at code 31, worst trimmed error, its code, worst step) in %."""
+    """(error at code 0, error at code 31, worse trimmed error, its code, every step) in %."""
     error = 100 * (top / VREF - 1)
     held = [search(sense, offset=sign * OFFSET) for sign in (1, -1)]
     worst = max(held, key=lambda code: abs(error[code]))
