@@ -279,6 +279,14 @@ of the search's decisions. R11 to R13 and R18 come from those runs, R14 to R17 f
        it (top 100 minutes, the model bench 110, trim 25, against 31, 24 and 5.8 minutes).
      - signoff/dsm.toml's minutes; the README's run-time table.
 
+The decimation filter
+---------------------
+
+The plan's review of an on-chip decimation filter (R19 to R23: the droop correction, the output
+rate, the SNDR comparison's fill and window, the integrators' width, and the filter's power) is
+not covered by any test or run here: the filter is not built, since the specification names it
+only as a later addition and its issue was deferred.
+
 The trim deck and the run times
 -------------------------------
 
