@@ -209,7 +209,9 @@ table and the sign-off's wall time. dsm.toml ran on seven cores, and modulator.t
 blocks' configurations one after another on the eighth. The whole `.ci/run` took 42.7 minutes,
 the sign-off 41.7 minutes of it, within the plan's 55; at the 2.2 times slower speed seen on one CI
 machine it would take about 92 minutes. The run before it, at fc7ffb7 before the bias's trim range
-was widened and the bias_range rows added, took 45.4 minutes (sign-off 44.3).
+was widened and the bias_range rows added, took 45.4 minutes (sign-off 44.3). A second run at 083aad0,
+which changed only comments and documents, gave the same figure in every row and took 46.4
+minutes (sign-off 45.5, 5.75 CPU-hours, top up to 1638 s a corner and the whole drawing's top 1788 s, within the plan's 55).
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
