@@ -11,10 +11,9 @@ import argparse
 
 import numpy as np
 
+from .bias_table import CODES, RESET_CODE
 from .table import MeasureError, read_table, run
 
-CODES = 32
-RESET_CODE = 16
 VREF = 0.5
 # The comparator's offset row allows 4.5 mV at 3 sigma; the search is run a little beyond it.
 OFFSET = 5e-3
