@@ -9,7 +9,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # signoff's post steps call python3, so they must find the environment's first
 WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all rtl venv layout netlists picture top model-check model-sweep logic bias-table flow test signoff runtimes check crossings crossings-mismatch clean
+.PHONY: all rtl venv layout latchup netlists picture top model-check model-sweep logic bias-table flow test signoff runtimes check crossings crossings-mismatch clean
 
 all: rtl layout
 
@@ -37,6 +37,11 @@ $(BUILD)/gds/%.gds: layout/%.py layout/draw.py
 
 # The assembly reads the blocks' cells and the netlist of circuits/dsm.sp
 $(BUILD)/gds/dsm.gds: $(filter-out $(BUILD)/gds/dsm.gds,$(CELLS:%=$(BUILD)/gds/%.gds)) $(wildcard circuits/*.sp)
+
+# Every part of an N+ active in the p-well within 20 um of a substrate tie (the kit's LU.b read part
+# by part; the kit's deck judges whole shapes), in every drawn cell
+latchup: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/latchup.py -rd gds="$(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/bootsw.gds"
 
 # The netlists that dsm.toml and modulator.toml simulate: Magic's extraction of each drawn cell
 # through signoff extract, with the cells' extracted entries emptied so that Magic's is written,
@@ -117,7 +122,7 @@ signoff: rtl netlists venv
 runtimes: venv
 	$(VENV)/bin/python -m measure.runtimes $(BUILD)/signoff
 
-check: rtl test signoff
+check: rtl test latchup signoff
 
 # top and trim, then every block's shortest bench, at each crossing of crossings/crossings.toml,
 # PARALLEL runs at a time; about seven CPU-hours, so it stays out of CI

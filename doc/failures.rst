@@ -802,3 +802,13 @@ few samples, so every op now starts with gmin stepping and the transient op that
 last integrates with gear (doc/bias.rst, Trim range). At ss, 1.08 V, -20 C 13 of 60 runs still
 missed a code. In the CI run at 86aa334 the four rows passed on all 180 runs (2 to 13 s each), with
 the comparator's offset rows as the only items of dsm.toml open.
+
+Bias mirrors out of a substrate tie's reach
+-------------------------------------------
+
+The bias's NMOS row had a substrate tie under it only. xm2's two 32 um devices stand 32 um tall,
+so their upper 12.4 um lay more than the 20 um of the latch-up rule LU.b from any tie, in the bias
+and in the assembly. The kit's DRC deck passed them, because it judges an active shape whole and
+their lower ends are near the tie; a part-by-part reading of the rule found them. The row now has
+a second tie over it, joined to vss on a track of the channel above, and ``make latchup`` (in
+``make check``) reads the rule part by part on every drawn cell.

@@ -671,9 +671,11 @@ the resistors start from. Rows and channels are wired as in int1, and a channel'
 across to the resistor side only where a net has a riser there.
 
 In the NMOS row, xm2's two 32 um fingers are drawn as two devices either side of xm1, so that the
-reference and degenerated branches share their centroid. In the PMOS row, xp4's two fingers stand
-either side of xp3 and xp6, which are the same device and sit next to each other, and xp5 and xp7
-are beside them in the same orientation.
+reference and degenerated branches share their centroid. They stand 32 um tall, more than the 20 um
+that the latch-up rule allows from any part of an N+ active to a substrate tie, so the NMOS row has a
+substrate tie over it as well as under it, joined to vss on its own track in the channel above. In
+the PMOS row, xp4's two fingers stand either side of xp3 and xp6, which are the same device and sit
+next to each other, and xp5 and xp7 are beside them in the same orientation.
 
 Triode array
 ~~~~~~~~~~~~

@@ -348,8 +348,11 @@ def bias(layout):
     y_n = above.top + 1.6
     ndevices = mixed_row(sheet, "nmos", 0.6, y_n, nrow)
     y_ntie = tap_strip(sheet, "p", 0.3, ndevices[-1].right + 0.45, y_n)
+    # and one over it: the 32 um mirrors reach 32 um up, and latch-up wants every part of an N+ active
+    # within 20 um of a substrate tie
+    y_ntop = tap_strip(sheet, "p", 0.3, ndevices[-1].right + 0.45, y_n + 32.0, above=True)
 
-    middle = Channel(sheet, y_n + 32.0 + 1.2, n_gates, p_sides + ["vdd"])
+    middle = Channel(sheet, y_n + 32.0 + 1.2, ["vss"] + n_gates, p_sides + ["vdd"])
     y_p = middle.top + 1.6
     pdevices = mixed_row(sheet, "pmos", 0.9, y_p, prow)
     sheet.rect("nwell", 0.0, y_p - 1.0, pdevices[-1].right + 0.9, y_p + 8.0 + 0.31)
@@ -362,6 +365,8 @@ def bias(layout):
     for device in pdevices:
         device.wire(middle, high)
     tie(sheet, above, "vss", ndevices[0].right + 0.375, y_ntie)
+    tie(sheet, middle, "vss", ndevices[0].right + 0.375, y_ntop, half="lower")
+    sheet.vertical("m2", ndevices[0].right + 0.375, y_ntop - 0.5, y_ntop)  # the short drop's M2 to its minimum area
     tie(sheet, middle, "vdd", pdevices[0].right + 0.375, y_ptie)
 
     inverters(sheet, layout, 0.9, high.top + 1.6, high)

@@ -172,9 +172,17 @@ and prints route_violations, setup_slack_ns and hold_slack_ns:
     make logic
     make flow
 
-The full check builds the logic and the layout, runs the measurement tests, runs `signoff run`
-whole on every configuration in signoff/ (dsm.toml, modulator.toml, int1.toml, int2.toml,
-bias.toml, cmp.toml and clkgen.toml; the limits files are included by them), all at once on the
+The kit's DRC deck judges the latch-up rule LU.b (every part of an N+ active outside an n-well
+within 20 um of a substrate tie) on whole active shapes, so a tall device whose lower end is near a
+tie passes it however far its upper end lies. `make latchup` reads the rule part by part on every
+drawn cell in build/gds (layout/latchup.py), prints each part out of reach, and fails if there is
+one; tests/test_latchup.py runs it on two drawn cases with answers worked by hand:
+
+    make latchup
+
+The full check builds the logic and the layout, runs the measurement tests and `make latchup`,
+runs `signoff run` whole on every configuration in signoff/ (dsm.toml, modulator.toml, int1.toml,
+int2.toml, bias.toml, cmp.toml and clkgen.toml; the limits files are included by them), all at once on the
 machine's cores, and prints what is still pending, the run time of every simulation and the
 sign-off's wall time. dsm.toml, the longest chain, takes every core but one. modulator.toml, whose
 top bench on the whole drawing is the next longest run, starts on the last core at the same time,
