@@ -147,8 +147,7 @@ fails at any code voids the row.
 
 Every crossing, 60 samples each, drawn bias as dsm.toml simulates it (``signoff sim
 signoff/dsm.toml bias_range --corner typical,slow,fast --at vdd=1.08,1.32 --at temp=-20,85
---samples 60``, run once outside CI on the commit that closes the fault, 9.2 minutes on 8
-threads):
+--samples 60``, run once outside CI at commit 1b3e2e0, 8.4 minutes on 8 threads):
 
 .. list-table::
    :header-rows: 1
@@ -162,90 +161,90 @@ threads):
      - Steps
    * - ff, 1.08 V, -20 C
      - 60
-     - -19.3 %, 4.7 %
-     - +2.8 %
-     - -42.3 %
-     - 2.54 %
-     - 1.33 to 4.53 %
+     - -19.5 %, 4.6 %
+     - +2.6 %
+     - -42.6 %
+     - 2.50 %
+     - 1.64 to 4.42 %
    * - ff, 1.08 V, 85 C
      - 60
-     - -19.9 %, 3.7 %
-     - +4.9 %
-     - -44.0 %
-     - 2.44 %
-     - 1.72 to 4.11 %
+     - -20.2 %, 3.7 %
+     - +4.4 %
+     - -44.1 %
+     - 2.52 %
+     - 1.82 to 4.19 %
    * - ff, 1.32 V, -20 C
      - 60
-     - -11.8 %, 5.1 %
-     - +13.3 %
-     - -37.5 %
-     - 2.54 %
-     - 1.45 to 4.61 %
+     - -12.1 %, 5.0 %
+     - +13.0 %
+     - -37.9 %
+     - 2.48 %
+     - 1.73 to 4.51 %
    * - ff, 1.32 V, 85 C
      - 60
-     - -13.0 %, 4.0 %
-     - +14.9 %
-     - -39.6 %
-     - 2.54 %
-     - 1.83 to 4.20 %
+     - -13.3 %, 4.0 %
+     - +14.3 %
+     - -39.8 %
+     - 2.60 %
+     - 1.91 to 4.29 %
    * - tt, 1.08 V, -20 C
-     - 60
-     - -0.3 %, 5.9 %
-     - +24.0 %
-     - -26.5 %
-     - 2.42 %
-     - 1.27 to 4.51 %
+     - 59
+     - -0.6 %, 5.8 %
+     - +23.7 %
+     - -26.9 %
+     - 2.53 %
+     - 1.42 to 4.35 %
    * - tt, 1.08 V, 85 C
      - 60
-     - -4.7 %, 4.6 %
-     - +22.4 %
-     - -31.8 %
-     - 2.53 %
-     - 1.65 to 4.19 %
+     - -5.0 %, 4.6 %
+     - +22.0 %
+     - -32.0 %
+     - 2.59 %
+     - 1.68 to 4.12 %
    * - tt, 1.32 V, -20 C
      - 59
-     - +9.5 %, 6.4 %
-     - +37.4 %
-     - -20.1 %
-     - 2.89 %
-     - 1.38 to 4.59 %
+     - +8.9 %, 6.3 %
+     - +36.7 %
+     - -20.7 %
+     - 2.53 %
+     - 1.52 to 4.44 %
    * - tt, 1.32 V, 85 C
      - 60
-     - +4.2 %, 5.0 %
-     - +34.9 %
-     - -26.0 %
-     - 3.04 %
-     - 1.75 to 4.27 %
+     - +3.9 %, 5.0 %
+     - +34.4 %
+     - -26.2 %
+     - 2.52 %
+     - 1.77 to 4.21 %
    * - ss, 1.08 V, -20 C
-     - 47
-     - +13.4 %, 7.2 %
-     - +38.2 %
-     - -13.4 %
-     - 2.49 %
-     - 1.21 to 3.88 %
+     - 46
+     - +13.9 %, 7.7 %
+     - +37.2 %
+     - -12.4 %
+     - 2.42 %
+     - 1.25 to 4.21 %
    * - ss, 1.08 V, 85 C
      - 60
-     - +7.4 %, 5.7 %
-     - +34.7 %
-     - -20.7 %
-     - 2.49 %
-     - 1.52 to 4.23 %
+     - +7.1 %, 5.7 %
+     - +34.5 %
+     - -21.0 %
+     - 2.51 %
+     - 1.52 to 4.09 %
    * - ss, 1.32 V, -20 C
      - 60
-     - +26.1 %, 8.1 %
-     - +53.0 %
-     - -4.7 %
-     - 2.54 %
-     - 1.33 to 4.64 %
+     - +25.7 %, 8.0 %
+     - +53.1 %
+     - -5.3 %
+     - 2.49 %
+     - 1.35 to 4.44 %
    * - ss, 1.32 V, 85 C
      - 60
-     - +18.2 %, 6.3 %
-     - +49.1 %
-     - -13.5 %
-     - 2.54 %
-     - 1.59 to 4.32 %
+     - +18.0 %, 6.3 %
+     - +48.7 %
+     - -13.8 %
+     - 2.65 %
+     - 1.61 to 4.19 %
 
-At ss, 1.08 V, -20 C (the slow corner itself) 13 of the 60 runs, and at tt, 1.32 V, -20 C one,
+At ss, 1.08 V, -20 C (the slow corner itself) 14 of the 60 runs, and at tt, -20 C one at each supply,
 stopped because the operating point at one code (a different code in each) did not converge, even
 after gmin stepping, source stepping and a transient op; those samples are left out of their rows
 above. The trim bench runs the slow corner over 12 samples in the whole modulator by transient,
@@ -282,7 +281,7 @@ Layout
 The bias is drawn (layout/bias.py, doc/layout.rst). All 124 triode units, the diode's and the fixed
 degeneration's included, stand in one array with their dummies, and Rsense is interleaved with the
 vocm string. Every bench of signoff/dsm.toml simulates the extracted netlist, except that bias_leg
-takes the legs alone from the schematic, since the drawn bias is flat. The extraction adds 1162 fF
+takes the legs alone from the schematic, since the drawn bias is flat. The extraction adds 1183 fF
 of wiring, 250 fF of it on von, which makes the start-up slower than on the schematic (doc/layout.rst).
 
 Settling
@@ -332,7 +331,7 @@ The run (typical, schematic, commit 84a2884, run once outside CI) printed 1.732 
 Results
 -------
 
-From the CI run at 86aa334 (``.ci/run`` on a clean clone, the drawn bias as extracted), apart from
+From the CI run at 1b3e2e0 (``.ci/run`` on a clean clone, the drawn bias as extracted), apart from
 the supply current, which is from ``make bias-table`` at the same commit:
 
 .. list-table::
@@ -365,37 +364,37 @@ the supply current, which is from ``make bias-table`` at the same commit:
    * - Start-up, both ramps, -20 and 85 C
      - 5 us
      - 2.40 us
-     - 3.29 us
-     - 2.05 us
+     - 3.28 us
+     - 2.06 us
      - startup
    * - Start-up of the sense tap in the whole modulator, 12 mismatch samples
      - 5 us
-     - 1.99 us
-     - 2.67 us
-     - 1.30 us
+     - 2.01 us
+     - 2.63 us
+     - 1.33 us
      - trim
    * - Bias error after trim, 12 mismatch samples
      - 6 %
-     - 1.85 %
-     - 1.29 %
-     - 1.81 %
+     - 1.69 %
+     - 1.46 %
+     - 1.70 %
      - trim
 
 The start-up times are the worst over both ramps and temperatures, and all of them come on the
 1 us ramp. Over the twelve mismatch samples at typical the bias's supply current at code 16 lies
-between 6.07 and 7.45 uA (bias_table, make bias-table at 86aa334). The block benches of the bias
+between 6.23 and 7.30 uA (bias_table, make bias-table at 1b3e2e0). The block benches of the bias
 (bias_leg, bias_step, startup) were not rerun at the fourteen crossings after the trim range was
 widened; the crossings of doc/crossings.rst hold the bias before it. The trim range bench ran at
 every crossing of process, supply and temperature (Trim range, above).
 
-In that CI run each bias_step run took 74 to 78 s on one thread, bias_leg 16 to 18 s and a
-bias_range run 2 to 13 s; a bias_table run took 24 s alone.
+In that CI run each bias_step run took 76 to 88 s on one thread, bias_leg 20 to 21 s and a
+bias_range run 2 to 16 s; a bias_table run took 22 s alone (make bias-table at 1b3e2e0).
 
 Planted fault
 -------------
 
 tests/faults/triode_gates_at_vdd.patch ties the gates of the fixed degeneration and of every leg
-to vdd in place of von, so the current follows the supply. In the CI run at 86aa334 the patched
+to vdd in place of von, so the current follows the supply. In the CI run at 1b3e2e0 the patched
 copy missed bias_startup on the 100 us ramp at every corner: 6.67 and 6.77 us at typical,
 7.95 and 7.79 us at slow and 5.52 and 5.66 us at fast (-20 and 85 C), against 5 us. On the 1 us ramp
 it started within 0.28 to 0.63 us.

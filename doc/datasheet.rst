@@ -109,7 +109,7 @@ Specification
 -------------
 
 Every figure below is from one run of ``.ci/run`` on a clean clone with an empty HOME (commit
-86aa334), in ngspice and, for the model, Icarus Verilog. Every analog block is drawn, and the view
+1b3e2e0), in ngspice and, for the model, Icarus Verilog. Every analog block is drawn, and the view
 says what was simulated: Magic's extraction of each drawn block (capacitance only) with parallel
 fingers merged, inside the level circuits/dsm.sp with an estimate of the wiring between the blocks,
 or the whole drawing extracted flat, or the real-number model fed by block simulations of the same
@@ -200,30 +200,30 @@ which ended in SIGNOFF OPEN on the comparator's two offset rows over mismatch (5
      - int1_loop, int2_loop
    * - Bias current after trim against vref / Rsense, 12 mismatch samples
      - within 6 %
-     - 1.85 %
-     - 1.29 %
-     - 1.81 %
+     - 1.69 %
+     - 1.46 %
+     - 1.70 %
      - extracted
      - trim
    * - Bias error before trim, 12 mismatch samples
      - reported
-     - -10.5 to +14.2 %
-     - -5.8 to +25.6 %
-     - -22.2 to -4.4 %
+     - -3.0 to +12.4 %
+     - +3.9 to +25.1 %
+     - -17.7 to -6.9 %
      - extracted
      - trim
    * - Bias current after trim, 12 mismatch samples
      - reported
-     - 1.96 to 2.03 uA
+     - 1.97 to 2.03 uA
      - 1.81 to 1.85 uA
-     - 2.16 to 2.23 uA
+     - 2.18 to 2.23 uA
      - extracted
      - trim
    * - Bias start-up, 1 us and 100 us ramps, -20 and 85 C
      - at most 5 us
      - 2.40 us
-     - 3.29 us
-     - 2.05 us
+     - 3.28 us
+     - 2.06 us
      - extracted
      - startup
    * - Bias error after trim at the end of the top run (own row)
@@ -236,8 +236,8 @@ which ended in SIGNOFF OPEN on the comparator's two offset rows over mismatch (5
    * - Trimmed bias error of the search on the DC code table, 60 mismatch samples: ff and bcs at 1.08 V, -20 and 85 C; ss and wcs at 1.32 V, -20 C (own row)
      - within 6 %
      -
-     - 2.54 %
-     - 2.54 %
+     - 2.49 %
+     - 2.53 %
      - extracted
      - bias_range
    * - Largest part of a bias search step left at its decision (own row)
@@ -296,9 +296,9 @@ netlisted as one unit instead of five (the model's own check, make model-check, 
 Ci1's output spine on the wrong summing node in the drawn int1 (caught by LVS), and cal_sar
 clearing the bit under test on the wrong comparator level (caught by the logic bench).
 
-The whole sign-off of that run (every configuration, with the planted faults) took 41.7 minutes
-on eight cores, 5.27 CPU-hours in all. The whole-modulator runs take 24 to 27 minutes for top and
-4.3 to 5.3 minutes for a trim sample on one thread (README, Run times).
+The whole sign-off of that run (every configuration, with the planted faults) took 42.1 minutes
+on eight cores, 5.33 CPU-hours in all. The whole-modulator runs take 25 to 28 minutes for top and
+4.0 to 5.5 minutes for a trim sample on one thread (README, Run times).
 
 Curves
 ------
@@ -318,7 +318,7 @@ loop overloads.
 .. image:: sndr_level.png
 
 Bias start-up from a 1 us supply ramp, at each corner and both ends of the temperature range
-(startup bench, CI run at 86aa334):
+(startup bench, CI run at 1b3e2e0):
 
 .. image:: startup.png
 
@@ -376,12 +376,12 @@ doc/cal_sar.rst gives the logic, its ports and registers, a worked example and i
 .. image:: trim.png
 
 The plot shows the current, as Ibias Rsense / vref averaged over each cycle, through the search at
-each corner (trim bench, mismatch sample 1, CI run at 86aa334). The bias leaves at most 0.023 LSB
+each corner (trim bench, mismatch sample 1, CI run at 1b3e2e0). The bias leaves at most 0.023 LSB
 of any search step at its decision (bias_step bench, same run, doc/bias.rst), so each trial level
 is flat when its bit is decided.
 
 After calibration the bitstream follows the input. With +0.25 FS of DC input, the running density
-of the 256 cycles after calibration settles at 0.625 (top bench, CI run at 86aa334):
+of the 256 cycles after calibration settles at 0.625 (top bench, CI run at 1b3e2e0):
 
 .. image:: top.png
 
@@ -426,5 +426,5 @@ and parasitics, which the model leaves out. The DC transfer does not depend on t
 Cs1 takes both the input and the reference.
 
 The model agrees with the transistors on the density of the +0.25 FS DC record: the sinc-squared
-weighted densities over the 256 cycles after calibration differ by 0.07 % of full scale at most
+weighted densities over the 256 cycles after calibration differ by 0.06 % of full scale at most
 (limit 2 %).

@@ -358,8 +358,9 @@ mismatch after the bias redesign.
 After the drawing
 -----------------
 
-Two faults were found after every block was drawn, one by runs over mismatch at the crossings and
-one by reading the documents against the project's own records.
+Three faults were found after every block was drawn: one by runs over mismatch at the crossings,
+one by reading the documents against the project's own records, and one by reading the latch-up
+rule part by part on the drawing.
 
 .. list-table::
    :header-rows: 1
@@ -380,3 +381,8 @@ one by reading the documents against the project's own records.
      - datasheet
      - The whole drawing's power; trim holds where the search ran.
      - README, datasheet, doc/cal_sar.rst.
+   * - R32
+     - The upper 12.4 um of the bias's two 32 um NMOS mirrors lay more than 20 um from any substrate tie (LU.b, in the bias and the assembly); the kit's deck judges whole shapes and passed them.
+     - latch-up
+     - A substrate tie over the NMOS row as well as under it.
+     - make latchup (layout/latchup.py, part by part, every drawn cell), tests/test_latchup.py.

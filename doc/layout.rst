@@ -8,7 +8,10 @@ sheet for each cell, horizontal Metal3 channels with one track a net between the
 devices, Metal2 drops from the devices to the channels, and one Metal4 riser a net that joins
 its tracks. Nothing is routed automatically. ``make layout`` writes every cell to build/gds/, the
 blocks first and then the assembled modulator with its LEF, and ``make picture`` renders
-doc/CELL.png from each.
+doc/CELL.png from each. Besides the kit's DRC in each configuration, ``make latchup``
+(layout/latchup.py) checks that every part of an N+ active in the p-well of every cell lies within
+20 um of a contacted substrate tie: the latch-up rule LU.b read part by part, since the kit's deck
+judges an active shape whole.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +45,7 @@ doc/CELL.png from each.
      - layout/bias.py
      - 121.9 x 218.9 um
      - 26678 um2
-     - 1162 fF
+     - 1183 fF
    * - dsm, the assembled modulator
      - layout/dsm.py
      - 845.1 x 254.4 um
@@ -732,9 +735,9 @@ schematic, so the patched project still passes LVS and its extracted bias fails 
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-The extraction adds 1162 fF of wiring capacitance, of which von carries 250 fF, deg 119 fF, vbp
-54 fF, vocm 34 fF, vbn 31 fF and vsense 11 fF. The extracted figures are from the ``.ci/run`` at
-commit 86aa334 (bias.toml for the start-up, the worst of both ramps and both temperature ends at
+The extraction adds 1183 fF of wiring capacitance, of which von carries 250 fF, deg 117 fF, vbp
+52 fF, vocm 34 fF, vbn 30 fF and vsense 11 fF. The extracted figures are from the ``.ci/run`` at
+commit 1b3e2e0 (bias.toml for the start-up, the worst of both ramps and both temperature ends at
 each corner, all on the 1 us ramp; dsm.toml for the legs and steps), the code table from ``make
 bias-table`` at the same commit. The schematic column is the same bench with ``--schematic`` at
 typical, run once outside CI on the same circuit.
@@ -754,12 +757,12 @@ typical, run once outside CI on the same circuit.
      - startup
    * - start_us, slow
      - 5 us
-     - 3.29 us
+     - 3.28 us
      -
      - startup
    * - start_us, fast
      - 5 us
-     - 2.05 us
+     - 2.06 us
      -
      - startup
    * - leg_us (leg 0, on)
@@ -792,8 +795,8 @@ The wiring leaves the DC figures as they were and barely moves the search steps.
 start-up time, mostly through von (doc/failures.rst). In the same CI run the planted fault
 triode_gates_at_vdd passed DRC and LVS on its patched copy and missed bias_startup at every corner
 on the 100 us ramp (6.67 and 6.77 us at typical, 7.95 and 7.79 us at slow, 5.52 and 5.66 us at
-fast, at -20 and 85 C, against 5 us), where the clean project gives 3.29 us at worst.
+fast, at -20 and 85 C, against 5 us), where the clean project gives 3.28 us at worst.
 
 At slow and fast (same CI run and ``make bias-table``) leg_us is 0.123 and 0.262 us, left_lsb
-0.0223 and 0.0228 LSB, the largest step 3.08 and 3.33 %, the range -36.6 to +46.5 % and
+0.0223 and 0.0229 LSB, the largest step 3.08 and 3.33 %, the range -36.6 to +46.5 % and
 -39.1 to +52.0 %, and the supply current 6.69 and 6.39 uA.

@@ -23,7 +23,7 @@ rppd sense resistor with the reference.
 Every analog block is drawn (doc/layout.rst), and every figure below comes from the extracted
 netlists (capacitance only): in dsm.toml and modulator.toml Magic's netlists with parallel fingers
 merged and shorted dummies dropped (layout/reduce.py). The figures are from one run of `.ci/run` on
-a clean clone with an empty HOME at commit 86aa334, in ngspice and, for the model, Icarus Verilog.
+a clean clone with an empty HOME at commit 1b3e2e0, in ngspice and, for the model, Icarus Verilog.
 In that run modulator.toml (the whole drawing, flat), int1.toml, int2.toml, bias.toml, cmp.toml and
 clkgen.toml each ended in SIGNOFF PASS, and dsm.toml, where every bench holds the extracted blocks
 inside the level circuits/dsm.sp with an estimate of the wiring between them
@@ -46,12 +46,12 @@ bench.
 | First-OTA CM phase margin | >= 45 deg | 91.8 deg | 91.8 deg | 91.9 deg | extracted | int1_loop |
 | Second-integrator phase margin | >= 55 deg | 92.0 deg | 94.3 deg | 91.3 deg | extracted | int2_loop |
 | Second-OTA CM phase margin | >= 45 deg | 91.2 deg | 91.6 deg | 91.2 deg | extracted | int2_loop |
-| Bias error after trim, 12 mismatch samples | <= 6 % | 1.85 % | 1.29 % | 1.81 % | extracted | trim |
-| Bias error before trim, 12 mismatch samples | reported | -10.5 to +14.2 % | -5.8 to +25.6 % | -22.2 to -4.4 % | extracted | trim |
-| Bias current after trim, 12 mismatch samples | reported | 1.96 to 2.03 uA | 1.81 to 1.85 uA | 2.16 to 2.23 uA | extracted | trim |
-| Bias start-up time | <= 5 us | 2.40 us | 3.29 us | 2.05 us | extracted | startup |
+| Bias error after trim, 12 mismatch samples | <= 6 % | 1.69 % | 1.46 % | 1.70 % | extracted | trim |
+| Bias error before trim, 12 mismatch samples | reported | -3.0 to +12.4 % | +3.9 to +25.1 % | -17.7 to -6.9 % | extracted | trim |
+| Bias current after trim, 12 mismatch samples | reported | 1.97 to 2.03 uA | 1.81 to 1.85 uA | 2.18 to 2.23 uA | extracted | trim |
+| Bias start-up time | <= 5 us | 2.40 us | 3.28 us | 2.06 us | extracted | startup |
 | In-band input noise (estimate) | <= 60 uV | 35.9 uV | 32.7 uV | 39.8 uV | extracted | noise |
-| Bootstrapped-switch SFDR | 75 dB (stretch) | 133.6 dB | 123.8 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
+| Bootstrapped-switch SFDR | 75 dB (stretch) | 133.6 dB | 123.7 dB | 114.1 dB | extracted bootsw | bootsw_sfdr |
 | Failures of the logic bench | 0 | 0 |  |  | RTL and trim path model | logic |
 | Unknown outputs after reset | 0 | 0 |  |  | RTL | logic |
 | Routing violations of cal_sar | 0 | 0 |  |  | stock OpenROAD flow | flow |
@@ -59,10 +59,10 @@ bench.
 | Hold slack, slow and fast Liberty corners, 5 % derate | >= 0 ns | 0.116 ns |  |  | stock OpenROAD flow | flow |
 | Bias error after trim at the end of the top run | <= 6 % | 0.34 % | 0.98 % | 0.23 % | extracted | top |
 | The same on the whole drawing | <= 6 % (typical) | 0.34 % |  |  | extracted dsm, flat | top (modulator.toml) |
-| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.002 % | 0.010 % | 0.0002 % | extracted | trim |
-| Start-up of the sense tap in the whole modulator, 12 mismatch samples | <= 5 us | 1.99 us | 2.67 us | 1.30 us | extracted | trim |
-| Trimmed bias error of cal_sar's search on the DC code table, comparator offset -+5 mV, 60 mismatch samples (ff and bcs at 1.08 V, -20 and 85 C; ss and wcs at 1.32 V, -20 C) | <= 6 % |  | 2.54 % | 2.54 % | extracted | bias_range |
-| Code 31 at mean - 3 sigma (ff, bcs, 1.08 V) and code 0 at mean + 3 sigma (ss, wcs, 1.32 V, -20 C), 60 samples | >= -6 % and <= 6 % |  | -4.7 % (code 0) | +2.8 % (code 31) | extracted | bias_range |
+| Bias drift a cycle where it is read before trim | <= 0.1 % | 0.002 % | 0.011 % | 0.0002 % | extracted | trim |
+| Start-up of the sense tap in the whole modulator, 12 mismatch samples | <= 5 us | 2.01 us | 2.63 us | 1.33 us | extracted | trim |
+| Trimmed bias error of cal_sar's search on the DC code table, comparator offset -+5 mV, 60 mismatch samples (ff and bcs at 1.08 V, -20 and 85 C; ss and wcs at 1.32 V, -20 C) | <= 6 % |  | 2.49 % | 2.53 % | extracted | bias_range |
+| Code 31 at mean - 3 sigma (ff, bcs, 1.08 V) and code 0 at mean + 3 sigma (ss, wcs, 1.32 V, -20 C), 60 samples | >= -6 % and <= 6 % |  | -5.3 % (code 0) | +2.6 % (code 31) | extracted | bias_range |
 | Slowest bias leg alone to 99 % after its code edge | <= 0.5 us | 0.13 us | 0.12 us | 0.26 us | extracted bias, schematic legs | bias_leg |
 | Largest part of a search step left at its decision | <= 0.25 LSB | 0.014 LSB | 0.022 LSB | 0.023 LSB | extracted | bias_step |
 | Worst bootsw terminal voltage | <= 1.6 V | 1.42 V | 1.33 V | 1.49 V | extracted bootsw | bootsw_sfdr |
@@ -81,9 +81,11 @@ The flow's figures are the worst of the slow (1.08 V, 125 C) and fast (1.32 V, -
 corners of sg13g2_stdcell, one run; doc/flow.rst has each corner. In the same CI run every drawn
 block passed DRC with no error, LVS and capacitance extraction in its own configuration, and its
 rows there: int1_gain at least 43.2 dB (slow, 85 C), int2_pm at least 91.3 deg, bias_start at most
-3.29 us, and the comparator's decisions and the clock's non-overlap as in the table; int1's planted
+3.28 us, and the comparator's decisions and the clock's non-overlap as in the table; int1's planted
 layout fault was caught by LVS. The whole drawing passed DRC, LVS against circuits/dsm.sp, the
-extraction and its LEF check, and its top run gave the density and trim rows above.
+extraction and its LEF check, and its top run gave the density and trim rows above. `make latchup`
+found no part of an N+ active more than 20 um from a substrate tie in any drawn cell or in the
+assembly.
 
 The specification names the schematic view for the second integrator's phase margin and the noise
 estimate. Both rows are held on the extracted netlists, and the schematic figures were recorded
@@ -134,11 +136,11 @@ its loads were mended, and that case is a row of signoff/dsm.toml. The top deck 
 timestep too small at 7 of the crossings with earlier simulator sets (doc/failures.rst); top, trim
 and the model's transistor run now share the set that carried every crossing, every corner and
 every run over mismatch (gear integration, reltol = 1e-4, 1 fF on every node, a 3 ns cap).
-The trim range bench ran once outside CI at all twelve crossings of process, supply and
-temperature over 60 mismatch samples each: the search's trimmed error was at most 3.04 %
-everywhere (doc/bias.rst, Trim range). `make model-sweep` runs the model's block simulations at the same crossings and the three corners,
-and the model at fifteen input levels from each: the peak SNDR lies between 68.0 and 69.7 dB
-everywhere, and -6 dBFS gives at least 67.3 dB (doc/model_sweep.rst).
+The trim range bench ran once outside CI, at commit 1b3e2e0, at all twelve crossings of process,
+supply and temperature over 60 mismatch samples each: the search's trimmed error was at most
+2.65 % everywhere (doc/bias.rst, Trim range). `make model-sweep` runs the model's block
+simulations at the same crossings and the three corners, and the model at fifteen input levels
+from each: the peak SNDR lies between 68.0 and 69.7 dB everywhere, and -6 dBFS gives at least 67.3 dB (doc/model_sweep.rst).
 
 ## Running it
 
@@ -209,74 +211,74 @@ SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Run times
 
-Each figure is the wall time of one tool run in the `.ci/run` at commit 86aa334 (clean clone,
+Each figure is the wall time of one tool run in the `.ci/run` at commit 1b3e2e0 (clean clone,
 empty HOME, eight cores, nothing else running), read by measure/runtimes.py: a run starts when its
 log was created and ends at the log's last write (signoff writes the command file when it queues a
 run, which for a run that waits for a core is long before it starts). `make check` prints this
 table and the sign-off's wall time. dsm.toml ran on seven cores, and modulator.toml and the five
-blocks' configurations one after another on the eighth. The whole `.ci/run` took 42.7 minutes,
-the sign-off 41.7 minutes of it, within the plan's 55; at the 2.2 times slower speed seen on one CI
-machine it would take about 92 minutes. The run before it, at fc7ffb7 before the bias's trim range
-was widened and the bias_range rows added, took 45.4 minutes (sign-off 44.3). A second run at 083aad0,
-which changed only comments and documents, gave the same figure in every row and took 46.4
-minutes (sign-off 45.5, 5.75 CPU-hours, top up to 1638 s a corner and the whole drawing's top 1788 s, within the plan's 55).
+blocks' configurations one after another on the eighth. The whole `.ci/run` took 43.3 minutes,
+the sign-off 42.1 minutes of it (5.33 CPU-hours), within the plan's 55; at the 2.2 times slower
+speed seen on one CI machine the whole run would take about 95 minutes. The two runs before it, on
+the bias without its second substrate tie, took 42.7 minutes at 86aa334 (sign-off 41.7, 5.27
+CPU-hours) and 46.4 minutes at 083aad0 (sign-off 45.5, 5.75 CPU-hours, top up to 1638 s a corner
+and the whole drawing's top 1788 s, the longest runs recorded).
 
 | Bench | Runs | Typical | Slow | Fast | Sum |
 |---|---|---|---|---|---|
 | bias: cells/bias | 1 |  |  |  | 0.0 min |
 | bias: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
-| bias: drc | 1 |  |  |  | 0.3 min |
-| bias: startup | 12 | 10 to 19 s | 9 to 23 s | 10 to 25 s | 3.1 min |
+| bias: drc | 1 |  |  |  | 0.2 min |
+| bias: startup | 12 | 8 to 18 s | 9 to 21 s | 8 to 20 s | 2.8 min |
 | clkgen: cells/clkgen | 1 |  |  |  | 0.0 min |
-| clkgen: clkgen | 3 | 3 s | 4 s | 4 s | 0.2 min |
+| clkgen: clkgen | 3 | 3 s | 3 s | 3 s | 0.2 min |
 | clkgen: drc | 1 |  |  |  | 0.2 min |
 | cmp: cells/cmp | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_buf_1 | 1 |  |  |  | 0.0 min |
 | cmp: cells/sg13g2_inv_1 | 1 |  |  |  | 0.0 min |
-| cmp: cmp | 3 | 20 s | 23 s | 21 s | 1.1 min |
+| cmp: cmp | 3 | 19 s | 19 s | 17 s | 0.9 min |
 | cmp: drc | 1 |  |  |  | 0.2 min |
-| dsm: bias_leg | 3 | 16 s | 18 s | 16 s | 0.8 min |
-| dsm: bias_range | 180 |  | 2 to 13 s | 2 to 5 s | 8.6 min |
-| dsm: bias_step | 3 | 78 s | 74 s | 75 s | 3.8 min |
-| dsm: bootsw_sfdr | 3 | 111 s | 111 s | 107 s | 5.5 min |
+| dsm: bias_leg | 3 | 21 s | 20 s | 20 s | 1.0 min |
+| dsm: bias_range | 180 |  | 2 to 16 s | 2 to 7 s | 9.4 min |
+| dsm: bias_step | 3 | 85 s | 76 s | 88 s | 4.2 min |
+| dsm: bootsw_sfdr | 3 | 110 s | 105 s | 106 s | 5.3 min |
 | dsm: cells/bias | 2 |  |  |  | 0.0 min |
 | dsm: cells/bootsw | 2 |  |  |  | 0.0 min |
 | dsm: cells/clkgen | 2 |  |  |  | 0.0 min |
 | dsm: cells/cmp | 2 |  |  |  | 0.0 min |
 | dsm: cells/int1 | 2 |  |  |  | 0.0 min |
 | dsm: cells/int2 | 2 |  |  |  | 0.0 min |
-| dsm: clkgen | 3 | 5 s | 3 s | 3 s | 0.2 min |
-| dsm: cmp | 11 | 16 to 19 s | 18 s | 18 to 19 s | 3.3 min |
-| dsm: flow | 1 | 67 s |  |  | 1.1 min |
-| dsm: headroom | 3 | 23 s | 27 s | 25 s | 1.3 min |
-| dsm: int1_loop | 6 | 9 to 12 s | 9 to 10 s | 9 s | 0.9 min |
-| dsm: int1_offset | 9 | 9 to 12 s | 12 s | 10 s | 1.5 min |
-| dsm: int2_loop | 6 | 4 to 5 s | 3 to 4 s | 4 s | 0.4 min |
+| dsm: clkgen | 3 | 3 s | 3 s | 3 s | 0.1 min |
+| dsm: cmp | 11 | 17 to 21 s | 20 s | 19 to 21 s | 3.6 min |
+| dsm: flow | 1 | 65 s |  |  | 1.1 min |
+| dsm: headroom | 3 | 24 s | 24 s | 22 s | 1.2 min |
+| dsm: int1_loop | 6 | 10 to 11 s | 9 to 12 s | 10 s | 1.0 min |
+| dsm: int1_offset | 9 | 9 to 10 s | 9 s | 10 s | 1.4 min |
+| dsm: int2_loop | 6 | 3 to 4 s | 4 s | 3 to 4 s | 0.4 min |
 | dsm: logic | 1 | 1 s |  |  | 0.0 min |
-| dsm: model | 3 | 42 s | 43 s | 44 s | 2.1 min |
-| dsm: noise | 3 | 9 s | 9 s | 9 s | 0.5 min |
-| dsm: ota1_settle | 3 | 15 s | 15 s | 17 s | 0.8 min |
-| dsm: startup | 12 | 4 to 11 s | 5 to 11 s | 4 to 10 s | 1.5 min |
-| dsm: top | 3 | 1494 s | 1519 s | 1444 s | 74.3 min |
-| dsm: trim | 36 | 271 to 310 s | 255 to 316 s | 258 to 304 s | 171.4 min |
+| dsm: model | 3 | 42 s | 42 s | 43 s | 2.1 min |
+| dsm: noise | 3 | 9 s | 10 s | 9 s | 0.5 min |
+| dsm: ota1_settle | 3 | 14 s | 15 s | 15 s | 0.7 min |
+| dsm: startup | 12 | 4 to 9 s | 4 to 9 s | 4 to 10 s | 1.4 min |
+| dsm: top | 3 | 1581 s | 1559 s | 1526 s | 77.8 min |
+| dsm: trim | 36 | 278 to 331 s | 271 to 329 s | 240 to 275 s | 170.6 min |
 | int1: cells/int1 | 1 |  |  |  | 0.0 min |
 | int1: drc | 1 |  |  |  | 0.2 min |
-| int1: int1_loop | 6 | 11 s | 10 to 12 s | 9 to 10 s | 1.0 min |
+| int1: int1_loop | 6 | 8 s | 9 s | 8 to 10 s | 0.9 min |
 | int2: cells/int2 | 1 |  |  |  | 0.0 min |
-| int2: drc | 1 |  |  |  | 0.3 min |
-| int2: int2_loop | 6 | 4 to 5 s | 5 s | 4 to 5 s | 0.4 min |
+| int2: drc | 1 |  |  |  | 0.2 min |
+| int2: int2_loop | 6 | 4 to 5 s | 4 s | 4 s | 0.4 min |
 | modulator: cells/dsm | 2 |  |  |  | 0.0 min |
 | modulator: cells/sg13g2_buf_2 | 1 |  |  |  | 0.0 min |
 | modulator: drc | 1 |  |  |  | 0.3 min |
-| modulator: top | 1 | 1644 s |  |  | 27.4 min |
-| dsm: fault ota1_tail_one_unit | 1 |  |  |  | 1.0 min |
+| modulator: top | 1 | 1671 s |  |  | 27.9 min |
+| dsm: fault ota1_tail_one_unit | 1 |  |  |  | 0.9 min |
 | dsm: fault sar_bit_cleared_on_low_q | 1 |  |  |  | 0.0 min |
-| dsm: fault sar_bit_cleared_on_low_q: logic | 1 | 0 s |  |  | 0.0 min |
+| dsm: fault sar_bit_cleared_on_low_q: logic | 1 | 1 s |  |  | 0.0 min |
 | dsm: fault triode_gates_at_vdd | 3 |  |  |  | 0.2 min |
-| dsm: fault triode_gates_at_vdd: startup | 12 | 4 to 9 s | 4 to 9 s | 5 to 10 s | 1.4 min |
+| dsm: fault triode_gates_at_vdd: startup | 12 | 4 to 9 s | 4 to 11 s | 4 to 10 s | 1.4 min |
 | dsm: faults | 1 |  |  |  | 0.8 min |
 | int1: fault ci1_spine_on_wrong_summing_node | 2 |  |  |  | 0.1 min |
-| All runs | 370 |  |  |  | 316.3 min (5.27 h) |
+| All runs | 370 |  |  |  | 319.7 min (5.33 h) |
 
 Each whole-modulator run is longer on the extracted blocks than it was with only int1 drawn (top
 31 minutes, a trim sample 5.8): Magic's netlists hold one transistor a finger and every shorted
@@ -288,13 +290,13 @@ its three runs take under a minute each. top, trim and the model's transistor ru
 KLU solver, which took 0.86 of the time on a 40-cycle cut of top with the same decisions, and gave
 the same top figures as the run at d915701 without it. Each time-out is at least three times the longest run recorded for its
 bench (top 140 minutes, trim 35, the model bench 180, the whole drawing's top 180, bias_range 30
-against 13 s at most). The crossings
+against 16 s at most). The crossings
 are outside CI: the 140 block-bench runs on the drawn blocks in doc/crossings.rst (commit 1111c2c)
 took about 30 minutes on four cores, and every row was met.
 
 The bias is read before trim 3.1 us after reset release (6.75 us from the start of the ramp). The
-trim rows check in every sample that it drifts under 0.1 % a cycle where it is read (0.010 % at
-most in the run above), and that the sense tap is within 5 % of that reading 2.67 us after the
+trim rows check in every sample that it drifts under 0.1 % a cycle where it is read (0.011 % at
+most in the run above), and that the sense tap is within 5 % of that reading 2.63 us after the
 supply's 90 % point at most.
 
 The top, trim and bootsw_sfdr decks start from a supply at 0 V, and signoff notes that their
@@ -307,12 +309,12 @@ point.
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block; int1 and int2 gather the integrators' blocks as drawn, and dsm the modulator |
-| layout/ | One script a drawn block on the kit's KLayout device cells, their shared helpers (draw.py), the assembly with its LEF (dsm.py), the reduction of the extracted netlists that the benches simulate (reduce.py), and the pictures |
+| layout/ | One script a drawn block on the kit's KLayout device cells, their shared helpers (draw.py), the assembly with its LEF (dsm.py), the reduction of the extracted netlists that the benches simulate (reduce.py), the part-by-part latch-up check (latchup.py), and the pictures |
 | rtl/ | cal_sar, its d_cosim wrapper, the real-number modulator model, and the trim path model with its generated code table |
 | benches/ | ngspice decks, one a bench, the model's testbench, and the logic bench's testbenches and script |
 | measure/ | Python measurements that the benches' post steps call, the model bench, the flow's report reader and the run-time table |
 | crossings/ | The crossings' corners, their runner, the generator of doc/crossings.rst and the model's sweep |
 | flow/ | cal_sar's configuration, constraints and hooks for the stock OpenROAD flow, and its script |
 | signoff/ | The sign-off configurations, the copied limits and the pending list |
-| tests/ | pytest tests of the measurements, their cases, and the planted faults |
+| tests/ | pytest tests of the measurements and of the latch-up check, their cases, and the planted faults |
 | doc/ | Design review, design failures, layout, crossings, the model's sweep, cal_sar and its flow, datasheet and its plots (doc/plots.py) |
