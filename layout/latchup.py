@@ -4,8 +4,9 @@ The kit's rule LU.b keeps every part of an N+ active outside an n-well within 20
 tie. The kit's DRC deck judges a whole active shape at once (one that reaches near a tie passes,
 however far its other end lies), so a tall device can pass it with its far end out of reach. This
 script finds the parts themselves: N+ active in the p-well less everything within 20 um of a
-contacted P+ active in the p-well. Reach is the tie grown by a 64-sided polygon inside the 20 um
-circle, so the reach is at most 0.12 % short of 20 um and never over it.
+contacted P+ active in the p-well. Reach is the tie grown by a 64-sided polygon whose corners lie on
+the 20 um circle (rounded to the grid), so between its corners it falls short of 20 um by at most
+0.12 %.
 
 Layers as the kit's deck derives them: the p-well is the cell less NWell and PWell:block, an N+
 active is Activ outside pSD and nSD:block. Prints a line for each cell and each part out of reach,
