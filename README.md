@@ -218,7 +218,9 @@ run, which for a run that waits for a core is long before it starts). `make chec
 table and the sign-off's wall time. dsm.toml ran on seven cores, and modulator.toml and the five
 blocks' configurations one after another on the eighth. The whole `.ci/run` took 43.3 minutes,
 the sign-off 42.1 minutes of it (5.33 CPU-hours), within the plan's 55; at the 2.2 times slower
-speed seen on one CI machine the whole run would take about 95 minutes. The two runs before it, on
+speed seen on one CI machine the whole run would take about 95 minutes. A second run at 5a7fbae,
+which after 1b3e2e0 changed only documents and a docstring, gave the same value in every row in
+41.3 minutes (sign-off 40.1, 5.09 CPU-hours). The two runs before them, on
 the bias without its second substrate tie, took 42.7 minutes at 86aa334 (sign-off 41.7, 5.27
 CPU-hours) and 46.4 minutes at 083aad0 (sign-off 45.5, 5.75 CPU-hours, top up to 1638 s a corner
 and the whole drawing's top 1788 s, the longest runs recorded).
