@@ -364,9 +364,10 @@ def bias(layout):
         device.wire(above, middle)
     for device in pdevices:
         device.wire(middle, high)
-    tie(sheet, above, "vss", ndevices[0].right + 0.375, y_ntie)
-    tie(sheet, middle, "vss", ndevices[0].right + 0.375, y_ntop, half="lower")
-    sheet.vertical("m2", ndevices[0].right + 0.375, y_ntop - 0.5, y_ntop)  # the short drop's M2 to its minimum area
+    x_ntie = ndevices[0].right + 0.375
+    tie(sheet, above, "vss", x_ntie, y_ntie)
+    tie(sheet, middle, "vss", x_ntie, y_ntop, half="lower")
+    sheet.vertical("m2", x_ntie, y_ntop - 0.5, y_ntop)  # the short drop's M2 to its minimum area
     tie(sheet, middle, "vdd", pdevices[0].right + 0.375, y_ptie)
 
     inverters(sheet, layout, 0.9, high.top + 1.6, high)

@@ -14,16 +14,22 @@ and exits 1 when a part is out of reach or a file cannot be read.
 """
 
 import math
+import os
 import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import LAYERS  # noqa: E402
+
 REACH = 20.0  # um, LU.b
 SIDES = 64
+# the two blocking layers, which no block script draws
+NSD_BLOCK, PWELL_BLOCK = (7, 21), (46, 21)
 
 
-def region(layout, cell, layer, datatype=0):
-    return pya.Region(cell.begin_shapes_rec(layout.layer(layer, datatype)))
+def region(layout, cell, layer):
+    return pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
 def out_of_reach(path):
@@ -34,9 +40,8 @@ def out_of_reach(path):
     if len(tops) != 1:
         raise ValueError(f"{path}: {len(tops)} top cells")
     cell = tops[0]
-    activ, cont = region(layout, cell, 1), region(layout, cell, 6)
-    psd, nsd_block = region(layout, cell, 14), region(layout, cell, 7, 21)
-    nwell, pwell_block = region(layout, cell, 31), region(layout, cell, 46, 21)
+    activ, cont, psd, nwell = (region(layout, cell, LAYERS[name]) for name in ("activ", "cont", "psd", "nwell"))
+    nsd_block, pwell_block = region(layout, cell, NSD_BLOCK), region(layout, cell, PWELL_BLOCK)
     pwell = pya.Region(cell.bbox()) - nwell - pwell_block
     nactive = ((activ - psd - nsd_block) & pwell).merged()
     ties = ((activ & psd) & pwell).merged().interacting(cont)
